@@ -1,0 +1,27 @@
+# Mislope build and checks
+
+SHELL       := /bin/bash
+BUILD       := build
+LOGIC_SRC   := logic/mislope_cosim.sv logic/mislope_logic.sv logic/mislope_sequencer.sv \
+               logic/mislope_counter.sv logic/mislope_sync.sv
+VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
+COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
+
+.PHONY: all logic test signoff clean
+
+all: logic
+
+logic: $(COSIM_LIB)
+
+# Build the d_cosim library with ngspice's vlnggen script
+# vlnggen names its output after the first .v file, so with .sv sources it writes '.so'
+$(COSIM_LIB): $(LOGIC_SRC)
+	@echo "building $@"
+	rm -rf $(BUILD)/logic/vlnggen
+	mkdir -p $(BUILD)/logic/vlnggen
+	cd $(BUILD)/logic/vlnggen && ngspice -b $(VLNGGEN) $(addprefix $(CURDIR)/,$(LOGIC_SRC)) > vlnggen.log 2>&1
+	test -f $(BUILD)/logic/vlnggen/.so || { tail -20 $(BUILD)/logic/vlnggen/vlnggen.log; exit 1; }
+	mv $(BUILD)/logic/vlnggen/.so $@
+
+clean:
+	rm -rf $(BUILD)

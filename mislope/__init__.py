@@ -1,0 +1,1 @@
+"""Mislope channel measurements, bench drivers and model."""

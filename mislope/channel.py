@@ -1,0 +1,175 @@
+"""Whole-channel conversion bench, run by signoff once for each corner and sample."""
+
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+from mislope import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "channel" / "mislope.spice"
+TRIM_TABLE = ROOT / "signoff" / "trim_words.toml"
+MIDDLE_WORD = 16
+CODE_NAMES = [f"bit{index}" for index in range(7, -1, -1)]
+
+# Frame timing (s)
+CLOCK_PERIOD = 10e-9
+RESET_END = 55e-9
+TRIM_LOAD = (70e-9, 90e-9)
+FRAME_START = 120e-9
+GATE = (500e-9, 800e-9)
+PULSE_START = 600e-9
+PULSE_WIDTH = 20e-9
+PULSE_EDGE = 1e-9
+STOP = 3.6e-6
+
+PACKET = 235e-15
+STEP_VOLTS = 1.0
+
+
+def trim_word(process):
+    """Trim word from the environment, the recorded table, or the middle word."""
+    given = os.environ.get("SIGNOFF_TRIM_WORD")
+    if given:
+        word = int(given)
+    elif TRIM_TABLE.exists():
+        table = tomllib.loads(TRIM_TABLE.read_text())
+        word = int(table["word"][process])
+    else:
+        word = MIDDLE_WORD
+    if not 0 <= word <= 31:
+        raise measure.MeasureError(f"trim word {word} is out of range")
+    return word
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4g} {value:.6g}" for time, value in points) + ")"
+
+
+def level(start, stop, vdd, edge=100e-12, high=True):
+    """A logic pulse from start to stop with real edges."""
+    low_value, high_value = (0.0, vdd) if high else (vdd, 0.0)
+    return pwl([(0, low_value), (start, low_value), (start + edge, high_value),
+                (stop, high_value), (stop + edge, low_value)])
+
+
+def stimulus(vdd, word, test_step):
+    """Bench sources: supply, reference, clock, control, trim load and the charge."""
+    half = CLOCK_PERIOD / 2
+    lines = [
+        "* supply and reference",
+        f"vsupply vdd_source 0 {vdd}",
+        "rsupply vdd_source vdd 0.5",
+        "vground vss 0 0",
+        f"vreference ref_source 0 {vdd}",
+        "ireference ref_source iref 5u",
+        "rreference iref vss 10meg",
+        "creference iref vss 1p",
+        "",
+        "* clock and control through 50 ohm with 100 ps edges",
+        f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} {CLOCK_PERIOD:.4g})",
+        "rclock clk_source clk 50",
+        f"vrst rst_source 0 {level(RESET_END, 1.0, vdd)}",
+        "rrst rst_source rst_n 50",
+        f"vframe frame_source 0 {level(FRAME_START, FRAME_START + 40e-9, vdd)}",
+        "rframe frame_source frame 50",
+        f"vgate gate_source 0 {level(*GATE, vdd)}",
+        "rgate gate_source gate 50",
+        f"vconvert convert_source 0 {level(GATE[0] - 50e-9, 1.0, vdd)}",
+        "rconvert convert_source convert 50",
+        f"vtrim_load trim_load_source 0 {level(*TRIM_LOAD, vdd)}",
+        "rtrim_load trim_load_source trim_load 50",
+    ]
+    for bit in range(5):
+        value = vdd if (word >> bit) & 1 else 0.0
+        lines.append(f"vtrim{bit} trim_source{bit} 0 {value}")
+        lines.append(f"rtrim{bit} trim_source{bit} trim_data{bit} 50")
+
+    lines += ["", "* detector: 200 fF sensor and its current pulse, or the test step on inj",
+              "cdetector in vss 200f"]
+    if test_step:
+        lines.append("idetector in vss 0")
+        lines.append(f"vstep step_source 0 {pwl([(0, STEP_VOLTS), (PULSE_START, STEP_VOLTS), (PULSE_START + PULSE_EDGE, 0.0)])}")
+    else:
+        current = PACKET / (PULSE_WIDTH)
+        lines.append("idetector in vss " + pwl([
+            (0, 0), (PULSE_START, 0), (PULSE_START + PULSE_EDGE, current),
+            (PULSE_START + PULSE_WIDTH, current), (PULSE_START + PULSE_WIDTH + PULSE_EDGE, 0)]))
+        lines.append(f"vstep step_source 0 {STEP_VOLTS}")
+    lines.append("rstep step_source inj 50")
+    return "\n".join(lines)
+
+
+def deck(header, netlist, vdd, word, test_step):
+    top = TOP.read_text().replace("$ROOT", str(ROOT))
+    code_ports = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    measures = "\n".join(
+        f"meas tran bit{bit} find v(code{bit}) at={STOP - 20e-9:.4g}" for bit in range(7, -1, -1))
+    return f"""mislope channel conversion
+.include {header}
+.include {netlist}
+{top}
+xchannel in inj iref clk rst_n frame gate convert trim_load
++ trim_data4 trim_data3 trim_data2 trim_data1 trim_data0
++ {code_ports} underflow ready vdd vss mislope
+{stimulus(vdd, word, test_step)}
+.control
+set num_threads=1
+option klu
+tran 0.1n {STOP:.4g}
+{measures}
+meas tran underflow_level find v(underflow) at={STOP - 20e-9:.4g}
+meas tran ready_level find v(ready) at={STOP - 20e-9:.4g}
+meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={STOP:.4g}
+.endc
+.end
+"""
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    test_step = os.environ.get("SIGNOFF_TEST_STEP", "0") == "1"
+    word = trim_word(process)
+    source = "detector pulse" if not test_step else "1.0 V test step"
+    print(f"channel: {source}, trim word {word}, vdd {vdd} V", flush=True)
+
+    deck_path = workdir / "channel.sp"
+    log_path = workdir / "channel.log"
+    deck_path.write_text(deck(header, netlist, vdd, word, test_step))
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                            capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        print(f"channel: ngspice exited {result.returncode}, see {log_path}", flush=True)
+        return 1
+
+    names = CODE_NAMES + ["underflow_level", "ready_level", "supply_current"]
+    figures = measure.read_figures(result.stdout, names)
+    if measure.logic_level(figures["ready_level"], vdd) != 1:
+        print("channel: the conversion did not finish (ready low)", flush=True)
+        return 1
+    code = measure.decode_code([figures[name] for name in CODE_NAMES], vdd)
+    underflow = measure.logic_level(figures["underflow_level"], vdd)
+    power = measure.average_power_uw(-figures["supply_current"], vdd)
+
+    print(f"code = {code}")
+    print(f"underflow = {underflow}")
+    print(f"trim_word = {word}")
+    print(f"code_error_codes = {measure.code_error_codes(code)}")
+    print(f"code_error_pct = {measure.code_error_pct(code):.4g}")
+    print(f"power_uw = {power:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, KeyError, OSError) as error:
+        print(f"channel: {error}", flush=True)
+        sys.exit(1)
