@@ -7,7 +7,7 @@ LOGIC_SRC   := logic/mislope_cosim.sv logic/mislope_logic.sv logic/mislope_seque
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 
-.PHONY: all logic test signoff clean
+.PHONY: all logic test signoff check clean
 
 all: logic
 
@@ -25,3 +25,19 @@ $(COSIM_LIB): $(LOGIC_SRC)
 
 clean:
 	rm -rf $(BUILD)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Unit tests of the measurement code
+test:
+	@echo "running pytest"
+	python3 -m pytest -q tests
+
+# Sign-off of every configuration; OPEN is accepted only for listed rows
+signoff: logic
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+check: logic signoff test

@@ -25,7 +25,7 @@ module mislope_sequencer (
     output logic       ready
 );
 
-    // Step lengths in clock cycles
+    // Step lengths in clock cycles, switching steps included
     localparam int RECHARGE_CYCLES = 2;
     localparam int CLEAR_CYCLES    = 20;
     localparam int CONNECT_CYCLES  = 15;
@@ -114,12 +114,12 @@ module mislope_sequencer (
                     step_next  = gate ? 8'(SWITCHED) : '0;
                 end
             WINDOW:
-                if (!gate && step >= 8'(SWITCHED + MIN_WINDOW - 1)) begin
+                if (!gate && step >= 8'(MIN_WINDOW - 1)) begin
                     state_next = convert ? HOLD : SHUTTER;
                     step_next  = '0;
                 end
             SHUTTER:
-                if (gate && step >= 8'(SWITCHED + MIN_SHUTTER - 1)) begin
+                if (gate && step >= 8'(MIN_SHUTTER - 1)) begin
                     state_next = WINDOW;
                     step_next  = '0;
                 end

@@ -1,0 +1,31 @@
+mislope accumulation of sixteen windows against one
+* The held difference sig_hold - rst_hold is read in the hold step of two frames:
+* frame A integrates 235 fC in one window, frame B 235/16 fC in each of sixteen windows 1 us apart.
+.include $ROOT/channel/mislope.spice
+.include $ROOT/benches/frame_fixture.spice
+
+* frame, gate and convert through 50 ohm
+vframe frame_source 0 pwl(0 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0 3.7u 0 3.7001u {vdd} 3.74u {vdd} 3.7401u 0)
+rframe frame_source frame 50
+vgate gate_source 0 pulse(0 {vdd} 500n 100p 100p 300n 1u)
+rgate gate_source gate 50
+vconvert convert_source 0 pwl(0 {vdd} 3.6u {vdd} 3.6001u 0 19u 0 19.0001u {vdd})
+rconvert convert_source convert 50
+
+* one 235 fC packet in frame A, sixteen 14.6875 fC packets in frame B
+ipacket in vss pwl(0 0 600n 0 601n 11.75u 620n 11.75u 621n 0)
+iwindows in vss pulse(0 0.734375u 4.55u 1n 1n 19n 1u)
+
+.control
+set num_threads=1
+option klu
+save v(xchannel.sig_hold) v(xchannel.rst_hold) v(xchannel.out)
+tran 0.2n 19.9u
+meas tran held_one find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=860n
+meas tran held_sixteen find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=19.86u
+let error = 100*abs(held_sixteen/held_one - 1)
+echo "held_one_v = $&held_one"
+echo "held_sixteen_v = $&held_sixteen"
+echo "error_pct = $&error"
+.endc
+.end

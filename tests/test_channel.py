@@ -1,0 +1,71 @@
+"""Stimulus and trim word of the channel bench."""
+
+import re
+
+import pytest
+
+from mislope import channel, measure
+
+
+def source_points(text, name):
+    line = next(line for line in text.splitlines() if line.split()[:1] == [name])
+    numbers = [float(value) for value in re.search(r"pwl\(([^)]*)\)", line).group(1).split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def area(points):
+    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def test_detector_pulse_carries_235_fc():
+    text = channel.stimulus(1.8, 16, test_step=False)
+    assert area(source_points(text, "idetector")) == pytest.approx(235e-15, rel=1e-3)
+
+
+def test_detector_pulse_lasts_20_ns():
+    points = source_points(channel.stimulus(1.8, 16, test_step=False), "idetector")
+    high = [time for time, value in points if value > 0]
+    assert high[-1] - high[0] == pytest.approx(19e-9)
+
+
+def test_test_step_falls_by_one_volt():
+    points = source_points(channel.stimulus(1.8, 16, test_step=True), "vstep")
+    assert points[0][1] == pytest.approx(1.0)
+    assert points[-1][1] == pytest.approx(0.0)
+    assert points[-1][0] > points[0][0]
+
+
+def test_trim_levels_follow_word():
+    text = channel.stimulus(1.8, 0b10110, test_step=False)
+    values = {int(m.group(1)): float(m.group(2))
+              for m in re.finditer(r"^vtrim(\d) \S+ 0 (\S+)$", text, re.MULTILINE)}
+    assert values == {0: 0.0, 1: 1.8, 2: 1.8, 3: 0.0, 4: 1.8}
+
+
+def test_trim_word_from_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIM_WORD", "21")
+    assert channel.trim_word("tt") == 21
+
+
+def test_trim_word_out_of_range_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIM_WORD", "32")
+    with pytest.raises(measure.MeasureError):
+        channel.trim_word("tt")
+
+
+def test_trim_word_from_table(monkeypatch, tmp_path):
+    table = tmp_path / "trim_words.toml"
+    table.write_text('[word]\ntt = 14\nss = 22\nff = 9\n')
+    monkeypatch.delenv("SIGNOFF_TRIM_WORD", raising=False)
+    monkeypatch.setattr(channel, "TRIM_TABLE", table)
+    assert channel.trim_word("ss") == 22
+    assert channel.trim_word("ff") == 9
+
+
+def test_trim_table_without_corner_fails(monkeypatch, tmp_path):
+    table = tmp_path / "trim_words.toml"
+    table.write_text('[word]\ntt = 14\n')
+    monkeypatch.delenv("SIGNOFF_TRIM_WORD", raising=False)
+    monkeypatch.setattr(channel, "TRIM_TABLE", table)
+    with pytest.raises(KeyError):
+        channel.trim_word("ss")
