@@ -7,7 +7,7 @@ LOGIC_SRC   := logic/mislope_cosim.sv logic/mislope_logic.sv logic/mislope_seque
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 
-.PHONY: all logic test signoff check clean
+.PHONY: all logic cells test signoff check clean
 
 all: logic
 
@@ -41,3 +41,9 @@ signoff: logic
 	done
 
 check: logic signoff test
+
+# Regenerate the ramp cell from its script
+cells: cells/ramp.spice
+
+cells/ramp.spice: cells/make_ramp.py
+	python3 cells/make_ramp.py $@

@@ -1,29 +1,6 @@
 integrator loop gain while integrating, output held at vout
 
-* supply and reference
-vsupply vdd 0 {vdd}
-iref vdd iref 5u
-rref vdd iref 10meg
-cref vdd iref 1p
-
-* blocks, with the test source between vcm and the integrator
-xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd 0 bias
-vloop vcm_pin vcm dc 0 ac 1
-xint in inj out vcm_pin vrst ib_int reset reset_fine connect connect_fine clear vdd 0 integrator
-xsample out ramp rst_hold sig_hold sample_rst sample_sig ramp_run vdd 0 sample_stage
-
-* next-stage loads
-xprecharge ramp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcramp ramp 0 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-ccmp_rst rst_hold 0 100f
-ccmp_sig sig_hold 0 100f
-xcmp_ibias ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xramp_ibias ib_ramp ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* sensor and test input
-cdet in 0 200f
-vinj inj_src 0 1.0
-rinj inj_src inj 1k
+.include $ROOT/benches/integrator_fixture.spice
 
 * integrating state
 vreset reset 0 0
@@ -33,26 +10,9 @@ vconnect connect_src 0 {vdd}
 vconnect_fine connect_fine_src 0 {vdd}
 vsample_rst sample_rst 0 0
 vsample_sig sample_sig_src 0 {vdd}
-vramp_run ramp_run 0 0
 rconnect connect_src connect 1k
 rconnect_fine connect_fine_src connect_fine 1k
 rsample_sig sample_sig_src sample_sig 1k
-
-* bootstrap capacitors charged
-* A DC operating point cannot charge a bootstrap capacitor, so each one is held at vdd through an
-* inductor that is open at AC. The node names follow the bootswitch and sample_stage cells.
-vboot_reset boot_reset xint.xreset.bot {vdd}
-lboot_reset boot_reset xint.xreset.top 1e15
-vboot_reset_fine boot_reset_fine xint.xreset_fine.bot {vdd}
-lboot_reset_fine boot_reset_fine xint.xreset_fine.top 1e15
-vboot_connect boot_connect xint.xconnect.bot {vdd}
-lboot_connect boot_connect xint.xconnect.top 1e15
-vboot_connect_fine boot_connect_fine xint.xconnect_fine.bot {vdd}
-lboot_connect_fine boot_connect_fine xint.xconnect_fine.top 1e15
-vboot_sw_rst boot_sw_rst xsample.xsw_rst.bot {vdd}
-lboot_sw_rst boot_sw_rst xsample.xsw_rst.top 1e15
-vboot_sw_sig boot_sw_sig xsample.xsw_sig.bot {vdd}
-lboot_sw_sig boot_sw_sig xsample.xsw_sig.top 1e15
 
 * operating point fixture
 * The inductor closes the loop at DC only, so the operating point lands at out = vout

@@ -36,7 +36,7 @@ rstep inj_source inj 50
 vstep inj_source 0 pwl(0 0 1u 1.0)
 xintegrator in inj out vcm vrst ib_int reset reset_fine connect connect_fine clear vdd vss integrator
 xsample out ramp rst_hold sig_hold sample_rst sample_sig ramp_run vdd vss sample_stage
-xramp ramp precharge ramp_run trim4 trim3 trim2 trim1 trim0 ib_ramp vdd vss ramp
+xramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ib_ramp vdd vss ramp
 xcomparator sig_hold rst_hold comp ib_cmp vdd vss comparator
 ccomp comp vss 5f
 

@@ -8,7 +8,7 @@
 xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
 xintegrator in inj out vcm vrst ib_int reset_a reset_fine_a connect_a connect_fine_a clear_a vdd vss integrator
 xsample out ramp rst_hold sig_hold sample_rst_a sample_sig_a ramp_run_a vdd vss sample_stage
-xramp ramp precharge_a ramp_run_a trim4_a trim3_a trim2_a trim1_a trim0_a ib_ramp vdd vss ramp
+xramp ramp precharge_a ramp_run_a trim0_a trim1_a trim2_a trim3_a trim4_a ib_ramp vdd vss ramp
 xcomparator sig_hold rst_hold comp ib_cmp vdd vss comparator
 
 * wire estimates between blocks

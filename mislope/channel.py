@@ -48,11 +48,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4g} {value:.6g}" for time, value in points) + ")"
 
 
-def level(start, stop, vdd, edge=100e-12, high=True):
-    """A logic pulse from start to stop with real edges."""
-    low_value, high_value = (0.0, vdd) if high else (vdd, 0.0)
-    return pwl([(0, low_value), (start, low_value), (start + edge, high_value),
-                (stop, high_value), (stop + edge, low_value)])
+def level(start, stop, vdd, edge=100e-12):
+    """A logic pulse from start to stop with real edges; no stop holds it high."""
+    points = [(0, 0.0), (start, 0.0), (start + edge, vdd)]
+    if stop is not None:
+        points += [(stop, vdd), (stop + edge, 0.0)]
+    return pwl(points)
 
 
 def stimulus(vdd, word, test_step):
@@ -71,13 +72,13 @@ def stimulus(vdd, word, test_step):
         "* clock and control through 50 ohm with 100 ps edges",
         f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} {CLOCK_PERIOD:.4g})",
         "rclock clk_source clk 50",
-        f"vrst rst_source 0 {level(RESET_END, 1.0, vdd)}",
+        f"vrst rst_source 0 {level(RESET_END, None, vdd)}",
         "rrst rst_source rst_n 50",
         f"vframe frame_source 0 {level(FRAME_START, FRAME_START + 40e-9, vdd)}",
         "rframe frame_source frame 50",
         f"vgate gate_source 0 {level(*GATE, vdd)}",
         "rgate gate_source gate 50",
-        f"vconvert convert_source 0 {level(GATE[0] - 50e-9, 1.0, vdd)}",
+        f"vconvert convert_source 0 {level(GATE[0] - 50e-9, None, vdd)}",
         "rconvert convert_source convert 50",
         f"vtrim_load trim_load_source 0 {level(*TRIM_LOAD, vdd)}",
         "rtrim_load trim_load_source trim_load 50",
@@ -105,6 +106,7 @@ def stimulus(vdd, word, test_step):
 def deck(header, netlist, vdd, word, test_step):
     top = TOP.read_text().replace("$ROOT", str(ROOT))
     code_ports = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    saved = " ".join(f"v(code{bit})" for bit in range(7, -1, -1)) + " v(underflow) v(ready) i(vsupply)"
     measures = "\n".join(
         f"meas tran bit{bit} find v(code{bit}) at={STOP - 20e-9:.4g}" for bit in range(7, -1, -1))
     return f"""mislope channel conversion
@@ -118,7 +120,8 @@ xchannel in inj iref clk rst_n frame gate convert trim_load
 .control
 set num_threads=1
 option klu
-tran 0.1n {STOP:.4g}
+save {saved}
+tran 1n {STOP:.4g}
 {measures}
 meas tran underflow_level find v(underflow) at={STOP - 20e-9:.4g}
 meas tran ready_level find v(ready) at={STOP - 20e-9:.4g}

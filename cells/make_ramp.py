@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Write the ramp cell netlist with one instance per matched unit.
+
+Usage: make_ramp.py OUTPUT [MIM_SIDE_UM]
+"""
+import sys
+
+UNIT = "w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+CASC = "w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+NSTACK = "w=2.5 l=18 ad=0.725 as=0.725 pd=5.58 ps=5.58"
+NCASC = "w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58"
+INV_N = "w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"
+INV_P = "w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26"
+REF_UNITS = 121
+BASE_UNITS = 117
+REF_CASC = 10
+DAC_CASC = 11
+C_SIDE = float(sys.argv[2]) if len(sys.argv) > 2 else 20.6
+
+out = []
+emit = out.append
+
+emit("* ramp generator")
+emit("* Written by cells/make_ramp.py; edit the script and run make cells.")
+emit("")
+emit(".subckt ramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ibias vdd vss")
+emit("")
+
+emit("* input inverters")
+emit(f"xprn  pre_b precharge vss vss sky130_fd_pr__nfet_01v8 {INV_N}")
+emit(f"xprp  pre_b precharge vdd vdd sky130_fd_pr__pfet_01v8 {INV_P}")
+emit(f"xrun1n run_b ramp_run vss vss sky130_fd_pr__nfet_01v8 {INV_N}")
+emit(f"xrun1p run_b ramp_run vdd vdd sky130_fd_pr__pfet_01v8 {INV_P}")
+emit(f"xrun2n run run_b vss vss sky130_fd_pr__nfet_01v8 {INV_N}")
+emit(f"xrun2p run run_b vdd vdd sky130_fd_pr__pfet_01v8 {INV_P}")
+for bit in range(5):
+    emit(f"xtr{bit}n trim_b{bit} trim{bit} vss vss sky130_fd_pr__nfet_01v8 {INV_N}")
+    emit(f"xtr{bit}p trim_b{bit} trim{bit} vdd vdd sky130_fd_pr__pfet_01v8 {INV_P}")
+emit("")
+
+emit("* reference diode, 121 units")
+emit("* The cascodes are wide and short, so the unit gate line biases them too")
+emit("* and still leaves the units about 0.15 V of drain-source voltage.")
+for index in range(REF_UNITS):
+    note = "  $ long unit, 8.3 nA, sigma 2.5%" if index == 0 else ""
+    emit(f"xref{index} xref ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT}{note}")
+for index in range(REF_CASC):
+    emit(f"xrefc{index} ibias ibias xref vdd sky130_fd_pr__pfet_01v8 {CASC}")
+emit("")
+
+emit("* base units, always on")
+for index in range(BASE_UNITS):
+    emit(f"xbase{index} xdac ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT}")
+emit("")
+
+emit("* binary trim units")
+for bit in range(5):
+    for index in range(1 << bit):
+        emit(f"xtrim{bit}_{index} xt{bit} ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT}")
+    note = "  $ static select, nA only" if bit == 0 else ""
+    emit(f"xsel{bit} xdac trim_b{bit} xt{bit} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42{note}")
+emit("")
+
+emit("* dac cascode, scaled to 133 units")
+for index in range(DAC_CASC):
+    emit(f"xdacc{index} idac ibias xdac vdd sky130_fd_pr__pfet_01v8 {CASC}")
+emit("")
+
+emit("* nmos turnaround, 1:1")
+emit("* Each mirror device is two sections in series (36 um long), because in strong")
+emit("* inversion the current mismatch only falls with length.")
+emit(f"xnda nda idac vss vss sky130_fd_pr__nfet_01v8 {NSTACK}  $ 0.13% per side")
+emit(f"xndb ndb idac nda vss sky130_fd_pr__nfet_01v8 {NSTACK}")
+emit(f"xndc idac idac ndb vss sky130_fd_pr__nfet_01v8 {NCASC}  $ weak inversion, self-cascode")
+emit(f"xnsa nsa idac vss vss sky130_fd_pr__nfet_01v8 {NSTACK}")
+emit(f"xnsb nsb idac nsa vss sky130_fd_pr__nfet_01v8 {NSTACK}")
+emit(f"xnsc sink idac nsb vss sky130_fd_pr__nfet_01v8 {NCASC}  $ small drain, see below")
+emit("")
+
+emit("* run and dump steering")
+emit("* The sink current flows to vdd while the ramp is stopped, so the mirror has")
+emit("* settled when ramp_run rises. The steering devices are long to hold the sink")
+emit("* node below the ramp over its whole swing at ff_hot, because a moving sink")
+emit("* node takes its own capacitance current out of the ramp current.")
+emit("xsteer ramp run sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42")
+emit("xdump vdd run_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42")
+emit("")
+
+emit("* precharge switch")
+emit("xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=0.5 for low leakage when off")
+emit("")
+
+emit("* ramp capacitor, four sections of 0.95 pF")
+emit("* Sized for 0.235 V/us at sig_hold at word 16 and tt, with 1.5 pF c_sig and the")
+emit("* comparator's input on sig_hold. The bottom plate is on vss, so its parasitic is not added.")
+for index in range(4):
+    emit(f"xcr{index} ramp vss sky130_fd_pr__cap_mim_m3_1 w={C_SIDE} l={C_SIDE}")
+emit("cwire ramp vss 10f  $ wire estimate")
+emit("")
+emit(".ends ramp")
+
+with open(sys.argv[1], "w") as handle:
+    handle.write("\n".join(out) + "\n")
