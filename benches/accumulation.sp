@@ -21,8 +21,9 @@ set num_threads=1
 option klu
 save v(xchannel.sig_hold) v(xchannel.rst_hold) v(xchannel.out)
 tran 0.2n 19.9u
-meas tran held_one find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=860n
-meas tran held_sixteen find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=19.86u
+let held = v(xchannel.sig_hold) - v(xchannel.rst_hold)
+meas tran held_one find held at=860n
+meas tran held_sixteen find held at=19.86u
 let error = 100*abs(held_sixteen/held_one - 1)
 echo "held_one_v = $&held_one"
 echo "held_sixteen_v = $&held_sixteen"

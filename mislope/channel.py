@@ -19,14 +19,26 @@ CLOCK_PERIOD = 10e-9
 RESET_END = 55e-9
 TRIM_LOAD = (70e-9, 90e-9)
 FRAME_START = 120e-9
-GATE = (500e-9, 800e-9)
-PULSE_START = 600e-9
 PULSE_WIDTH = 20e-9
 PULSE_EDGE = 1e-9
-STOP = 3.6e-6
+CONVERSION_TIME = 2.8e-6
 
 PACKET = 235e-15
 STEP_VOLTS = 1.0
+
+
+class Timing:
+    """Gate and packet times; an early packet moves the gate past the reset sample."""
+
+    def __init__(self, early_packet=False):
+        if early_packet:
+            self.gate = (900e-9, 1200e-9)
+            self.early_pulse = 700e-9
+        else:
+            self.gate = (500e-9, 800e-9)
+            self.early_pulse = None
+        self.pulse = self.gate[0] + 100e-9
+        self.stop = self.gate[1] + CONVERSION_TIME
 
 
 def trim_word(process):
@@ -56,8 +68,17 @@ def level(start, stop, vdd, edge=100e-12):
     return pwl(points)
 
 
-def stimulus(vdd, word, test_step):
+def packet_source(name, start, charge):
+    """A detector current pulse out of `in` that carries the given charge."""
+    current = charge / PULSE_WIDTH
+    return f"{name} in vss " + pwl([
+        (0, 0), (start, 0), (start + PULSE_EDGE, current),
+        (start + PULSE_WIDTH, current), (start + PULSE_WIDTH + PULSE_EDGE, 0)])
+
+
+def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
     """Bench sources: supply, reference, clock, control, trim load and the charge."""
+    timing = timing or Timing()
     half = CLOCK_PERIOD / 2
     lines = [
         "* supply and reference",
@@ -76,9 +97,9 @@ def stimulus(vdd, word, test_step):
         "rrst rst_source rst_n 50",
         f"vframe frame_source 0 {level(FRAME_START, FRAME_START + 40e-9, vdd)}",
         "rframe frame_source frame 50",
-        f"vgate gate_source 0 {level(*GATE, vdd)}",
+        f"vgate gate_source 0 {level(*timing.gate, vdd)}",
         "rgate gate_source gate 50",
-        f"vconvert convert_source 0 {level(GATE[0] - 50e-9, None, vdd)}",
+        f"vconvert convert_source 0 {level(timing.gate[0] - 50e-9, None, vdd)}",
         "rconvert convert_source convert 50",
         f"vtrim_load trim_load_source 0 {level(*TRIM_LOAD, vdd)}",
         "rtrim_load trim_load_source trim_load 50",
@@ -92,23 +113,25 @@ def stimulus(vdd, word, test_step):
               "cdetector in vss 200f"]
     if test_step:
         lines.append("idetector in vss 0")
-        lines.append(f"vstep step_source 0 {pwl([(0, STEP_VOLTS), (PULSE_START, STEP_VOLTS), (PULSE_START + PULSE_EDGE, 0.0)])}")
+        lines.append("vstep step_source 0 " + pwl(
+            [(0, STEP_VOLTS), (timing.pulse, STEP_VOLTS), (timing.pulse + PULSE_EDGE, 0.0)]))
     else:
-        current = PACKET / (PULSE_WIDTH)
-        lines.append("idetector in vss " + pwl([
-            (0, 0), (PULSE_START, 0), (PULSE_START + PULSE_EDGE, current),
-            (PULSE_START + PULSE_WIDTH, current), (PULSE_START + PULSE_WIDTH + PULSE_EDGE, 0)]))
+        lines.append(packet_source("idetector", timing.pulse, charge))
         lines.append(f"vstep step_source 0 {STEP_VOLTS}")
+    if timing.early_pulse is not None:
+        lines.append("* packet between the reset sample and the first gate, which must not count")
+        lines.append(packet_source("iearly", timing.early_pulse, PACKET))
     lines.append("rstep step_source inj 50")
     return "\n".join(lines)
 
 
-def deck(header, netlist, vdd, word, test_step):
+def deck(header, netlist, vdd, word, test_step, charge, timing):
     top = TOP.read_text().replace("$ROOT", str(ROOT))
+    stop = timing.stop
     code_ports = " ".join(f"code{bit}" for bit in range(7, -1, -1))
     saved = " ".join(f"v(code{bit})" for bit in range(7, -1, -1)) + " v(underflow) v(ready) i(vsupply)"
     measures = "\n".join(
-        f"meas tran bit{bit} find v(code{bit}) at={STOP - 20e-9:.4g}" for bit in range(7, -1, -1))
+        f"meas tran bit{bit} find v(code{bit}) at={stop - 20e-9:.4g}" for bit in range(7, -1, -1))
     return f"""mislope channel conversion
 .include {header}
 .include {netlist}
@@ -116,16 +139,16 @@ def deck(header, netlist, vdd, word, test_step):
 xchannel in inj iref clk rst_n frame gate convert trim_load
 + trim_data4 trim_data3 trim_data2 trim_data1 trim_data0
 + {code_ports} underflow ready vdd vss mislope
-{stimulus(vdd, word, test_step)}
+{stimulus(vdd, word, test_step, charge, timing)}
 .control
 set num_threads=1
 option klu
 save {saved}
-tran 1n {STOP:.4g}
+tran 1n {stop:.4g}
 {measures}
-meas tran underflow_level find v(underflow) at={STOP - 20e-9:.4g}
-meas tran ready_level find v(ready) at={STOP - 20e-9:.4g}
-meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={STOP:.4g}
+meas tran underflow_level find v(underflow) at={stop - 20e-9:.4g}
+meas tran ready_level find v(ready) at={stop - 20e-9:.4g}
+meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={stop:.4g}
 .endc
 .end
 """
@@ -138,13 +161,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
     test_step = os.environ.get("SIGNOFF_TEST_STEP", "0") == "1"
+    charge = float(os.environ.get("SIGNOFF_PACKET_FC", "235")) * 1e-15
+    timing = Timing(early_packet=os.environ.get("SIGNOFF_EARLY_PACKET", "0") == "1")
     word = trim_word(process)
-    source = "detector pulse" if not test_step else "1.0 V test step"
+    source = f"{charge * 1e15:g} fC detector pulse" if not test_step else "1.0 V test step"
+    if timing.early_pulse is not None:
+        source += " after a 235 fC packet before the gate"
     print(f"channel: {source}, trim word {word}, vdd {vdd} V", flush=True)
 
     deck_path = workdir / "channel.sp"
     log_path = workdir / "channel.log"
-    deck_path.write_text(deck(header, netlist, vdd, word, test_step))
+    deck_path.write_text(deck(header, netlist, vdd, word, test_step, charge, timing))
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
                             capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)

@@ -69,3 +69,29 @@ def test_trim_table_without_corner_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(channel, "TRIM_TABLE", table)
     with pytest.raises(KeyError):
         channel.trim_word("ss")
+
+
+def test_packet_charge_follows_request():
+    text = channel.stimulus(1.8, 16, test_step=False, charge=14.6875e-15)
+    assert area(source_points(text, "idetector")) == pytest.approx(14.6875e-15, rel=1e-3)
+
+
+def test_zero_charge_gives_no_current():
+    text = channel.stimulus(1.8, 16, test_step=False, charge=0.0)
+    assert area(source_points(text, "idetector")) == 0.0
+
+
+def test_early_packet_lands_before_the_gate():
+    timing = channel.Timing(early_packet=True)
+    text = channel.stimulus(1.8, 16, test_step=False, timing=timing)
+    early = source_points(text, "iearly")
+    gate = source_points(text, "vgate")
+    gate_rise = next(time for time, value in gate if value > 0.9)
+    early_end = max(time for time, value in early if value > 0)
+    assert early_end < gate_rise
+    assert area(early) == pytest.approx(235e-15, rel=1e-3)
+    assert area(source_points(text, "idetector")) == pytest.approx(235e-15, rel=1e-3)
+
+
+def test_normal_frame_has_no_early_packet():
+    assert "iearly" not in channel.stimulus(1.8, 16, test_step=False)

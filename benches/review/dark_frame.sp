@@ -16,8 +16,9 @@ set num_threads=1
 option klu
 save v(xchannel.sig_hold) v(xchannel.rst_hold)
 tran 0.2n 19.9u
-meas tran held_one find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=860n
-meas tran held_sixteen find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=19.86u
+let held = v(xchannel.sig_hold) - v(xchannel.rst_hold)
+meas tran held_one find held at=860n
+meas tran held_sixteen find held at=19.86u
 let per_window = 500*(held_sixteen - held_one)/15
 let held_one_mv = 1000*held_one
 echo "held_one_mv = $&held_one_mv"

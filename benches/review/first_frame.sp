@@ -19,13 +19,15 @@ set num_threads=1
 option klu
 save v(xchannel.sig_hold) v(xchannel.rst_hold)
 tran 0.2n 900n
-meas tran held_low find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=860n
+let held = v(xchannel.sig_hold) - v(xchannel.rst_hold)
+meas tran held_low find held at=860n
 alterparam rst_start=0.9
 reset
 tran 0.2n 900n
-meas tran held_high find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=860n
-let difference_pct = 100*abs(held_high/held_low - 1)
-let held_low_mv = 1000*held_low
+let held = v(xchannel.sig_hold) - v(xchannel.rst_hold)
+meas tran held_high find held at=860n
+let difference_pct = 100*abs(held_high/tran1.held_low - 1)
+let held_low_mv = 1000*tran1.held_low
 let held_high_mv = 1000*held_high
 echo "held_low_mv = $&held_low_mv"
 echo "held_high_mv = $&held_high_mv"

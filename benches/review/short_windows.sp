@@ -20,8 +20,9 @@ set num_threads=1
 option klu
 save v(xchannel.sig_hold) v(xchannel.rst_hold)
 tran 0.2n 8.5u
-meas tran held_one find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=860n
-meas tran held_sixteen find par('v(xchannel.sig_hold)-v(xchannel.rst_hold)') at=8.46u
+let held = v(xchannel.sig_hold) - v(xchannel.rst_hold)
+meas tran held_one find held at=860n
+meas tran held_sixteen find held at=8.46u
 let error = 100*abs(held_sixteen/held_one - 1)
 echo "error_pct = $&error"
 .endc
