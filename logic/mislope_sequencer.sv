@@ -28,13 +28,14 @@ module mislope_sequencer (
     // Step lengths in clock cycles, switching steps included
     localparam int RECHARGE_CYCLES = 2;
     localparam int CLEAR_CYCLES    = 20;
-    localparam int CONNECT_CYCLES  = 15;
+    localparam int CONNECT_CYCLES  = 40;
     localparam int SAMPLE_CYCLES   = 5;
     localparam int MIN_WINDOW      = 15;
     localparam int MIN_SHUTTER     = 10;
     localparam int FINE_DELAY      = 2;
     localparam int HOLD_CYCLES     = 6;
     localparam int SYNC_LATENCY    = 2;
+    localparam int BLANK_CYCLES    = 4;
 
     // Steps at which a window or shutter has finished opening its switches
     localparam int SWITCHED = FINE_DELAY + 1;
@@ -77,8 +78,9 @@ module mislope_sequencer (
     logic       early;
     logic [7:0] code_raw;
 
-    assign crossed  = comp || count_full;
-    assign early    = comp && count <= 9'(SYNC_LATENCY);
+    // Ignore the comparator until it has settled on the pedestal that the ramp start applies
+    assign crossed  = (comp && count >= 9'(BLANK_CYCLES)) || count_full;
+    assign early    = comp && count == 9'(BLANK_CYCLES);
     assign code_raw = count_full ? 8'd255 : 8'(count - 9'(SYNC_LATENCY));
 
     // Next state

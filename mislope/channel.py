@@ -32,10 +32,10 @@ class Timing:
 
     def __init__(self, early_packet=False):
         if early_packet:
-            self.gate = (900e-9, 1200e-9)
-            self.early_pulse = 700e-9
+            self.gate = (1300e-9, 1600e-9)
+            self.early_pulse = 1000e-9
         else:
-            self.gate = (500e-9, 800e-9)
+            self.gate = (900e-9, 1200e-9)
             self.early_pulse = None
         self.pulse = self.gate[0] + 100e-9
         self.stop = self.gate[1] + CONVERSION_TIME

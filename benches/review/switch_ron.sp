@@ -1,4 +1,5 @@
 bootstrapped switch on-resistance
+* Written by benches/review/make_switch_ron.py; edit the script and rerun it.
 
 * supply and switch drive
 vsupply vdd 0 {vdd}
