@@ -7,7 +7,7 @@ LOGIC_SRC   := logic/mislope_cosim.sv logic/mislope_logic.sv logic/mislope_seque
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 
-.PHONY: all logic cells test signoff check clean
+.PHONY: all logic cells test signoff check review clean
 
 all: logic
 
@@ -47,3 +47,7 @@ cells: cells/ramp.spice
 
 cells/ramp.spice: cells/make_ramp.py
 	python3 cells/make_ramp.py $@
+
+# Review runs of the design review, recorded in doc/review_results.md
+review: logic
+	python3 -m mislope.review

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the ramp cell netlist with one instance per matched unit.
+"""Write the ramp cell netlist, one instance per group of matched units.
 
 Usage: make_ramp.py OUTPUT [MIM_SIDE_UM]
 """
@@ -19,6 +19,16 @@ C_SIDE = float(sys.argv[2]) if len(sys.argv) > 2 else 20.6
 
 out = []
 emit = out.append
+
+
+def units(count):
+    """Multiplier of a group of identical units.
+
+    The kit scales a device's mismatch by 1/sqrt(mult), so m and mult together give one draw per
+    group with the sigma of the group's sum, which is what a binary-weighted DAC needs.
+    """
+    return f"m={count} mult={count}"
+
 
 emit("* ramp generator")
 emit("* Written by cells/make_ramp.py; edit the script and run make cells.")
@@ -41,29 +51,23 @@ emit("")
 emit("* reference diode, 121 units")
 emit("* The cascodes are wide and short, so the unit gate line biases them too")
 emit("* and still leaves the units about 0.15 V of drain-source voltage.")
-for index in range(REF_UNITS):
-    note = "  $ long unit, 8.3 nA, sigma 2.5%" if index == 0 else ""
-    emit(f"xref{index} xref ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT}{note}")
-for index in range(REF_CASC):
-    emit(f"xrefc{index} ibias ibias xref vdd sky130_fd_pr__pfet_01v8 {CASC}")
+emit(f"xref xref ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT} {units(REF_UNITS)}  $ long unit, 8.3 nA, sigma 2.5%")
+emit(f"xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 {CASC} {units(REF_CASC)}")
 emit("")
 
 emit("* base units, always on")
-for index in range(BASE_UNITS):
-    emit(f"xbase{index} xdac ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT}")
+emit(f"xbase xdac ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT} {units(BASE_UNITS)}")
 emit("")
 
 emit("* binary trim units")
 for bit in range(5):
-    for index in range(1 << bit):
-        emit(f"xtrim{bit}_{index} xt{bit} ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT}")
+    emit(f"xtrim{bit} xt{bit} ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT} {units(1 << bit)}")
     note = "  $ static select, nA only" if bit == 0 else ""
     emit(f"xsel{bit} xdac trim_b{bit} xt{bit} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42{note}")
 emit("")
 
 emit("* dac cascode, scaled to 133 units")
-for index in range(DAC_CASC):
-    emit(f"xdacc{index} idac ibias xdac vdd sky130_fd_pr__pfet_01v8 {CASC}")
+emit(f"xdacc idac ibias xdac vdd sky130_fd_pr__pfet_01v8 {CASC} {units(DAC_CASC)}")
 emit("")
 
 emit("* nmos turnaround, 1:1")

@@ -6,8 +6,10 @@ mislope dark frame injection per window
 
 vframe frame_source 0 pwl(0 0 120n 0 120.1n {vdd} 160n {vdd} 160.1n 0 4.7u 0 4.7001u {vdd} 4.74u {vdd} 4.7401u 0)
 rframe frame_source frame 50
-vgate gate_source 0 pulse(0 {vdd} 500n 100p 100p 300n 1u)
-rgate gate_source gate 50
+* one window in frame A, sixteen 1 us apart in frame B
+vgate_a gate_a 0 pwl(0 0 1.5u 0 1.5001u {vdd} 1.8u {vdd} 1.8001u 0)
+vgate_b gate_b gate_a pulse(0 {vdd} 5.5u 100p 100p 300n 1u 16)
+rgate gate_b gate 50
 vconvert convert_source 0 pwl(0 {vdd} 4.6u {vdd} 4.6001u 0 20u 0 20.0001u {vdd})
 rconvert convert_source convert 50
 

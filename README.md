@@ -1,0 +1,105 @@
+# Mislope
+
+Mislope is one charge-integrating channel for the readout chip of a hybrid X-ray pixel detector that
+images single bunches at pulsed sources. A charge packet from the sensor is integrated on a switched
+500 fF feedback capacitor, so one frame can collect charge from several gated windows. The output is
+sampled after reset and after the last window, and a single-slope converter turns the difference into
+an 8-bit code. The full-scale packet is 235 fC, which reads code 200. The channel is built at
+transistor level in SKY130 from nfet_01v8, pfet_01v8 and cap_mim_m3_1, for 1.62 to 1.98 V and -30 to
+85 C. The control logic and the counter are SystemVerilog and run inside the same ngspice transient
+through d_cosim and Verilator.
+
+```
+            cdet 200 fF (bench)
+ in  ──────┬──────────┬──────────────┐                     sample_stage
+           │ cinj     │  cf 500 fF   │  out     ┌─ sample_sig ─ sig_hold ─┬─ c_sig ─ ramp ◄── ramp (PMOS DAC, NMOS sink, c_ramp) ◄── trim[4:0]
+ inj ──────┤ 235 fF   ├─┤├─ connect ─┼────────► ┤                         │
+           │          │              │          └─ sample_rst ─ rst_hold ─┼─ c_rst ─ vss
+           │  reset (in to out)       │                                    │
+           └──── OTA (class AB, FVF) ─┘                               comparator ──► comp ──► logic ──► code[7:0]
+ vcm ──► OTA +      vrst ──► clear (cf top plate)
+ iref 5 uA ──► bias ──► vcm, vrst, bias currents of the integrator, ramp and comparator
+```
+
+## How it works
+
+The sensor delivers electrons, so the integrator output rises by Q/C_F (0.47 V for 235 fC) from its
+reset level near 0.2 V. The OTA is a single-stage current-mirror OTA with NMOS inputs whose sources
+are driven by flipped voltage followers from the opposite input, after Koerner, Tate and Gruner, "An
+Accumulating Pixel Array Detector for Single-Bunch Synchrotron Experiments" (IEEE Transactions on
+Nuclear Science, 2009), Section II. A large input step turns one side fully on, so the slew current is
+set by the step rather than by the quiescent current. Every switch that must pass levels between 0.2
+and 0.95 V at 1.62 V and -30 C is a bootstrapped NMOS with a matched dummy.
+
+Between windows the feedback capacitor is disconnected and holds its charge while the OTA sits in
+unity-gain reset. At the end of the last window c_sig holds, and the ramp block discharges the bottom
+plate of c_sig with a constant current, so sig_hold falls onto rst_hold and the comparator always
+decides near 0.2 V. A capacitor in the sample stage lowers rst_hold by about 10 mV when the ramp
+starts, so that zero charge reads a few codes above 0. The ramp current comes from a 5-bit
+binary-weighted PMOS DAC (steps of about 0.75%), which is the trim.
+
+| Step | Cycles at 100 MHz | Integrator | Sample stage | Ramp |
+|---|---|---|---|---|
+| recharge | 2 | every bootstrapped switch off, clear on | both hold | precharged |
+| clear | 20 | reset and clear on | c_sig and c_rst track | precharged |
+| connect | 40 | reset off in two steps, clear off, then connect on | both track | precharged |
+| reset sample | 5 | integrating | c_rst holds at the end | precharged |
+| window | 15 or more, while `gate` is high | integrating | c_sig tracks | precharged |
+| shutter | 10 or more, between windows | connect off in two steps, then reset on | c_sig tracks | precharged |
+| hold | 6, when `gate` falls with `convert` high | connect off, then reset and clear on | c_sig holds | precharge opens |
+| conversion | up to 257 | reset and clear on | both hold | runs down until the crossing |
+
+A gate that is low when the reset sample ends puts the channel into a shutter, so charge that
+arrives before the first gate is discarded. The code counts clock periods from the ramp start to the
+comparator edge, less the two cycles of the synchroniser. The comparator is ignored for the first
+four cycles of the ramp, while it settles on the pedestal, and a comparator already high at the end
+of that time returns code 0 with the underflow flag.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| in | analog | sensor input, negative charge |
+| inj | analog | test input through the 235 fF injection capacitor; a 1.0 V to 0 V step injects 235 fC |
+| iref | analog | 5 uA reference current into the channel |
+| clk | input | 100 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| frame | input | starts a frame |
+| gate | input | integrate while high |
+| convert | input | convert when the next gate falls |
+| trim_load, trim_data[4:0] | input | load the trim word (reset value 16) |
+| code[7:0] | output | conversion result |
+| underflow | output | the comparator had switched before the ramp left the pedestal |
+| ready | output | code is valid |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Results
+
+RESULTS_TABLE
+
+## Using the project
+
+The project needs the sign-off command `signoff`, which judges every row of the specification from
+the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in `signoff/pending`, with its reason.
+
+| Command | What it does |
+|---|---|
+| `make check` | builds the logic library, runs `signoff run` on every configuration in `signoff/` and the unit tests. This is the test command of CI. |
+| `make review` | runs the review benches of `doc/design_review.rst` at every corner and writes `doc/review_results.md` |
+| `signoff sim signoff/mislope.toml BENCH --corner tt` | runs one bench at one corner while designing |
+| `make cells` | regenerates the ramp cell from `cells/make_ramp.py` |
+
+You need ngspice 45 with d_cosim, Verilator, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and the
+packages in `requirements.txt`. `.ci/run` installs what is missing and runs `make check`.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per block: integrator, bootswitch, sample_stage, ramp, comparator, bias |
+| `channel/` | the channel top level, with the logic in d_cosim |
+| `logic/` | SystemVerilog sequencer, counter and synchronisers |
+| `benches/` | ngspice testbenches, one per row group, and the review runs in `benches/review/` |
+| `mislope/` | the channel bench driver and the measurement code behind the benches |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
