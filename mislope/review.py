@@ -12,6 +12,7 @@ RESULTS = ROOT / "doc" / "review_results.md"
 # Bench and the corners that its finding names
 RUNS = [
     ("switch_ron", ["tt", "ss_cold", "ss_hot", "ff_hot"]),
+    ("boot_recharge", ["ss_cold", "ff_hot"]),
     ("comparator_cm", ["tt", "ss_cold", "ss_hot", "ff_hot"]),
     ("first_frame", ["tt", "ss_cold"]),
     ("dark_frame", ["tt", "ss_cold", "ss_hot", "ff_hot"]),

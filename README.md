@@ -75,7 +75,33 @@ of that time returns code 0 with the underflow flag.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet), from the run
+`signoff run signoff/mislope.toml` of 2026-12-20 on commit e03ce3b, and are copied
+from its `spec/values.csv`. Trim rows ran at word 16, because no recorded trim word exists yet.
+Rows marked open are listed in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| settling, 235 fC, error at 120 ns | 1 mV max | 0.14 | 0.47 | 0.64 | 0.30 | met |
+| settling stretch, error at 100 ns | 250 uV max | 247 | 1674 | 2186 | 167 | stretch, missed at ss |
+| phase margin while integrating, 0.2 / 0.7 V | 55 deg min | 91.5 / 90.5 | 91.4 / 91.1 | 93.6 / 92.4 | 92.5 / 90.1 | met |
+| reset-loop phase margin, worst state | 45 deg min | 56.0 | 59.7 | 59.9 | 53.3 | met |
+| accumulation, 16 x 14.7 fC against 235 fC | 2% max | 1.50 | 2.28 | 2.00 | 1.39 | open |
+| accumulation over 8 mismatch samples | 2% max | 0.98 to 1.73 | | | | met |
+| noise of one window (estimate from .noise plus kT/C) | 600 e- max | 916 | | | | open |
+| start-up of the bias outputs | 5 us max | 7.2 | 13.2 | 12.0 | 6.9 | open |
+| test step at word 16 | 5% max | 0.5 | | | | met |
+| 235 fC at word 16 (error before trim) | 10% max | 0.5 | 7.0 | 2.0 | 3.0 | met |
+| 235 fC at 27 C and 1.8 V | 3 codes max | 1 | | 0 | 3 | met at word 16 |
+| 235 fC over supply and temperature | 4% max | 0.5 | 7.0 | 2.0 | 3.0 | open |
+| 235 fC over 5 mismatch samples | 3 codes max | 2 to 5 | | | | open |
+| power over one frame | 160 uW max | 135.4 | | | | met |
+| zero charge reads above code 0 | 1 code min | 7 | 9 | 8 | 6 | met |
+| zero charge over 5 mismatch samples | 1 code min | 6 to 7 | | | | met |
+| packet before the first gate is dropped | 5% max | 0.5 | | | | met |
+
+The model's rows (DNL, INL, error before trim, agreement with the transistors), the logic bench and
+the logic flow are not built yet and are listed as open.
 
 ## Using the project
 

@@ -99,3 +99,19 @@ small-signal fixtures.
 uncharged, so at ss_cold the connect switch gate sat at 1.41 V and the loop gave -4 degrees. The
 small-signal fixture holds each bootstrap capacitor at vdd through an inductor that is open at AC.
 Holding exactly vdd is slightly optimistic against the charge-shared value.
+
+**Zero charge read code 0 with underflow at tt.** The output still settled from vcm to vrst when c_rst
+held: with both hold capacitors on the output the loop time constant is about 29 ns, not the 10 ns the
+plan assumed, and the 15-cycle connect step left 2 to 3 mV of tail. That tail, taken out of the
+10 mV pedestal, left the comparator switched when the ramp started. The connect step is now 40
+cycles, and the comparator is ignored for the first four cycles of the ramp while it settles on the
+pedestal. Zero charge now reads code 6 to 9 over the corners.
+
+**Frame A of the accumulation bench integrated nothing.** Its gate fell just after the reset sample
+ended, so the sequencer ran a minimum window before the packet arrived and converted zero charge. Frame
+A now has its own gate after the reset sample.
+
+**A whole-channel transient took 8.5 minutes of CPU.** The ramp was written as 300 separate long
+devices, and every run saved every node. The matched units are now grouped with `m` and `mult`
+together (the kit scales mismatch by 1/sqrt(mult), so each group draws once with the sigma of its
+sum), and the benches save only what they measure. A channel run now takes about 45 s at tt.
