@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and read only the
 requirements, the plan, the locked limits and the tool notes. Each finding below is a case that fails
 on the plan as first written, with the fix taken and the run that covers it. A second reading of the
-fixed plan added the cases R1 to R5. Results name the run that produced them and say whether they
-come from the schematic or the model.
+fixed plan added the cases R1 to R5. Every result comes from the schematic. Rows named in a result
+are from the run that the README's results table names, and review benches from
+``doc/review_results.md``.
 
 Findings
 --------
@@ -27,21 +28,21 @@ Findings
      - The ramp runs down on the bottom plate of c_sig, so every decision is taken near the reset
        level of 0.2 V.
      - ``comparator_cm`` at ss_cold and ss_hot; ``channel`` at both ss corners
-     - RESULT_F1
+     - Holds. Decisions at 0.2 V switch in 15.0 ns at ss_cold and 16.6 ns at ss_hot, and the pair still switches up to 0.60 V at ss_cold (``comparator_cm``). Both ss corners convert 235 fC within 7% untrimmed (``convert_corners``).
    * - F2
      - At ss_cold both ends of a plain reset switch sit at vcm, about 0.95 V, where neither an NMOS
        nor a PMOS conducts. The reset loop rings and clear never settles.
      - serious
      - Bootstrapped NMOS reset switch, vcm lowered to VGS + 0.15 V.
      - ``switch_ron`` at every corner; ``reset_loop`` at ss_cold
-     - RESULT_F2
+     - Holds. Reset switch 0.59 kOhm at ss_cold over 0.7 to 0.95 V (``switch_ron``); reset-loop margin 59.7 degrees at ss_cold.
    * - F3
      - Connect and sample transmission gates do not conduct from 0.6 to 0.8 V at ss_cold, and a wide
        connect NMOS carries 2 to 12 fC of level-dependent channel charge.
      - serious
      - Connect, sample_rst and sample_sig use the same bootstrapped switch cell with a matched dummy.
      - ``switch_ron``; ``loop`` at 0.7 V at ss_cold
-     - RESULT_F3
+     - Holds. Connect 0.28 kOhm and sample 1.22 kOhm at ss_cold over 0.2 to 0.8 V (``switch_ron``); loop margin 91.1 degrees at 0.7 V at ss_cold.
    * - F4
      - At ff_hot signal-dependent injection of 0.13 to 1.4 fC per window puts sixteen windows 0.8 to
        9% away from one.
@@ -49,21 +50,21 @@ Findings
      - Bootstrapped switches with dummies, reset and connect opened in two steps (main device, then a
        minimum device two cycles later).
      - ``dark_frame`` at every corner; ``accumulation`` and ``accumulation_mismatch``
-     - RESULT_F4
+     - Open. Each empty window adds 0.40 to 0.60 fC (``dark_frame``), four to six times the budget, because the dummy gate swings to vdd only. ``accumulation`` gives 1.39 to 2.28%, missed at ss_cold and ss_hot; ``accumulation_mismatch`` 0.98 to 1.73% at tt.
    * - F5
      - With both sample switches open and reset on, the OTA output carries about 0.57 pF, the
        crossover moves near 100 MHz and the reset loop keeps 1 to 13 degrees.
      - serious
      - From hold on, clear is closed together with reset, adding cf to the loop node.
      - ``reset_loop`` (worst of clear, shutter and conversion states) at every corner
-     - RESULT_F5
+     - Holds. Worst state is conversion, 53.3 degrees at ff_hot and 56.0 at tt (``reset_loop``).
    * - F6
      - On the first frame c_rst holds whatever the operating point left, and the reset sample is
        kicked by up to 0.3 V.
      - serious
      - c_rst tracks the output together with c_sig from the start of clear.
      - ``first_frame`` with rst_hold started at 0 V and at vcm
-     - RESULT_F6
+     - Holds. 235 fC held 471.56 and 471.55 mV at tt for the two starting levels (0.0014%), 0.0016% at ss_cold (``first_frame``).
    * - F7
      - A dark channel with -1 mV comparator offset has already switched when the ramp starts, and a
        stop on the edge never comes.
@@ -71,27 +72,27 @@ Findings
      - Pedestal of about 10 mV at the ramp start, and an underflow flag when the comparator is
        already high.
      - zero-charge channel conversion; logic bench case (not built yet)
-     - RESULT_F7
+     - Holds on the transistors: zero charge reads codes 6 to 9 over the corners and 6 to 7 over five mismatch samples (``dark_code``, ``dark_code_mismatch``). The logic bench case is not built yet.
    * - F8
      - Gates of 60 ns with 2-cycle gaps at ss_hot leave 4 to 6% of the charge behind.
      - serious
      - Minimum window of 15 cycles and minimum shutter of 10 cycles in the sequencer.
      - ``short_windows`` at ss_hot
-     - RESULT_F8
+     - Open. Sixteen 15-cycle windows with 10-cycle gaps land 15.1% away from one window at ss_hot (``short_windows``). After each reconnect the output settles with a time constant near 30 ns, not the 10 ns the plan assumed, so a 15-cycle window ends before the charge has moved onto cf.
    * - F9
      - The test step carries the absolute MIM value (12%), and the comparator gate attenuates the ramp
        by 15 to 25%, so the corners cannot be trimmed back.
      - serious
      - The corners convert the exact detector charge; the test step is converted at typical only.
      - ``convert_typical`` and ``convert_corners``
-     - RESULT_F9
+     - Holds. Test step at tt 0.5%; detector charge at word 16 within 0.5 to 7% over the corners.
    * - F10
      - With a mirror ratio of 2 the OTA noise factor is about 6.5 gamma and one window reads about
        600 e-.
      - serious
      - Mirror ratio 1, input devices at about 9 uA each.
      - ``noise`` with each sample's share printed
-     - RESULT_F10
+     - Open. 916 e- at tt against 600 e-; the OTA noise factor is 33 for the reset sample and 22 for the signal sample, against the planned 2.3 (``noise``).
 
 Second reading
 --------------
@@ -109,23 +110,23 @@ Second reading
        could never apply its recorded word.
      - The logic has a trim data input and a load strobe, and its trim outputs drive the ramp. The
        channel bench loads the word through them.
-     - RESULT_R1
+     - Fixed. Every channel run loads its word through trim_load and trim_data. The logic bench check of load and reset value is not built yet.
    * - R2
      - A bootstrap capacitor recharges only while its switch is off, and reset and both sample
        switches stay on from power-up and through long idle times.
      - Every frame starts with a two-cycle recharge step in which all bootstrapped switches are off.
        Window and shutter on-times are limited in the datasheet.
-     - RESULT_R2
+     - Fixed in the sequencer. A switch held on through a 100 ns supply ramp recharges to 1.62 V at ss_cold and 1.98 V at ff_hot in the one 10 ns off cycle, and its resistance then equals the steady value (``boot_recharge``). A maximum window and shutter on-time is not stated yet (datasheet not written).
    * - R3
      - Trimming with the test step puts cinj's absolute error (up to 12%) into the trim word.
      - The trim procedure must model the injected charge as the corner's cinj times 1.0 V and search
        for the code that this charge should read.
-     - RESULT_R3
+     - Not built yet. The rule is part of the trim item on the pending list.
    * - R4
      - Charge arriving between the reset sample and the first gate was integrated.
      - The sequencer enters a shutter when gate is low at the end of the reset sample.
-     - RESULT_R4
+     - Fixed. A 235 fC packet before the first gate leaves the gated 235 fC at 0.5% from code 200 (``charge_before_gate``, tt).
    * - R5
      - No block produced the 10 mV pedestal.
      - The pedestal is a named capacitor in the sample stage, stepped by ramp_run.
-     - RESULT_R5
+     - Fixed. xc_ped (9 fF) in the sample stage; zero charge reads codes 6 to 9 (``dark_code``).

@@ -1,51 +1,87 @@
-"""Run the review benches of the design review and record what they print."""
+"""Run the review benches of the design review and record their figures."""
 
 import datetime
 import pathlib
+import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mislope.toml"
 RESULTS = ROOT / "doc" / "review_results.md"
+RUN_FOLDER = ROOT / "build" / "signoff" / "mislope.sim.{bench}" / "spec" / "{bench}" / "{corner}"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# Bench and the corners that its finding names
+# Bench, the corners that its finding names, and the figures recorded
 RUNS = [
-    ("switch_ron", ["tt", "ss_cold", "ss_hot", "ff_hot"]),
-    ("boot_recharge", ["ss_cold", "ff_hot"]),
-    ("comparator_cm", ["tt", "ss_cold", "ss_hot", "ff_hot"]),
-    ("first_frame", ["tt", "ss_cold"]),
-    ("dark_frame", ["tt", "ss_cold", "ss_hot", "ff_hot"]),
-    ("short_windows", ["ss_hot"]),
+    ("switch_ron", ["tt", "ss_cold", "ss_hot", "ff_hot"],
+     ["ron_reset_kohm", "ron_reset_fine_kohm", "ron_connect_kohm", "ron_connect_fine_kohm",
+      "ron_sample_kohm"]),
+    ("boot_recharge", ["ss_cold", "ff_hot"],
+     ["ron_reset_before_kohm", "ron_reset_after_kohm", "ron_connect_after_kohm",
+      "boot_reset_after_v", "boot_connect_after_v"]),
+    ("comparator_cm", ["tt", "ss_cold", "ss_hot", "ff_hot"], ["cm_max_v", "delay_ns_at_0p2"]),
+    ("first_frame", ["tt", "ss_cold"], ["held_low_mv", "held_high_mv", "difference_pct"]),
+    ("dark_frame", ["tt", "ss_cold", "ss_hot", "ff_hot"], ["held_one_mv", "charge_per_window_fc"]),
+    ("short_windows", ["ss_hot"], ["error_pct"]),
 ]
 
 
-def run(bench, corner):
-    """Return the bench's result lines, or the reason it gave none."""
+def read_log(path, names):
+    """Figures printed as 'name = number' in a run's log; all named ones must be there."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = match.group(2)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError("missing " + ", ".join(missing))
+    return found
+
+
+def run(bench, corner, names):
+    """Return the bench's figures as one line, and whether the run gave them all."""
     print(f"review: {bench} at {corner}", flush=True)
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                             cwd=ROOT, capture_output=True, text=True)
-    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
-    if result.returncode != 0 or not lines:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        return False, ["no result (exit %d): %s" % (result.returncode, " / ".join(tail))]
-    return True, lines
+    log = pathlib.Path(str(RUN_FOLDER).format(bench=bench, corner=corner)) / "run.log"
+    try:
+        figures = read_log(log, names)
+    except (OSError, ValueError) as error:
+        tail = " / ".join((result.stdout + result.stderr).strip().splitlines()[-2:])
+        return False, f"no result ({error}): {tail}"
+    return True, ", ".join(f"{name} = {value}" for name, value in figures.items())
+
+
+def sections(text):
+    """Split an earlier results file into its bench sections."""
+    found = {}
+    for block in re.split(r"^## ", text, flags=re.MULTILINE)[1:]:
+        name, _, body = block.partition("\n")
+        found[name.strip()] = body.strip()
+    return found
 
 
 def main(benches):
-    selected = [(bench, corners) for bench, corners in RUNS if not benches or bench in benches]
+    earlier = sections(RESULTS.read_text()) if RESULTS.exists() else {}
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    out = ["# Review run results", "",
-           f"Written by `make review` (mislope/review.py) on {stamp}, from the schematic.",
-           "Each line is what `signoff sim` printed for the bench at that corner.", ""]
     failed = False
-    for bench, corners in selected:
-        out += [f"## {bench}", ""]
+    for bench, corners, names in RUNS:
+        if benches and bench not in benches:
+            continue
+        lines = []
         for corner in corners:
-            ok, lines = run(bench, corner)
+            ok, text = run(bench, corner, names)
             failed |= not ok
-            out += [f"- {corner}: " + "; ".join(lines)]
-        out.append("")
+            lines.append(f"- {corner}: {text}")
+        earlier[bench] = f"Run on {stamp}.\n\n" + "\n".join(lines)
+    out = ["# Review run results", "",
+           "Written by `make review` (mislope/review.py) from `signoff sim` runs of the schematic.",
+           "Each bench lists the figures it printed at each corner; a run that gave none says why.", ""]
+    for bench, _, _ in RUNS:
+        if bench in earlier:
+            out += [f"## {bench}", "", earlier[bench], ""]
     RESULTS.write_text("\n".join(out))
     print(f"review: wrote {RESULTS.relative_to(ROOT)}", flush=True)
     return 1 if failed else 0
