@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and read only the
-requirements, the plan, the locked limits and the tool notes. Each finding below is a case that fails
-on the plan as first written, with the fix taken and the run that covers it. A second reading of the
-fixed plan added the cases R1 to R5. Every result comes from the schematic. Rows named in a result
+The Mislope architecture was reviewed before any design work by reviewers who had no part in it and
+read only the requirements, the architecture, the locked limits and the tool notes. Each finding below is a case that fails
+on the architecture as first written, with the fix taken and the run that covers it. A second reading of the
+fixed architecture added the cases R1 to R5. Every result comes from the schematic. Rows named in a result
 are from the run that the README's results table names, and review benches from
 ``doc/review_results.md``.
 
@@ -78,7 +78,7 @@ Findings
      - serious
      - Minimum window of 15 cycles and minimum shutter of 10 cycles in the sequencer.
      - ``short_windows`` at ss_hot
-     - Open. Sixteen 15-cycle windows with 10-cycle gaps land 15.1% away from one window at ss_hot (``short_windows``). After each reconnect the output settles with a time constant near 30 ns, not the 10 ns the plan assumed, so a 15-cycle window ends before the charge has moved onto cf.
+     - Open. Sixteen 15-cycle windows with 10-cycle gaps land 15.1% away from one window at ss_hot (``short_windows``). After each reconnect the output settles with a time constant near 30 ns, not the 10 ns that the architecture budgeted, so a 15-cycle window ends before the charge has moved onto cf.
    * - F9
      - The test step carries the absolute MIM value (12%), and the comparator gate attenuates the ramp
        by 15 to 25%, so the corners cannot be trimmed back.
@@ -92,7 +92,7 @@ Findings
      - serious
      - Mirror ratio 1, input devices at about 9 uA each.
      - ``noise`` with each sample's share printed
-     - Open. 916 e- at tt against 600 e-; the OTA noise factor is 33 for the reset sample and 22 for the signal sample, against the planned 2.3 (``noise``).
+     - Open. 916 e- at tt against 600 e-; the OTA noise factor is 33 for the reset sample and 22 for the signal sample, against the 2.3 that the architecture budgeted (``noise``).
 
 Second reading
 --------------

@@ -112,7 +112,7 @@ that every failing item is listed in `signoff/pending`, with its reason.
 | Command | What it does |
 |---|---|
 | `make check` | builds the logic library, runs `signoff run` on every configuration in `signoff/` and the unit tests. This is the test command of CI. |
-| `make review` | runs the review benches of `doc/design_review.rst` at every corner and writes `doc/review_results.md` |
+| `make review` | runs the review benches of `doc/design_review.rst` at the corners their findings name and writes `doc/review_results.md` (about 45 minutes) |
 | `signoff sim signoff/mislope.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make cells` | regenerates the ramp cell from `cells/make_ramp.py` |
 
@@ -121,7 +121,7 @@ packages in `requirements.txt`. `.ci/run` installs what is missing and runs `mak
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block: integrator, bootswitch, sample_stage, ramp, comparator, bias |
+| `cells/` | one SPICE subcircuit per block: integrator, sample_stage, ramp, comparator, bias, and the bootstrapped switch (bootswitch) that the integrator and the sample stage share, which the sign-off configuration lists as a cell of its own |
 | `channel/` | the channel top level, with the logic in d_cosim |
 | `logic/` | SystemVerilog sequencer, counter and synchronisers |
 | `benches/` | ngspice testbenches, one per row group, and the review runs in `benches/review/` |

@@ -12,7 +12,8 @@ instances.
 
 **DC gain of 39 to 47 dB near 0.2 V output.** The NMOS output cascode was biased at 0.95 V and fell
 into triode at low output levels. A 2/8 um bias diode now holds the cascode source near 0.1 V. The
-gain is still below the plan's 66 dB at 0.2 V (54 dB at tt), which is open.
+gain is still below the 66 dB at 0.2 V budgeted in the Mislope architecture (Budgets), at 54 dB at tt,
+which is open.
 
 **Settling error of 1.07 mV at tt.** The input pair's gate capacitance kicked vcm by 2 to 5 mV as `in`
 moved, and vcm recovered over about 100 ns. vcm is now filtered (about 1 MOhm and 4 pF) and the input
@@ -30,7 +31,7 @@ are now plain diodes fed forward from iref, and only the output mirrors are casc
 charge, and vrst follows it. This misses the 5 us limit and is open.
 
 **Noise of 916 e- at tt, against 600 e-.** The OTA part dominates (886 e-) with a noise factor of 22
-to 33 instead of the planned 2.3. The output spectrum falls as flicker noise up to several MHz, so the
+to 33 instead of the 2.3 of the Mislope architecture (Budgets). The output spectrum falls as flicker noise up to several MHz, so the
 0.25 um input devices and followers are the likely cause. Longer input devices would trade against
 the settling fix above. This is open.
 
@@ -101,8 +102,8 @@ small-signal fixture holds each bootstrap capacitor at vdd through an inductor t
 Holding exactly vdd is slightly optimistic against the charge-shared value.
 
 **Zero charge read code 0 with underflow at tt.** The output still settled from vcm to vrst when c_rst
-held: with both hold capacitors on the output the loop time constant is about 29 ns, not the 10 ns the
-plan assumed, and the 15-cycle connect step left 2 to 3 mV of tail. That tail, taken out of the
+held: with both hold capacitors on the output the loop time constant is about 29 ns, not the 10 ns of the
+Mislope architecture (Budgets), and the 15-cycle connect step left 2 to 3 mV of tail. That tail, taken out of the
 10 mV pedestal, left the comparator switched when the ramp started. The connect step is now 40
 cycles, and the comparator is ignored for the first four cycles of the ramp while it settles on the
 pedestal. Zero charge now reads code 6 to 9 over the corners.
