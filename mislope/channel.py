@@ -3,7 +3,6 @@
 import os
 import pathlib
 import subprocess
-import sys
 import tomllib
 
 from mislope import measure
@@ -198,8 +197,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"channel: {error}", flush=True)
-        sys.exit(1)
+    measure.run_command(main, "channel", (KeyError,))

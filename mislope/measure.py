@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 
 FULL_SCALE_CODE = 200
 CODE_BITS = 8
@@ -99,3 +100,12 @@ def settle_time(times, values, tolerance):
         raise MeasureError("final value is zero, so a relative band is undefined")
     outside = [time for time, value in zip(times, values) if abs(value - final) > band]
     return outside[-1] if outside else times[0]
+
+
+def run_command(main, label, errors=()):
+    """Run a bench script's main; a failed measurement prints its reason and exits 1."""
+    try:
+        sys.exit(main())
+    except (MeasureError, OSError, *errors) as error:
+        print(f"{label}: {error}", flush=True)
+        sys.exit(1)

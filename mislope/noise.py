@@ -3,7 +3,6 @@
 import math
 import os
 import pathlib
-import sys
 
 from mislope import measure
 
@@ -81,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, OSError) as error:
-        print(f"noise: {error}", flush=True)
-        sys.exit(1)
+    measure.run_command(main, "noise")

@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import sys
 
 from mislope import measure
 
@@ -23,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, OSError) as error:
-        print(f"startup: {error}", flush=True)
-        sys.exit(1)
+    measure.run_command(main, "startup")
