@@ -9,15 +9,19 @@ SIGNALS = ["vcm", "vrst", "ib_int", "ib_ramp", "ib_cmp"]
 TOLERANCE = 0.01
 
 
+def settle_times(times, waves, tolerance=TOLERANCE):
+    """Settling time of each signal and the latest of them."""
+    each = {name: measure.settle_time(times, values, tolerance) for name, values in zip(SIGNALS, waves)}
+    return each, max(each.values())
+
+
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     times, waves = measure.read_columns((workdir / "startup.txt").read_text(), len(SIGNALS))
-    worst = 0.0
-    for name, values in zip(SIGNALS, waves):
-        time = measure.settle_time(times, values, TOLERANCE)
+    each, latest = settle_times(times, waves)
+    for name, time in each.items():
         print(f"settle_{name}_us = {time * 1e6:.4g}")
-        worst = max(worst, time)
-    print(f"time_us = {worst * 1e6:.4g}")
+    print(f"time_us = {latest * 1e6:.4g}")
     return 0
 
 

@@ -102,3 +102,19 @@ def test_read_columns_truncated_fails():
 def test_read_columns_garbled_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_columns((CASES / "startup_garbled.txt").read_text(), 2)
+
+
+def step_at(times, when):
+    return [1.0 if time >= when else 0.5 for time in times]
+
+
+def test_startup_takes_the_latest_signal_in_either_order():
+    from mislope import startup
+    times = [index * 1e-7 for index in range(100)]
+    early, late = step_at(times, 1e-6), step_at(times, 6e-6)
+    waves = [early, late, early, early, early]
+    _, latest = startup.settle_times(times, waves)
+    assert latest == pytest.approx(5.9e-6)
+    waves = [late, early, early, early, early]
+    _, latest = startup.settle_times(times, waves)
+    assert latest == pytest.approx(5.9e-6)
