@@ -5,7 +5,7 @@ The Mislope architecture was reviewed before any design work by reviewers who ha
 read only the requirements, the architecture, the locked limits and the tool notes. Each finding below is a case that fails
 on the architecture as first written, with the fix taken and the run that covers it. A second reading of the
 fixed architecture added the cases R1 to R5. Every result comes from the schematic. Rows named in a result
-are from the run that the README's results table names, and review benches from
+are from the run that the results table of the README names, and review benches from
 ``doc/review_results.md``.
 
 Findings

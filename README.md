@@ -75,9 +75,9 @@ of that time returns code 0 with the underflow flag.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from the run
-`signoff run signoff/mislope.toml` of 2026-12-20 on commit e03ce3b, and are copied
-from its `spec/values.csv`. Trim rows ran at word 16, because no recorded trim word exists yet.
+All figures below come from the schematic (no block is drawn yet), from `signoff run
+signoff/mislope.toml` in the CI run of commit 3c05d71 on 2026-12-20 (1022 s on 8 cores), and are
+copied from its `spec/values.csv`. The run on commit e03ce3b gave the same values. Trim rows ran at word 16, because no recorded trim word exists yet.
 Rows marked open are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
