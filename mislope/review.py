@@ -6,11 +6,12 @@ import re
 import subprocess
 import sys
 
+from mislope import measure
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mislope.toml"
 RESULTS = ROOT / "doc" / "review_results.md"
 RUN_FOLDER = ROOT / "build" / "signoff" / "mislope.sim.{bench}" / "spec" / "{bench}" / "{corner}"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # Bench, the corners that its finding names, and the figures recorded
 RUNS = [
@@ -27,19 +28,6 @@ RUNS = [
 ]
 
 
-def read_log(path, names):
-    """Figures printed as 'name = number' in a run's log; all named ones must be there."""
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = match.group(2)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError("missing " + ", ".join(missing))
-    return found
-
-
 def run(bench, corner, names):
     """Return the bench's figures as one line, and whether the run gave them all."""
     print(f"review: {bench} at {corner}", flush=True)
@@ -47,11 +35,11 @@ def run(bench, corner, names):
                             cwd=ROOT, capture_output=True, text=True)
     log = pathlib.Path(str(RUN_FOLDER).format(bench=bench, corner=corner)) / "run.log"
     try:
-        figures = read_log(log, names)
-    except (OSError, ValueError) as error:
+        figures = measure.read_figures(log.read_text(), names)
+    except (OSError, measure.MeasureError) as error:
         tail = " / ".join((result.stdout + result.stderr).strip().splitlines()[-2:])
         return False, f"no result ({error}): {tail}"
-    return True, ", ".join(f"{name} = {value}" for name, value in figures.items())
+    return True, ", ".join(f"{name} = {figures[name]:.6g}" for name in names)
 
 
 def sections(text):

@@ -21,7 +21,7 @@ Run on 2026-12-20 19:59 UTC; each line is what `signoff sim` printed.
 
 ## comparator_cm
 
-Run on 2026-12-20 20:45 UTC.
+Run on 2026-12-20 21:25 UTC.
 
 - tt: cm_max_v = 0.85, delay_ns_at_0p2 = 13.5977
 - ss_cold: cm_max_v = 0.6, delay_ns_at_0p2 = 15.0195
