@@ -7,7 +7,7 @@ LOGIC_SRC   := logic/mislope_cosim.sv logic/mislope_logic.sv logic/mislope_seque
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 
-.PHONY: all logic cells test signoff check review clean
+.PHONY: all logic cells test signoff check convert review clean
 
 all: logic
 
@@ -41,6 +41,10 @@ signoff: logic
 	done
 
 check: logic signoff test
+
+# One 235 fC frame through the whole channel at typical
+convert: logic
+	signoff sim signoff/mislope.toml convert --corner tt --out build/convert
 
 # Regenerate the ramp cell from its script
 cells: cells/ramp.spice

@@ -9,6 +9,8 @@ from mislope import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "channel" / "mislope.spice"
+LOGIC_LIBRARY = ROOT / "build" / "logic" / "mislope_cosim.so"
+COSIM_FAILURE = "d_cosim failed to load"
 TRIM_TABLE = ROOT / "signoff" / "trim_words.toml"
 MIDDLE_WORD = 16
 CODE_NAMES = [f"bit{index}" for index in range(7, -1, -1)]
@@ -40,11 +42,22 @@ class Timing:
         self.stop = self.gate[1] + CONVERSION_TIME
 
 
+def whole_number(text, name):
+    """Read an integral value that the command line may have written as a float (16.0)."""
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise measure.MeasureError(f"{name} '{text}' is not a number") from error
+    if not value.is_integer():
+        raise measure.MeasureError(f"{name} '{text}' is not a whole number")
+    return int(value)
+
+
 def trim_word(process):
     """Trim word from the environment, the recorded table, or the middle word."""
     given = os.environ.get("SIGNOFF_TRIM_WORD")
     if given:
-        word = int(given)
+        word = whole_number(given, "trim word")
     elif TRIM_TABLE.exists():
         table = tomllib.loads(TRIM_TABLE.read_text())
         word = int(table["word"][process])
@@ -153,6 +166,13 @@ meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={stop:.4g}
 """
 
 
+def check_logic_loaded(log):
+    """Fail when d_cosim could not load the logic, which otherwise shows as a missing ready."""
+    if COSIM_FAILURE in log:
+        raise measure.MeasureError(
+            f"d_cosim could not load the logic library {LOGIC_LIBRARY}; run 'make logic' and try again")
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -168,6 +188,9 @@ def main():
         source += " after a 235 fC packet before the gate"
     print(f"channel: {source}, trim word {word}, vdd {vdd} V", flush=True)
 
+    if not LOGIC_LIBRARY.exists():
+        raise measure.MeasureError(f"the logic library {LOGIC_LIBRARY} is missing; run 'make logic' first")
+
     deck_path = workdir / "channel.sp"
     log_path = workdir / "channel.log"
     deck_path.write_text(deck(header, netlist, vdd, word, test_step, charge, timing))
@@ -177,6 +200,7 @@ def main():
     if result.returncode != 0:
         print(f"channel: ngspice exited {result.returncode}, see {log_path}", flush=True)
         return 1
+    check_logic_loaded(result.stdout + result.stderr)
 
     names = CODE_NAMES + ["underflow_level", "ready_level", "supply_current"]
     figures = measure.read_figures(result.stdout, names)

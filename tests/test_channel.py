@@ -1,10 +1,13 @@
 """Stimulus and trim word of the channel bench."""
 
+import pathlib
 import re
 
 import pytest
 
 from mislope import channel, measure
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def source_points(text, name):
@@ -95,3 +98,30 @@ def test_early_packet_lands_before_the_gate():
 
 def test_normal_frame_has_no_early_packet():
     assert "iearly" not in channel.stimulus(1.8, 16, test_step=False)
+
+
+def test_trim_word_written_as_float(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIM_WORD", "16.0")
+    assert channel.trim_word("tt") == 16
+
+
+def test_trim_word_with_fraction_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIM_WORD", "16.5")
+    with pytest.raises(measure.MeasureError, match="not a whole number"):
+        channel.trim_word("tt")
+
+
+def test_trim_word_garbled_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TRIM_WORD", "sixteen")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        channel.trim_word("tt")
+
+
+def test_unloaded_logic_names_make_logic():
+    log = (CASES / "cosim_unloaded.log").read_text()
+    with pytest.raises(measure.MeasureError, match="make logic"):
+        channel.check_logic_loaded(log)
+
+
+def test_loaded_logic_passes():
+    channel.check_logic_loaded("Initial Transient Solution\nNo. of Data Rows : 59\n")
