@@ -6,10 +6,11 @@ LOGIC_SRC   := logic/mislope_cosim.sv logic/mislope_logic.sv logic/mislope_seque
                logic/mislope_counter.sv logic/mislope_sync.sv
 VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
+LAYOUT_GDS  := $(BUILD)/layout/integrator.gds
 
-.PHONY: all logic cells test signoff check convert review clean
+.PHONY: all logic layout cells test signoff check convert review clean
 
-all: logic
+all: logic layout
 
 logic: $(COSIM_LIB)
 
@@ -23,6 +24,14 @@ $(COSIM_LIB): $(LOGIC_SRC)
 	test -f $(BUILD)/logic/vlnggen/.so || { tail -20 $(BUILD)/logic/vlnggen/vlnggen.log; exit 1; }
 	mv $(BUILD)/logic/vlnggen/.so $@
 
+# Draw the integrator with the klayout module of the kit's Python
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/integrator.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/integrator.py $@
+
 clean:
 	rm -rf $(BUILD)
 
@@ -34,7 +43,7 @@ test:
 	python3 -m pytest -q tests
 
 # Sign-off of every configuration; OPEN is accepted only for listed rows
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -25,9 +25,6 @@ xdummy b onb3 b vss sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w*0.145} as={w*0.
 
 * bootstrap capacitor
 xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ 150 fF, ten times the gate-node load
-cbot bot vss 7.5f   $ bottom-plate parasitic estimate, 5 percent of cboot
-ctop top vss 2f     $ wire estimate
-cgate gate vss 2f   $ wire estimate
 
 * recharge while off
 * The n-wells of the top-plate pfets sit on top, because top rises vdd above a while on.

@@ -15,9 +15,7 @@ xota vcm in out ibias vdd vss integrator_ota
 * feedback and injection capacitors
 * The metal3 bottom plate of cf sits on the connect side, so its substrate parasitic loads the output rather than the input.
 xcf in cf_out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ 500 fF
-ccf_bottom cf_out vss 25f   $ bottom-plate parasitic estimate
 xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69   $ 235 fF
-ccinj_bottom inj vss 12f   $ bottom-plate parasitic estimate
 
 * reset and connect switches
 xreset out in reset_on vdd vss bootswitch w=2
@@ -27,11 +25,6 @@ xconnect_fine out cf_out connect_fine_on vdd vss bootswitch w=0.84
 
 * clear switch
 xclear cf_out clear_on vrst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ passes vrst only
-
-* wire estimates
-cin_wire in vss 10f
-cout_wire out vss 10f
-ccf_wire cf_out vss 5f
 .ends integrator
 
 .subckt integrator_buffer in out vdd vss

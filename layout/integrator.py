@@ -1,0 +1,327 @@
+"""Integrator layout"""
+
+import sys
+
+import klayout.db as db
+
+# Layers (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "m3_label": (70, 5), "m3_pin": (70, 16),
+}
+
+# Device geometry (um)
+CONTACT = 0.17
+SD = 0.33              # source or drain strip, licon 0.17 with 0.08 to the gate
+COLUMN = 0.32          # m1 column over a strip, encloses a via by 0.085
+TRACK = 0.32           # m2 track
+TRACK_PITCH = 0.5
+SPINE = 0.4            # m3 spine line
+SPINE_PITCH = 1.0
+GATE_GAP = 0.2         # diff to the gate bar
+BAR = 0.33             # gate bar height, licon with 0.08 of poly
+DEVICE_GAP = 0.9       # between neighbours in a row
+IMPLANT = 0.125
+WELL = 0.18
+
+
+class Layout:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, net, x, y):
+        self.cell.shapes(self.index["m3_label"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+        self.box("m3_pin", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2)
+
+
+def contacts(extent):
+    """Centres of a column of contacts along a strip of the given length."""
+    count = max(1, int((extent - 0.12 + 0.17) / 0.36))
+    first = (extent - (count * 0.36 - 0.17)) / 2 + 0.085
+    return [first + index * 0.36 for index in range(count)]
+
+
+class Row:
+    """Devices side by side on one baseline; every terminal leaves upwards as an m1 stub."""
+
+    def __init__(self, kind, groups):
+        self.kind = kind                    # "n" or "p"
+        self.groups = groups                # [(body net, [devices])]
+        self.stubs = []                     # (net, x, top of the terminal)
+        self.height = 0.0
+
+    def draw(self, out, x0, y0):
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        tap_implant = "psdm" if self.kind == "n" else "nsdm"
+        x = x0
+        for body, devices in self.groups:
+            start = x
+            x = self.tap(out, body, x, y0, tap_implant)
+            first_device = x
+            last_tap = x
+            for device in devices:
+                # keep every diffusion within 15 um of a tap (latch-up)
+                if x - last_tap > 10.0:
+                    out.box(implant, first_device - DEVICE_GAP / 2, y0 - IMPLANT - 0.13,
+                            x - DEVICE_GAP / 2, y0 + self.tallest(devices) + IMPLANT)
+                    x = self.tap(out, body, x, y0, tap_implant)
+                    first_device = last_tap = x
+                x = self.device(out, device, x, y0)
+            out.box(implant, first_device - DEVICE_GAP / 2, y0 - IMPLANT - 0.13,
+                    x - DEVICE_GAP / 2, y0 + self.tallest(devices) + IMPLANT)
+            x = self.tap(out, body, x, y0, tap_implant)
+            if self.kind == "p":
+                out.box("nwell", start - WELL, y0 - WELL - 0.13, x - DEVICE_GAP + WELL,
+                        y0 + self.tallest(devices) + GATE_GAP + BAR + WELL)
+            x += 2.0
+        return x
+
+    @staticmethod
+    def tallest(devices):
+        return max(device[3] / device[5] for device in devices)
+
+    def tap(self, out, net, x, y0, implant):
+        width = 0.6
+        out.box("tap", x, y0, x + width, y0 + 1.0)
+        out.box(implant, x - IMPLANT, y0 - IMPLANT, x + width + IMPLANT, y0 + 1.0 + IMPLANT)
+        self.strip(out, net, x + width / 2, y0, 1.0)
+        self.height = max(self.height, 1.0)
+        return x + width + DEVICE_GAP
+
+    def strip(self, out, net, cx, y0, extent):
+        centres = [y0 + offset for offset in contacts(extent)]
+        for cy in centres:
+            out.square("licon", cx, cy, CONTACT)
+            out.square("mcon", cx, cy, CONTACT)
+        out.box("li", cx - 0.165, centres[0] - 0.165, cx + 0.085, centres[-1] + 0.165)
+        out.box("m1", cx - COLUMN / 2, centres[0] - 0.145, cx + COLUMN / 2, centres[-1] + 0.145)
+        self.stubs.append((net, cx, centres[-1] + 0.145))
+
+    def device(self, out, device, x, y0):
+        name, drain, gate, width, length, fingers, source = device[:7]
+        finger = width / fingers
+        span = SD * (fingers + 1) + length * fingers
+        out.box("diff", x, y0, x + span, y0 + finger)
+        bar_bottom = y0 + finger + GATE_GAP
+        for index in range(fingers + 1):
+            cx = x + SD / 2 + index * (SD + length)
+            self.strip(out, source if index % 2 == 0 else drain, cx, y0, finger)
+            if index < fingers:
+                gx = cx + SD / 2
+                out.box("poly", gx, y0 - 0.13, gx + length, bar_bottom + BAR)
+        pad = x + span + 0.35
+        out.box("poly", x + SD, bar_bottom, pad + 0.165, bar_bottom + BAR)
+        cy = bar_bottom + BAR / 2
+        out.square("licon", pad, cy, CONTACT)
+        out.square("npc", pad, cy, CONTACT + 0.2)
+        out.box("li", pad - 0.085, cy - 0.165, pad + 0.085, cy + 0.165)
+        out.square("mcon", pad, cy, CONTACT)
+        out.box("m1", pad - COLUMN / 2, cy - 0.145, pad + COLUMN / 2, cy + 0.145)
+        self.stubs.append((gate, pad, cy + 0.145))
+        self.height = max(self.height, finger + GATE_GAP + BAR)
+        return pad + 0.165 + DEVICE_GAP
+
+
+class Capacitor:
+    """A MIM capacitor whose plates leave downwards as m3 stubs."""
+
+    def __init__(self, name, top, bottom, side):
+        self.name, self.top, self.bottom, self.side = name, top, bottom, side
+        self.stubs = []
+
+    def draw(self, out, x, y0):
+        side = self.side
+        plate = (x, y0, x + side + 0.28, y0 + side + 0.28)
+        out.box("m3", *plate)
+        out.box("capm", x + 0.14, y0 + 0.14, x + 0.14 + side, y0 + 0.14 + side)
+        pitch = 0.8
+        count = max(1, int((side - 0.28 - 0.2) / pitch) + 1)
+        offset = (side - (count - 1) * pitch) / 2
+        for row in range(count):
+            for column in range(count):
+                out.square("via3", x + 0.14 + offset + column * pitch, y0 + 0.14 + offset + row * pitch, 0.2)
+        out.box("m4", x + 0.14, y0 + 0.14, x + 0.14 + side, y0 + 0.14 + side)
+
+        # bottom plate straight down, top plate out to the right and down
+        bottom_x = x + 0.5
+        out.box("m3", bottom_x - SPINE / 2, y0, bottom_x + SPINE / 2, y0 - 0.5)
+        self.stubs.append((self.bottom, bottom_x, y0 - 0.5, "m3"))
+        top_x = plate[2] + 1.2 + SPINE / 2
+        lead_y = y0 + 0.14 + side - 0.5
+        out.box("m4", x + 0.14 + side - 0.5, lead_y - 0.2, top_x + 0.2, lead_y + 0.2)
+        out.square("via3", top_x, lead_y, 0.2)
+        out.box("m3", top_x - SPINE / 2, lead_y + 0.2, top_x + SPINE / 2, y0 - 0.5)
+        self.stubs.append((self.top, top_x, y0 - 0.5, "m3"))
+        return top_x + SPINE / 2 + 1.5
+
+
+class Plan:
+    """Rows from the bottom up, a channel of m2 tracks above each, and an m3 spine on the right."""
+
+    def __init__(self, out):
+        self.out = out
+        self.channels = []        # [(y of the lowest track, {net: track y}, stubs)]
+        self.right = 0.0
+
+    def channel(self, y, stubs, above=()):
+        nets = []
+        for stub in list(stubs) + [(net,) for net in above]:
+            if stub[0] not in nets:
+                nets.append(stub[0])
+        tracks = {net: y + 0.4 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        self.channels.append((tracks, stubs))
+        return y + 0.4 + len(nets) * TRACK_PITCH + 0.3
+
+    def connect(self, ports):
+        out = self.out
+        seen = {}
+        for tracks, _ in self.channels:
+            for net in tracks:
+                seen[net] = seen.get(net, 0) + 1
+        spine_nets = [net for net in seen if seen[net] > 1 or net in ports]
+        spine_x = {net: self.right + 2.0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+        reach = {}
+        for tracks, stubs in self.channels:
+            ends = {}
+            for stub in stubs:
+                net, x, top = stub[:3]
+                y = tracks[net]
+                if len(stub) > 3:
+                    out.box("m3", x - SPINE / 2, top, x + SPINE / 2, y - 0.165)
+                    out.square("via2", x, y, 0.2)
+                else:
+                    out.box("m1", x - COLUMN / 2, top, x + COLUMN / 2, y + 0.16)
+                    out.square("via", x, y, 0.15)
+                low, high = ends.get(net, (x, x))
+                ends[net] = (min(low, x), max(high, x))
+            for net, (low, high) in ends.items():
+                y = tracks[net]
+                if net in spine_x:
+                    high = spine_x[net]
+                    out.square("via2", high, y, 0.2)
+                    low_y, high_y = reach.get(net, (y, y))
+                    reach[net] = (min(low_y, y), max(high_y, y))
+                out.box("m2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
+        top = max(high for _, high in reach.values()) + 1.0
+        for net, x in spine_x.items():
+            low, high = reach[net]
+            if net in ports:
+                high = top
+                out.label(net, x, top - 0.3)
+            out.box("m3", x - SPINE / 2, low - 0.2, x + SPINE / 2, high + 0.2)
+
+
+def bootswitch(name, a, b, on, width):
+    """Devices of one bootstrapped switch: inverter chain, switch, dummy, charge, boost, discharge."""
+    net = lambda local: f"{name}.{local}"
+    chain = [(on, "onb"), ("onb", "ond"), ("ond", "onb2"), ("onb2", "ond2"), ("ond2", "onb3")]
+    nmos, pmos = [], []
+    for index, (source_net, sink) in enumerate(chain, start=1):
+        source_net = source_net if source_net == on else net(source_net)
+        big = index % 2 == 1
+        nmos.append((f"{name}.inv{index}n", net(sink), source_net, 0.75 if big else 0.42, 0.15, 1, "vss"))
+        pmos.append((f"{name}.inv{index}p", net(sink), source_net, 1.5 if big else 0.84, 0.15, 1, "vdd"))
+    nmos += [
+        (f"{name}.main", a, net("gate"), width, 0.15, 1, b),
+        (f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b),
+        (f"{name}.charge_n", net("bot"), net("onb3"), 2, 0.15, 1, "vss"),
+        (f"{name}.boost_n", a, net("gate"), 1, 0.15, 1, net("bot")),
+        (f"{name}.ctl_hold", net("ctl"), net("gate"), 0.42, 2, 1, net("bot")),
+        (f"{name}.ctl_n", net("ctl"), net("ond"), 1, 0.15, 1, net("bot")),
+        (f"{name}.dis_casc", net("gate"), "vdd", 1.5, 0.15, 1, net("dis1")),
+        (f"{name}.dis_n1", net("dis1"), net("onb2"), 1.5, 0.15, 1, net("dis2")),
+        (f"{name}.dis_n2", net("dis2"), net("onb"), 1.5, 0.15, 1, "vss"),
+    ]
+    pmos.append((f"{name}.ctl_p", net("ctl"), net("ond"), 2, 0.15, 1, "vdd"))
+    boosted = [
+        (f"{name}.charge_p", net("top"), net("gate"), 2, 0.15, 1, "vdd"),
+        (f"{name}.boost_p", net("gate"), net("ctl"), 2, 0.15, 1, net("top")),
+    ]
+    return nmos, pmos, (net("top"), boosted), Capacitor(f"{name}.cboot", net("top"), net("bot"), 8.5)
+
+
+def buffer(name, source, sink):
+    mid = f"{name}.mid"
+    return ([(f"{name}.inv1n", mid, source, 0.5, 0.15, 1, "vss"), (f"{name}.inv2n", sink, mid, 0.5, 0.15, 1, "vss")],
+            [(f"{name}.inv1p", mid, source, 1, 0.15, 1, "vdd"), (f"{name}.inv2p", sink, mid, 1, 0.15, 1, "vdd")])
+
+
+def ota():
+    """The OTA in three rows: matched input pair and followers, nmos bias and output, pmos."""
+    dummy = ("dummy", "vss", "vss", 4, 0.25, 1, "vss")
+    matched = [dummy]
+    for unit in "abcde":
+        matched += [(f"m1{unit}", "d1", "vcm", 4, 0.25, 1, "s1"), (f"m2{unit}", "d2", "in", 4, 0.25, 1, "s2")]
+    matched += [dummy, dummy]
+    for unit in "ab":
+        matched += [(f"mf1{unit}", "x1", "in", 4, 0.25, 1, "s1"), (f"mf2{unit}", "x2", "vcm", 4, 0.25, 1, "s2")]
+    matched += [dummy, ("ms1", "s1", "x1", 4, 0.3, 1, "vss"), ("ms2", "s2", "x2", 4, 0.3, 1, "vss")]
+    bias = [(f"mb0{unit}", "ibias", "ibias", 2, 2, 1, "vss") for unit in "abcd"]
+    bias += [("mb1", "vbp", "ibias", 2, 2, 1, "vss"), ("mb2", "vbpc", "ibias", 2, 2, 1, "vss"),
+             ("mcn", "vbnc", "vbnc", 2, 8, 1, "vss"), ("m7", "n7", "n7", 20, 0.5, 4, "vss"),
+             ("m8", "nc", "n7", 20, 0.5, 4, "vss"), ("m8c", "out", "vbnc", 20, 0.5, 4, "nc")]
+    pmos = [("mbp", "vbp", "vbp", 2, 2, 1, "vdd"), ("mbn", "vbnc", "vbp", 2, 2, 1, "vdd"),
+            ("mcp", "vbpc", "vbpc", 1, 4, 1, "vdd")]
+    for unit in "abc":
+        pmos += [(f"mpf1{unit}", "x1", "vbp", 2, 2, 1, "vdd"), (f"mpf2{unit}", "x2", "vbp", 2, 2, 1, "vdd")]
+    pmos += [("m3", "d1", "d1", 20, 0.35, 4, "vdd"), ("m4", "d2", "d2", 20, 0.35, 4, "vdd"),
+             ("m6", "n7", "d2", 20, 0.35, 4, "vdd"), ("m5", "pc", "d1", 20, 0.35, 4, "vdd"),
+             ("m5c", "out", "vbpc", 20, 1, 4, "pc")]
+    return matched, bias, pmos
+
+
+PORTS = ["in", "inj", "out", "vcm", "vrst", "ibias", "reset", "reset_fine", "connect", "connect_fine",
+         "clear", "vdd", "vss"]
+
+
+def draw(path):
+    out = Layout("integrator")
+    plan = Plan(out)
+    switches = [bootswitch("xreset", "out", "in", "reset_on", 2),
+                bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84),
+                bootswitch("xconnect", "out", "cf_out", "connect_on", 4),
+                bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 0.84)]
+    buffers = [buffer(f"xbuf_{name}", name, f"{name}_on")
+               for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
+    matched, bias, ota_pmos = ota()
+    clear = ("xclear", "cf_out", "clear_on", 1, 0.15, 1, "vrst")
+    rows = [
+        Row("n", [("vss", matched)]),
+        Row("n", [("vss", bias)]),
+        Row("p", [("vdd", ota_pmos)]),
+        Row("n", [("vss", switches[0][0] + switches[1][0])]),
+        Row("n", [("vss", switches[2][0] + switches[3][0] + [clear] + sum((b[0] for b in buffers), []))]),
+        Row("p", [("vdd", sum((s[1] for s in switches), []) + sum((b[1] for b in buffers), []))]),
+        Row("p", [s[2] for s in switches]),
+    ]
+    capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
+    capacitors += [s[3] for s in switches]
+
+    y = 0.0
+    for index, row in enumerate(rows):
+        plan.right = max(plan.right, row.draw(out, 0.0, y))
+        above = [net for cap in capacitors for net in (cap.bottom, cap.top)] if index == len(rows) - 1 else ()
+        y = plan.channel(y + row.height + 0.6, row.stubs, above) + 0.6
+    x = 0.0
+    for cap in capacitors:
+        x = cap.draw(out, x, y + 0.6)
+        plan.channels[-1][1].extend(cap.stubs)
+    plan.right = max(plan.right, x)
+    plan.connect(PORTS)
+    out.layout.write(path)
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1])
