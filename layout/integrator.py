@@ -198,11 +198,12 @@ class Plan:
             for stub in stubs:
                 net, x, top = stub[:3]
                 y = tracks[net]
+                reach_y = y + 0.16 if top < y else y - 0.16
                 if len(stub) > 3:
                     out.box("m3", x - SPINE / 2, top, x + SPINE / 2, y - 0.165)
                     out.square("via2", x, y, 0.2)
                 else:
-                    out.box("m1", x - COLUMN / 2, top, x + COLUMN / 2, y + 0.16)
+                    out.box("m1", x - COLUMN / 2, top, x + COLUMN / 2, reach_y)
                     out.square("via", x, y, 0.15)
                 low, high = ends.get(net, (x, x))
                 ends[net] = (min(low, x), max(high, x))
@@ -221,6 +222,26 @@ class Plan:
                 high = top
                 out.label(net, x, top - 0.3)
             out.box("m3", x - SPINE / 2, low - 0.2, x + SPINE / 2, high + 0.2)
+
+
+def guard_ring(out, x0, y0, x1, y1):
+    """A p-tap ring on li around the OTA; returns the point where it meets vss."""
+    width = 0.3
+    for box in [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]:
+        out.box("tap", *box)
+        out.box("li", *box)
+        out.box("psdm", box[0] - IMPLANT, box[1] - IMPLANT, box[2] + IMPLANT, box[3] + IMPLANT)
+    for x in [x0 + 0.6 + index * 2.0 for index in range(int((x1 - x0 - 1.2) / 2.0) + 1)]:
+        for y in (y0 + width / 2, y1 - width / 2):
+            out.square("licon", x, y, CONTACT)
+    for y in [y0 + 0.6 + index * 2.0 for index in range(int((y1 - y0 - 1.2) / 2.0) + 1)]:
+        for x in (x0 + width / 2, x1 - width / 2):
+            out.square("licon", x, y, CONTACT)
+    tie = (x0 + 0.6, y1 - width / 2)
+    out.square("mcon", *tie, CONTACT)
+    out.box("m1", tie[0] - COLUMN / 2, tie[1] - 0.145, tie[0] + COLUMN / 2, tie[1] + 0.145)
+    return tie
 
 
 def bootswitch(name, a, b, on, width):
@@ -313,7 +334,14 @@ def draw(path):
     for index, row in enumerate(rows):
         plan.right = max(plan.right, row.draw(out, 0.0, y))
         above = [net for cap in capacitors for net in (cap.bottom, cap.top)] if index == len(rows) - 1 else ()
+        above = ["vss"] if index == 2 else above
         y = plan.channel(y + row.height + 0.6, row.stubs, above) + 0.6
+
+        # guard ring around the three OTA rows, tied to the vss track below its top side
+        if index == 2:
+            tie = guard_ring(out, -2.0, -2.0, plan.right, y + 0.4)
+            row.stubs.append(("vss", tie[0], tie[1]))
+            y += 1.4
     x = 0.0
     for cap in capacitors:
         x = cap.draw(out, x, y + 0.6)
