@@ -10,11 +10,13 @@ from mislope import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mislope.toml"
+CROSSINGS = "benches/review/crossings.toml"
+CROSSING_CORNERS = ["ss_cold_high", "ff_hot_low", "ss_fast_rc", "ff_slow_rc"]
 RESULTS = ROOT / "doc" / "review_results.md"
 RUN_FOLDER = ROOT / "build" / "signoff" / "mislope.sim.{bench}" / "spec" / "{bench}" / "{corner}"
 
-# Bench, the corners that its finding names, and the figures recorded
-RUNS = [
+# Section, configuration, bench, the corners that its finding names, and the figures recorded
+RUNS = [(bench, CONFIG, bench, corners, names) for bench, corners, names in [
     ("switch_ron", ["tt", "ss_cold", "ss_hot", "ff_hot"],
      ["ron_reset_kohm", "ron_reset_fine_kohm", "ron_connect_kohm", "ron_connect_fine_kohm",
       "ron_sample_kohm"]),
@@ -25,13 +27,24 @@ RUNS = [
     ("first_frame", ["tt", "ss_cold"], ["held_low_mv", "held_high_mv", "difference_pct"]),
     ("dark_frame", ["tt", "ss_cold", "ss_hot", "ff_hot"], ["held_one_mv", "charge_per_window_fc"]),
     ("short_windows", ["ss_hot"], ["error_pct"]),
-]
+]]
+
+# Shortest bench of each block once at each crossing of the specification's ranges
+RUNS += [(f"{bench} at the crossings", CROSSINGS, bench, CROSSING_CORNERS, names) for bench, names in [
+    ("loop", ["phase_margin_deg"]),
+    ("reset_loop", ["phase_margin_deg"]),
+    ("settle", ["error_120ns_mv"]),
+    ("switch_ron", ["ron_reset_kohm", "ron_connect_kohm", "ron_sample_kohm"]),
+    ("comparator_cm", ["cm_max_v", "delay_ns_at_0p2"]),
+    ("startup", ["time_us"]),
+    ("convert", ["code", "code_error_pct"]),
+]]
 
 
-def run(bench, corner, names):
+def run(config, bench, corner, names):
     """Return the bench's figures as one line, and whether the run gave them all."""
     print(f"review: {bench} at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"],
                             cwd=ROOT, capture_output=True, text=True)
     log = pathlib.Path(str(RUN_FOLDER).format(bench=bench, corner=corner)) / "run.log"
     try:
@@ -55,21 +68,21 @@ def main(benches):
     earlier = sections(RESULTS.read_text()) if RESULTS.exists() else {}
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     failed = False
-    for bench, corners, names in RUNS:
-        if benches and bench not in benches:
+    for section, config, bench, corners, names in RUNS:
+        if benches and section not in benches and bench not in benches:
             continue
         lines = []
         for corner in corners:
-            ok, text = run(bench, corner, names)
+            ok, text = run(config, bench, corner, names)
             failed |= not ok
             lines.append(f"- {corner}: {text}")
-        earlier[bench] = f"Run on {stamp}.\n\n" + "\n".join(lines)
+        earlier[section] = f"Run on {stamp}.\n\n" + "\n".join(lines)
     out = ["# Review run results", "",
            "Written by `make review` (mislope/review.py) from `signoff sim` runs of the schematic.",
            "Each bench lists the figures it printed at each corner; a run that gave none says why.", ""]
-    for bench, _, _ in RUNS:
-        if bench in earlier:
-            out += [f"## {bench}", "", earlier[bench], ""]
+    for section, *_ in RUNS:
+        if section in earlier:
+            out += [f"## {section}", "", earlier[section], ""]
     RESULTS.write_text("\n".join(out))
     print(f"review: wrote {RESULTS.relative_to(ROOT)}", flush=True)
     return 1 if failed else 0
