@@ -35,6 +35,18 @@ to 33 instead of the 2.3 of the Mislope architecture (Budgets). The output spect
 0.25 um input devices and followers are the likely cause. Longer input devices would trade against
 the settling fix above. This is open.
 
+**The settle bench passed where the channel missed.** The bench opened the window long before the
+packet and ran no shutter, while the channel reconnects cf about 50 ns before the packet, after
+a shutter in which c_sig tracked vcm. Run in the channel's own frame with the real ramp and
+comparator as loads, the same schematic missed by 1.96 mV at tt. The bench now runs the channel's
+frame under the logic, with the packet 100 ns after the gate rises.
+
+## Layout
+
+**Wiring on the input node.** The first drawing routes every net on its own m2 track to a shared
+m3 spine, so `in` collects 139 fF of wiring against the 10 fF estimate, and the edges of cf and
+cinj add 32 fF and 21 fF in parallel with them.
+
 ## Bootstrapped switch
 
 **Injection of -3 to -7 fC at turn-off.** The bottom plate of the bootstrap capacitor was discharged
@@ -84,6 +96,15 @@ when the pair's source-gate voltage was small. The pair wells moved to vdd and t
 trades against offset. This is open.
 
 ## Channel and logic
+
+**A trim word from the command line stopped the channel bench.** `--at trim_word=16` reaches the
+bench as `16.0`, which `int()` refused. The bench now reads any integral value and refuses a
+fractional word by name.
+
+**A missing logic library looked like a failed conversion.** Without `make logic`, d_cosim
+cannot load its library and the bench reported only that ready stayed low. The bench now
+checks for the library first and reads the d_cosim load error from the log, and both messages
+say to run `make logic`.
 
 **No d_cosim library from vlnggen.** vlnggen names its library after the first `.v` file on its
 command line, so with SystemVerilog sources it writes `.so`. The Makefile renames it.
