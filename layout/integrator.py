@@ -9,7 +9,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "m3_label": (70, 5), "m3_pin": (70, 16),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "m2_label": (69, 5), "m2_pin": (69, 16),
+    "m3_label": (70, 5), "m3_pin": (70, 16),
 }
 
 # Device geometry (um)
@@ -41,9 +42,9 @@ class Layout:
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def label(self, net, x, y):
-        self.cell.shapes(self.index["m3_label"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-        self.box("m3_pin", x - SPINE / 2, y - 0.2, x + SPINE / 2, y + 0.2)
+    def label(self, net, metal, x, y):
+        self.cell.shapes(self.index[f"{metal}_label"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+        self.box(f"{metal}_pin", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
 
 
 def contacts(extent):
@@ -190,7 +191,7 @@ class Plan:
         for tracks, _ in self.channels:
             for net in tracks:
                 seen[net] = seen.get(net, 0) + 1
-        spine_nets = [net for net in seen if seen[net] > 1 or net in ports]
+        spine_nets = [net for net in seen if seen[net] > 1]
         spine_x = {net: self.right + 2.0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
         reach = {}
         for tracks, stubs in self.channels:
@@ -215,12 +216,14 @@ class Plan:
                     low_y, high_y = reach.get(net, (y, y))
                     reach[net] = (min(low_y, y), max(high_y, y))
                 out.box("m2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
+                if net in ports and net not in spine_x:
+                    out.label(net, "m2", low, y)
         top = max(high for _, high in reach.values()) + 1.0
         for net, x in spine_x.items():
             low, high = reach[net]
             if net in ports:
                 high = top
-                out.label(net, x, top - 0.3)
+                out.label(net, "m3", x, top - 0.3)
             out.box("m3", x - SPINE / 2, low - 0.2, x + SPINE / 2, high + 0.2)
 
 
@@ -254,9 +257,9 @@ def bootswitch(name, a, b, on, width):
         big = index % 2 == 1
         nmos.append((f"{name}.inv{index}n", net(sink), source_net, 0.75 if big else 0.42, 0.15, 1, "vss"))
         pmos.append((f"{name}.inv{index}p", net(sink), source_net, 1.5 if big else 0.84, 0.15, 1, "vdd"))
+    passing = [(f"{name}.main", a, net("gate"), width, 0.15, 1, b),
+               (f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b)]
     nmos += [
-        (f"{name}.main", a, net("gate"), width, 0.15, 1, b),
-        (f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b),
         (f"{name}.charge_n", net("bot"), net("onb3"), 2, 0.15, 1, "vss"),
         (f"{name}.boost_n", a, net("gate"), 1, 0.15, 1, net("bot")),
         (f"{name}.ctl_hold", net("ctl"), net("gate"), 0.42, 2, 1, net("bot")),
@@ -270,7 +273,7 @@ def bootswitch(name, a, b, on, width):
         (f"{name}.charge_p", net("top"), net("gate"), 2, 0.15, 1, "vdd"),
         (f"{name}.boost_p", net("gate"), net("ctl"), 2, 0.15, 1, net("top")),
     ]
-    return nmos, pmos, (net("top"), boosted), Capacitor(f"{name}.cboot", net("top"), net("bot"), 8.5)
+    return nmos, pmos, (net("top"), boosted), Capacitor(f"{name}.cboot", net("top"), net("bot"), 8.5), passing
 
 
 def buffer(name, source, sink):
@@ -318,28 +321,37 @@ def draw(path):
                for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
     matched, bias, ota_pmos = ota()
     clear = ("xclear", "cf_out", "clear_on", 1, 0.15, 1, "vrst")
+    # The OTA rows and the switch devices sit at the top, next to cf and cinj, inside a guard ring,
+    # so that the input node stays on one short track away from the drivers.
     rows = [
-        Row("n", [("vss", matched)]),
-        Row("n", [("vss", bias)]),
-        Row("p", [("vdd", ota_pmos)]),
         Row("n", [("vss", switches[0][0] + switches[1][0])]),
         Row("n", [("vss", switches[2][0] + switches[3][0] + [clear] + sum((b[0] for b in buffers), []))]),
         Row("p", [("vdd", sum((s[1] for s in switches), []) + sum((b[1] for b in buffers), []))]),
         Row("p", [s[2] for s in switches]),
+        Row("p", [("vdd", ota_pmos)]),
+        Row("n", [("vss", bias)]),
+        Row("n", [("vss", matched + sum((s[4] for s in switches), []))]),
     ]
     capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
     capacitors += [s[3] for s in switches]
+    ring_rows = (4, 6)
 
     y = 0.0
+    ring_right = 0.0
     for index, row in enumerate(rows):
-        plan.right = max(plan.right, row.draw(out, 0.0, y))
+        if index == ring_rows[0]:
+            ring_bottom = y
+            y += 1.2
+        right = row.draw(out, 0.0, y)
+        plan.right = max(plan.right, right)
+        if index >= ring_rows[0]:
+            ring_right = max(ring_right, right)
         above = [net for cap in capacitors for net in (cap.bottom, cap.top)] if index == len(rows) - 1 else ()
-        above = ["vss"] if index == 2 else above
         y = plan.channel(y + row.height + 0.6, row.stubs, above) + 0.6
 
-        # guard ring around the three OTA rows, tied to the vss track below its top side
-        if index == 2:
-            tie = guard_ring(out, -2.0, -2.0, plan.right, y + 0.4)
+        # guard ring, tied to the vss track below its top side
+        if index == ring_rows[1]:
+            tie = guard_ring(out, -2.0, ring_bottom, ring_right, y + 0.4)
             row.stubs.append(("vss", tie[0], tie[1]))
             y += 1.4
     x = 0.0
