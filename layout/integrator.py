@@ -55,37 +55,41 @@ def contacts(extent):
 
 
 class Row:
-    """Devices side by side on one baseline; every terminal leaves upwards as an m1 stub."""
+    """Groups side by side on one baseline; every terminal leaves upwards as an m1 or m3 stub."""
 
-    def __init__(self, kind, groups):
-        self.kind = kind                    # "n" or "p"
-        self.groups = groups                # [(body net, [devices])]
-        self.stubs = []                     # (net, x, top of the terminal)
+    def __init__(self, groups):
+        self.groups = groups                # [(kind n, p or c, body net, [devices or capacitors])]
+        self.stubs = []                     # (net, x, start of the stub[, "m3"])
         self.height = 0.0
 
     def draw(self, out, x0, y0):
-        implant = "nsdm" if self.kind == "n" else "psdm"
-        tap_implant = "psdm" if self.kind == "n" else "nsdm"
         x = x0
-        for body, devices in self.groups:
+        for kind, body, items in self.groups:
+            if kind == "c":
+                for capacitor in items:
+                    x = capacitor.draw(out, x, y0)
+                    self.stubs += capacitor.stubs
+                    self.height = max(self.height, capacitor.side + 0.28)
+                continue
+            implant = "nsdm" if kind == "n" else "psdm"
+            tap_implant = "psdm" if kind == "n" else "nsdm"
             start = x
             x = self.tap(out, body, x, y0, tap_implant)
-            first_device = x
-            last_tap = x
-            for device in devices:
+            first_device = last_tap = x
+            for device in items:
                 # keep every diffusion within 15 um of a tap (latch-up)
                 if x - last_tap > 10.0:
                     out.box(implant, first_device - DEVICE_GAP / 2, y0 - IMPLANT - 0.13,
-                            x - DEVICE_GAP / 2, y0 + self.tallest(devices) + IMPLANT)
+                            x - DEVICE_GAP / 2, y0 + self.tallest(items) + IMPLANT)
                     x = self.tap(out, body, x, y0, tap_implant)
                     first_device = last_tap = x
                 x = self.device(out, device, x, y0)
             out.box(implant, first_device - DEVICE_GAP / 2, y0 - IMPLANT - 0.13,
-                    x - DEVICE_GAP / 2, y0 + self.tallest(devices) + IMPLANT)
+                    x - DEVICE_GAP / 2, y0 + self.tallest(items) + IMPLANT)
             x = self.tap(out, body, x, y0, tap_implant)
-            if self.kind == "p":
+            if kind == "p":
                 out.box("nwell", start - WELL, y0 - WELL - 0.13, x - DEVICE_GAP + WELL,
-                        y0 + self.tallest(devices) + GATE_GAP + BAR + WELL)
+                        y0 + self.tallest(items) + GATE_GAP + BAR + WELL)
             x += 2.0
         return x
 
@@ -136,7 +140,7 @@ class Row:
 
 
 class Capacitor:
-    """A MIM capacitor whose plates leave downwards as m3 stubs."""
+    """A MIM capacitor in a row; both plates leave upwards as m3 stubs."""
 
     def __init__(self, name, top, bottom, side):
         self.name, self.top, self.bottom, self.side = name, top, bottom, side
@@ -155,32 +159,33 @@ class Capacitor:
                 out.square("via3", x + 0.14 + offset + column * pitch, y0 + 0.14 + offset + row * pitch, 0.2)
         out.box("m4", x + 0.14, y0 + 0.14, x + 0.14 + side, y0 + 0.14 + side)
 
-        # bottom plate straight down, top plate out to the right and down
+        # bottom plate straight up, top plate out to the right, 1.2 um clear of the bottom plate, and up
         bottom_x = x + 0.5
-        out.box("m3", bottom_x - SPINE / 2, y0, bottom_x + SPINE / 2, y0 - 0.5)
-        self.stubs.append((self.bottom, bottom_x, y0 - 0.5, "m3"))
+        self.stubs.append((self.bottom, bottom_x, plate[3], "m3"))
         top_x = plate[2] + 1.2 + SPINE / 2
-        lead_y = y0 + 0.14 + side - 0.5
+        lead_y = y0 + 0.64
         out.box("m4", x + 0.14 + side - 0.5, lead_y - 0.2, top_x + 0.2, lead_y + 0.2)
         out.square("via3", top_x, lead_y, 0.2)
-        out.box("m3", top_x - SPINE / 2, lead_y + 0.2, top_x + SPINE / 2, y0 - 0.5)
-        self.stubs.append((self.top, top_x, y0 - 0.5, "m3"))
+        self.stubs.append((self.top, top_x, lead_y - 0.2, "m3"))
         return top_x + SPINE / 2 + 1.5
 
 
 class Plan:
-    """Rows from the bottom up, a channel of m2 tracks above each, and an m3 spine on the right."""
+    """Rows from the bottom up, a channel of m2 tracks above each, and an m3 spine on the left."""
 
     def __init__(self, out):
         self.out = out
-        self.channels = []        # [(y of the lowest track, {net: track y}, stubs)]
+        self.channels = []        # [({net: track y}, stubs)]
         self.right = 0.0
+        self.left = -3.0
 
-    def channel(self, y, stubs, above=()):
-        nets = []
-        for stub in list(stubs) + [(net,) for net in above]:
-            if stub[0] not in nets:
-                nets.append(stub[0])
+    def channel(self, y, stubs):
+        # Put the nets with the shortest spans on the lowest tracks, which keeps local nodes short
+        spans = {}
+        for net, x, *_ in stubs:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        nets = sorted(spans, key=lambda net: spans[net][1] - spans[net][0])
         tracks = {net: y + 0.4 + index * TRACK_PITCH for index, net in enumerate(nets)}
         self.channels.append((tracks, stubs))
         return y + 0.4 + len(nets) * TRACK_PITCH + 0.3
@@ -192,7 +197,7 @@ class Plan:
             for net in tracks:
                 seen[net] = seen.get(net, 0) + 1
         spine_nets = [net for net in seen if seen[net] > 1]
-        spine_x = {net: self.right + 2.0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+        spine_x = {net: self.left - 2.0 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
         reach = {}
         for tracks, stubs in self.channels:
             ends = {}
@@ -201,7 +206,7 @@ class Plan:
                 y = tracks[net]
                 reach_y = y + 0.16 if top < y else y - 0.16
                 if len(stub) > 3:
-                    out.box("m3", x - SPINE / 2, top, x + SPINE / 2, y - 0.165)
+                    out.box("m3", x - SPINE / 2, top, x + SPINE / 2, y + 0.165)
                     out.square("via2", x, y, 0.2)
                 else:
                     out.box("m1", x - COLUMN / 2, top, x + COLUMN / 2, reach_y)
@@ -211,8 +216,8 @@ class Plan:
             for net, (low, high) in ends.items():
                 y = tracks[net]
                 if net in spine_x:
-                    high = spine_x[net]
-                    out.square("via2", high, y, 0.2)
+                    low = spine_x[net]
+                    out.square("via2", low, y, 0.2)
                     low_y, high_y = reach.get(net, (y, y))
                     reach[net] = (min(low_y, y), max(high_y, y))
                 out.box("m2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
@@ -273,7 +278,8 @@ def bootswitch(name, a, b, on, width):
         (f"{name}.charge_p", net("top"), net("gate"), 2, 0.15, 1, "vdd"),
         (f"{name}.boost_p", net("gate"), net("ctl"), 2, 0.15, 1, net("top")),
     ]
-    return nmos, pmos, (net("top"), boosted), Capacitor(f"{name}.cboot", net("top"), net("bot"), 8.5), passing
+    capacitor = Capacitor(f"{name}.cboot", net("top"), net("bot"), 8.5)
+    return [("n", "vss", passing + nmos), ("p", "vdd", pmos), ("p", net("top"), boosted), ("c", None, [capacitor])]
 
 
 def buffer(name, source, sink):
@@ -313,28 +319,27 @@ PORTS = ["in", "inj", "out", "vcm", "vrst", "ibias", "reset", "reset_fine", "con
 def draw(path):
     out = Layout("integrator")
     plan = Plan(out)
-    switches = [bootswitch("xreset", "out", "in", "reset_on", 2),
-                bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84),
-                bootswitch("xconnect", "out", "cf_out", "connect_on", 4),
-                bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 0.84)]
+    reset = bootswitch("xreset", "out", "in", "reset_on", 2)
+    reset_fine = bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84)
+    connect = bootswitch("xconnect", "out", "cf_out", "connect_on", 4)
+    connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 0.84)
     buffers = [buffer(f"xbuf_{name}", name, f"{name}_on")
                for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
     matched, bias, ota_pmos = ota()
     clear = ("xclear", "cf_out", "clear_on", 1, 0.15, 1, "vrst")
-    # The OTA rows and the switch devices sit at the top, next to cf and cinj, inside a guard ring,
-    # so that the input node stays on one short track away from the drivers.
-    rows = [
-        Row("n", [("vss", switches[0][0] + switches[1][0])]),
-        Row("n", [("vss", switches[2][0] + switches[3][0] + [clear] + sum((b[0] for b in buffers), []))]),
-        Row("p", [("vdd", sum((s[1] for s in switches), []) + sum((b[1] for b in buffers), []))]),
-        Row("p", [s[2] for s in switches]),
-        Row("p", [("vdd", ota_pmos)]),
-        Row("n", [("vss", bias)]),
-        Row("n", [("vss", matched + sum((s[4] for s in switches), []))]),
-    ]
     capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
-    capacitors += [s[3] for s in switches]
-    ring_rows = (4, 6)
+
+    # Each switch keeps its devices and bootstrap capacitor in one row, so its boosted nodes stay
+    # on short tracks. The input pair, cf, cinj and the reset switches share the top row, so the
+    # input node is one short track.
+    rows = [
+        Row(connect + connect_fine + [("n", "vss", [clear] + sum((b[0] for b in buffers), [])),
+                                      ("p", "vdd", sum((b[1] for b in buffers), []))]),
+        Row([("n", "vss", bias)]),
+        Row([("p", "vdd", ota_pmos)]),
+        Row([("n", "vss", matched), ("c", None, capacitors)] + reset + reset_fine),
+    ]
+    ring_rows = (1, 3)
 
     y = 0.0
     ring_right = 0.0
@@ -346,19 +351,13 @@ def draw(path):
         plan.right = max(plan.right, right)
         if index >= ring_rows[0]:
             ring_right = max(ring_right, right)
-        above = [net for cap in capacitors for net in (cap.bottom, cap.top)] if index == len(rows) - 1 else ()
-        y = plan.channel(y + row.height + 0.6, row.stubs, above) + 0.6
+        y = plan.channel(y + row.height + 0.6, row.stubs) + 0.6
 
         # guard ring, tied to the vss track below its top side
         if index == ring_rows[1]:
             tie = guard_ring(out, -2.0, ring_bottom, ring_right, y + 0.4)
             row.stubs.append(("vss", tie[0], tie[1]))
             y += 1.4
-    x = 0.0
-    for cap in capacitors:
-        x = cap.draw(out, x, y + 0.6)
-        plan.channels[-1][1].extend(cap.stubs)
-    plan.right = max(plan.right, x)
     plan.connect(PORTS)
     out.layout.write(path)
 
