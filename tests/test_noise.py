@@ -1,8 +1,42 @@
 """Noise estimate of one window."""
 
+import math
+
 import pytest
 
 from mislope import measure, noise
+
+FREQUENCIES = [1e3, 1e6, 1e9]
+PAIR = "onoise.m.xint.xota.xm1a.msky130_fd_pr__nfet_01v8"
+PAIR_TWIN = "onoise.m.xint.xota.xm1b.msky130_fd_pr__nfet_01v8"
+MIRROR = "onoise.m.xint.xota.xm7.msky130_fd_pr__nfet_01v8"
+PRECHARGE = "onoise.m.xramp.xpre.msky130_fd_pr__pfet_01v8"
+COMPARATOR = "onoise.m.xcmp.xtail0.msky130_fd_pr__pfet_01v8"
+
+
+def raw_text(vectors):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.9e}")
+        lines += [f"\t{vectors[name][point]:.9e}" for name in names[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def run(densities):
+    """A noise run whose output is the root sum of squares of the given device densities."""
+    vectors = {"frequency": FREQUENCIES}
+    total = [0.0] * len(FREQUENCIES)
+    for name, level in densities.items():
+        vectors[name] = [level] * len(FREQUENCIES)
+        vectors[name + ".1overf"] = [0.0] * len(FREQUENCIES)
+        total = [math.hypot(previous, level) for previous in total]
+    vectors["onoise_spectrum"] = total
+    return vectors
 
 
 def test_white_noise_band():
@@ -29,23 +63,57 @@ def test_cds_rejects_slow_noise():
     assert weighted < 1e-3 * plain
 
 
-def test_ktc_of_hold_capacitor_in_electrons():
-    # sqrt(kT/1.5 pF) at 300 K is 52.5 uV, which is 164 e- through 500 fF
-    assert noise.electrons(noise.ktc_variance(1.5e-12, 300.0)) == pytest.approx(163.9, rel=2e-3)
+def test_electrons_through_feedback_capacitor():
+    # 52.5 uV rms on the output is 164 e- through 500 fF
+    assert noise.electrons(52.5e-6 ** 2) == pytest.approx(163.8, rel=2e-3)
 
 
-def test_window_noise_adds_both_hold_capacitors():
-    frequencies = [1e3, 1e9]
-    silent = [0.0, 0.0]
-    figures = noise.window_noise(frequencies, silent, silent, 300.0)
-    assert figures["enc_electrons"] == pytest.approx(163.9 * 2 ** 0.5, rel=2e-3)
-    assert figures["ota_electrons"] == 0.0
+def test_device_groups_merge_matched_units():
+    assert noise.device_group(PAIR) == "xint.xota.xm1"
+    assert noise.device_group(PAIR_TWIN) == "xint.xota.xm1"
+    assert noise.device_group(MIRROR) == "xint.xota.xm7"
+    assert noise.device_group(PAIR + ".id") is None
+    assert noise.device_group("onoise_rinj") == "rinj"
+    assert noise.device_group("onoise_rinj_thermal") is None
+    assert noise.device_group("onoise_spectrum") is None
 
 
-def test_noise_factor_of_ideal_load():
-    kelvin = 300.0
-    variance = noise.BOLTZMANN * kelvin / (0.49 * 1.81e-12)
-    assert noise.noise_factor(variance, 1.81e-12, kelvin) == pytest.approx(1.0)
+def test_raw_file_round_trip():
+    vectors = run({PAIR: 2e-8, MIRROR: 1e-8})
+    read = noise.read_raw(raw_text(vectors))
+    assert list(read) == list(vectors)
+    for name, values in vectors.items():
+        assert read[name] == pytest.approx(values)
+
+
+def test_shares_follow_variance_and_sum_to_one():
+    reset = run({PAIR: 2e-8, MIRROR: 1e-8})
+    signal = run({PAIR: 2e-8, MIRROR: 1e-8})
+    precharge = run({PRECHARGE: 0.0})
+    figures, shares = noise.window_noise(reset, signal, precharge)
+    assert shares["xint.xota.xm1"] == pytest.approx(0.8)
+    assert shares["xint.xota.xm7"] == pytest.approx(0.2)
+    assert figures["reset_sample_electrons"] == pytest.approx(figures["signal_sample_electrons"])
+    assert figures["enc_electrons"] == pytest.approx(math.sqrt(2) * figures["reset_sample_electrons"])
+
+
+def test_shares_do_not_depend_on_order():
+    louder = run({PAIR: 3e-8, MIRROR: 1e-8})
+    quieter = run({PAIR: 1e-8, MIRROR: 1e-8})
+    precharge = run({PRECHARGE: 0.0})
+    first, first_shares = noise.window_noise(louder, quieter, precharge)
+    second, second_shares = noise.window_noise(quieter, louder, precharge)
+    assert first["enc_electrons"] == pytest.approx(second["enc_electrons"])
+    assert first_shares == pytest.approx(second_shares)
+
+
+def test_precharge_run_counts_only_the_ramp():
+    silent = run({PAIR: 0.0})
+    precharge = run({PRECHARGE: 1e-8, COMPARATOR: 1e-7})
+    figures, shares = noise.window_noise(silent, silent, precharge)
+    ramp_only = noise.electrons(noise.band_variance(FREQUENCIES, [1e-8] * 3))
+    assert figures["precharge_electrons"] == pytest.approx(ramp_only)
+    assert "xcmp.xtail0" not in shares
 
 
 def test_decreasing_frequency_fails():
@@ -56,3 +124,21 @@ def test_decreasing_frequency_fails():
 def test_negative_variance_fails():
     with pytest.raises(measure.MeasureError):
         noise.electrons(-1e-12)
+
+
+def test_truncated_raw_file_fails():
+    text = raw_text(run({PAIR: 2e-8}))
+    with pytest.raises(measure.MeasureError):
+        noise.read_raw(text[: len(text) // 2])
+
+
+def test_garbled_raw_file_fails():
+    with pytest.raises(measure.MeasureError):
+        noise.read_raw(raw_text(run({PAIR: 2e-8})).replace("e-08", "e-0x", 1))
+    with pytest.raises(measure.MeasureError):
+        noise.read_raw("transient output\n")
+
+
+def test_run_without_device_spectra_fails():
+    with pytest.raises(measure.MeasureError):
+        noise.group_variances({"frequency": FREQUENCIES, "onoise_spectrum": [1e-8] * 3})
