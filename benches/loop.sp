@@ -35,7 +35,9 @@ meas ac unity when loop_db=0 fall=1
 meas ac phase_at_unity find loop_deg when loop_db=0 fall=1
 meas ac gain_low find loop_db at=100
 if (unity > 0) & (phase_at_unity > -999)
-  let phase_margin_deg = 180 + phase_at_unity
+* The DC fixture turns the phase by 180 degrees at a few hertz, so the unwrapped phase can start a
+* turn away. Fold it back into one turn.
+  let phase_margin_deg = 180 + phase_at_unity - 360*floor((phase_at_unity + 360)/360)
   let unity_mhz = unity/1e6
   echo "phase_margin_deg = $&phase_margin_deg"
   echo "unity_gain_mhz = $&unity_mhz"
