@@ -52,16 +52,21 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
 * The filter would take several microseconds to charge, so a follower drives vcm to vcm_raw until
 * the delay capacitor reaches the inverter threshold, about 2 us after the reference flows. Its
 * tail current then fades with the delay ramp, so it lets go of vcm without a step.
+* power-up delay
 xmstart_src delay pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3   $ 600 fF
 xmstart_p start delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, little crossover current
 xmstart_n start delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartb_p start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartb_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* follower tail, on while starting
 xmtail_src tail_ref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail_on tail_gate start_b tail_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail_off tail_gate start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* follower, with the filter turned off
 xmfilter_off vg start vcm_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ turns the filter off and keeps its bias current in vcm_raw
 xmbuf_tail buf_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 5 uA while starting
 xmbuf_in buf_mirror vcm_raw buf_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
