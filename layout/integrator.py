@@ -295,21 +295,24 @@ def ota():
     for unit in "abcde":
         matched += [(f"m1{unit}", "d1", "vcm", 4, 0.25, 1, "s1"), (f"m2{unit}", "d2", "in", 4, 0.25, 1, "s2")]
     matched += [dummy, dummy]
-    for unit in "ab":
+    for unit in "abcd":
         matched += [(f"mf1{unit}", "x1", "in", 4, 0.25, 1, "s1"), (f"mf2{unit}", "x2", "vcm", 4, 0.25, 1, "s2")]
     matched += [dummy, ("ms1", "s1", "x1", 4, 0.3, 1, "vss"), ("ms2", "s2", "x2", 4, 0.3, 1, "vss")]
     bias = [(f"mb0{unit}", "ibias", "ibias", 2, 2, 1, "vss") for unit in "abcd"]
     bias += [("mb1", "vbp", "ibias", 2, 2, 1, "vss"), ("mb2", "vbpc", "ibias", 2, 2, 1, "vss"),
-             ("mcn", "vbnc", "vbnc", 2, 8, 1, "vss"), ("m7", "n7", "n7", 20, 0.5, 4, "vss"),
-             ("m8", "nc", "n7", 20, 0.5, 4, "vss"), ("m8c", "out", "vbnc", 20, 0.5, 4, "nc")]
-    pmos = [("mbp", "vbp", "vbp", 2, 2, 1, "vdd"), ("mbn", "vbnc", "vbp", 2, 2, 1, "vdd"),
-            ("mcp", "vbpc", "vbpc", 1, 4, 1, "vdd")]
-    for unit in "abc":
+             ("mcn_top", "vbn", "vbn", 4, 0.5, 1, "nref"), ("mcn_bottom", "nref", "vbn", 1, 2, 1, "vss"),
+             ("ma3", "ga", "ga", 1, 1, 1, "vss"), ("ma4", "gc", "ga", 1, 1, 1, "vss"),
+             ("m7", "n7", "n7", 20, 0.5, 4, "vss"), ("m8", "nc", "n7", 20, 0.5, 4, "vss"),
+             ("m8c", "out", "gc", 20, 0.5, 4, "nc")]
+    pmos = [("mbp", "vbp", "vbp", 2, 2, 1, "vdd"), ("mbn", "vbn", "vbp", 2, 2, 1, "vdd"),
+            ("mcp", "vbpc", "vbpc", 0.42, 4, 1, "vdd"), ("ma_tail", "ta", "vbp", 2, 2, 1, "vdd")]
+    for unit in "abcdef":
         pmos += [(f"mpf1{unit}", "x1", "vbp", 2, 2, 1, "vdd"), (f"mpf2{unit}", "x2", "vbp", 2, 2, 1, "vdd")]
     pmos += [("m3", "d1", "d1", 20, 0.35, 4, "vdd"), ("m4", "d2", "d2", 20, 0.35, 4, "vdd"),
              ("m6", "n7", "d2", 20, 0.35, 4, "vdd"), ("m5", "pc", "d1", 20, 0.35, 4, "vdd"),
              ("m5c", "out", "vbpc", 20, 1, 4, "pc")]
-    return matched, bias, pmos
+    regulation = [("ma1", "gc", "nc", 2, 0.5, 1, "ta"), ("ma2", "ga", "nref", 2, 0.5, 1, "ta")]
+    return matched, bias, pmos, regulation
 
 
 PORTS = ["in", "inj", "out", "vcm", "vrst", "ibias", "reset", "reset_fine", "connect", "connect_fine",
@@ -325,7 +328,7 @@ def draw(path):
     connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 0.84)
     buffers = [buffer(f"xbuf_{name}", name, f"{name}_on")
                for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
-    matched, bias, ota_pmos = ota()
+    matched, bias, ota_pmos, regulation = ota()
     clear = ("xclear", "cf_out", "clear_on", 1, 0.15, 1, "vrst")
     capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
 
@@ -336,7 +339,7 @@ def draw(path):
         Row(connect + connect_fine + [("n", "vss", [clear] + sum((b[0] for b in buffers), [])),
                                       ("p", "vdd", sum((b[1] for b in buffers), []))]),
         Row([("n", "vss", bias)]),
-        Row([("p", "vdd", ota_pmos)]),
+        Row([("p", "vdd", ota_pmos), ("p", "ta", regulation)]),
         Row([("n", "vss", matched), ("c", None, capacitors)] + reset + reset_fine),
     ]
     ring_rows = (1, 3)
