@@ -25,7 +25,11 @@ GATE_GAP = 0.2         # diff to the gate bar
 BAR = 0.33             # gate bar height, licon with 0.08 of poly
 DEVICE_GAP = 0.9       # between neighbours in a row
 IMPLANT = 0.125
+QUIET = ["cf_out", "in"]  # charge-holding nodes, shielded on the top tracks
+SHIELD = "vss"
 WELL = 0.18
+PAD = 0.9                     # gate contact past the diffusion, clear of the drain stub
+BASE = GATE_GAP + BAR + 0.1   # diffusion above the row's baseline, under it the gate bar
 
 
 class Layout:
@@ -79,17 +83,17 @@ class Row:
             for device in items:
                 # keep every diffusion within 15 um of a tap (latch-up)
                 if x - last_tap > 10.0:
-                    out.box(implant, first_device - DEVICE_GAP / 2, y0 - IMPLANT - 0.13,
-                            x - DEVICE_GAP / 2, y0 + self.tallest(items) + IMPLANT)
+                    out.box(implant, first_device - DEVICE_GAP / 2, y0 + BASE - IMPLANT,
+                            x - DEVICE_GAP / 2, y0 + BASE + self.tallest(items) + IMPLANT)
                     x = self.tap(out, body, x, y0, tap_implant)
                     first_device = last_tap = x
                 x = self.device(out, device, x, y0)
-            out.box(implant, first_device - DEVICE_GAP / 2, y0 - IMPLANT - 0.13,
-                    x - DEVICE_GAP / 2, y0 + self.tallest(items) + IMPLANT)
+            out.box(implant, first_device - DEVICE_GAP / 2, y0 + BASE - IMPLANT,
+                    x - DEVICE_GAP / 2, y0 + BASE + self.tallest(items) + IMPLANT)
             x = self.tap(out, body, x, y0, tap_implant)
             if kind == "p":
-                out.box("nwell", start - WELL, y0 - WELL - 0.13, x - DEVICE_GAP + WELL,
-                        y0 + self.tallest(items) + GATE_GAP + BAR + WELL)
+                out.box("nwell", start - WELL, y0 - WELL, x - DEVICE_GAP + WELL,
+                        y0 + BASE + self.tallest(items) + 0.13 + WELL)
             x += 2.0
         return x
 
@@ -112,21 +116,41 @@ class Row:
             out.square("mcon", cx, cy, CONTACT)
         out.box("li", cx - 0.165, centres[0] - 0.165, cx + 0.085, centres[-1] + 0.165)
         out.box("m1", cx - COLUMN / 2, centres[0] - 0.145, cx + COLUMN / 2, centres[-1] + 0.145)
-        self.stubs.append((net, cx, centres[-1] + 0.145))
+        self.leave(out, net, cx, centres[-1] + 0.145)
+
+    def leave(self, out, net, x, top):
+        """Start a terminal's stub; a quiet node climbs to m3 at once, away from the m1 stubs."""
+        if net not in QUIET:
+            self.stubs.append((net, x, top))
+            return
+        level = top + 0.25
+        earlier = [stub for stub in self.stubs if stub[0] == net and len(stub) > 3 and abs(stub[1] - x) < 1.0
+                   and abs(stub[2] + 0.165 - level) < 0.01]
+        out.box("m1", x - COLUMN / 2, top - 0.1, x + COLUMN / 2, level + 0.16)
+        out.square("via", x, level, 0.15)
+        if earlier:
+            # strap a neighbouring column of the same node on m2 instead of a second m3 stub
+            out.box("m2", earlier[0][1], level - 0.16, x + 0.16, level + 0.16)
+            return
+        out.box("m2", x - 0.185, level - 0.185, x + 0.185, level + 0.185)
+        out.square("via2", x, level, 0.2)
+        self.stubs.append((net, x, level - 0.165, "m3"))
 
     def device(self, out, device, x, y0):
+        # The gate bar runs under the diffusion, so no source or drain stub crosses the gate
         name, drain, gate, width, length, fingers, source = device[:7]
         finger = width / fingers
         span = SD * (fingers + 1) + length * fingers
-        out.box("diff", x, y0, x + span, y0 + finger)
-        bar_bottom = y0 + finger + GATE_GAP
+        base = y0 + BASE
+        out.box("diff", x, base, x + span, base + finger)
+        bar_bottom = base - GATE_GAP - BAR
         for index in range(fingers + 1):
             cx = x + SD / 2 + index * (SD + length)
-            self.strip(out, source if index % 2 == 0 else drain, cx, y0, finger)
+            self.strip(out, source if index % 2 == 0 else drain, cx, base, finger)
             if index < fingers:
                 gx = cx + SD / 2
-                out.box("poly", gx, y0 - 0.13, gx + length, bar_bottom + BAR)
-        pad = x + span + 0.35
+                out.box("poly", gx, bar_bottom, gx + length, base + finger + 0.13)
+        pad = x + span + PAD
         out.box("poly", x + SD, bar_bottom, pad + 0.165, bar_bottom + BAR)
         cy = bar_bottom + BAR / 2
         out.square("licon", pad, cy, CONTACT)
@@ -134,8 +158,12 @@ class Row:
         out.box("li", pad - 0.085, cy - 0.165, pad + 0.085, cy + 0.165)
         out.square("mcon", pad, cy, CONTACT)
         out.box("m1", pad - COLUMN / 2, cy - 0.145, pad + COLUMN / 2, cy + 0.145)
-        self.stubs.append((gate, pad, cy + 0.145))
-        self.height = max(self.height, finger + GATE_GAP + BAR)
+        if gate in QUIET:
+            out.box("m1", pad - COLUMN / 2, cy, pad + COLUMN / 2, base + finger)
+            self.leave(out, gate, pad, base + finger)
+        else:
+            self.stubs.append((gate, pad, cy + 0.145))
+        self.height = max(self.height, BASE + finger + 0.6)
         return pad + 0.165 + DEVICE_GAP
 
 
@@ -186,6 +214,16 @@ class Plan:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         nets = sorted(spans, key=lambda net: spans[net][1] - spans[net][0])
+
+        # Put the nodes that hold charge on the top tracks, which no other stub crosses, with a vss
+        # track under them as a shield against the switch drives
+        quiet = [net for net in nets if net in QUIET]
+        if quiet:
+            nets = [net for net in nets if net not in quiet and net != SHIELD] + [SHIELD] + quiet
+            low = min(spans[net][0] for net in quiet)
+            high = max(spans[net][1] for net in quiet)
+            stubs.append((SHIELD, low - 1.0, None))
+            stubs.append((SHIELD, high + 1.0, None))
         tracks = {net: y + 0.4 + index * TRACK_PITCH for index, net in enumerate(nets)}
         self.channels.append((tracks, stubs))
         return y + 0.4 + len(nets) * TRACK_PITCH + 0.3
@@ -204,6 +242,10 @@ class Plan:
             for stub in stubs:
                 net, x, top = stub[:3]
                 y = tracks[net]
+                low, high = ends.get(net, (x, x))
+                ends[net] = (min(low, x), max(high, x))
+                if top is None:
+                    continue
                 reach_y = y + 0.16 if top < y else y - 0.16
                 if len(stub) > 3:
                     out.box("m3", x - SPINE / 2, top, x + SPINE / 2, y + 0.165)
@@ -211,8 +253,6 @@ class Plan:
                 else:
                     out.box("m1", x - COLUMN / 2, top, x + COLUMN / 2, reach_y)
                     out.square("via", x, y, 0.15)
-                low, high = ends.get(net, (x, x))
-                ends[net] = (min(low, x), max(high, x))
             for net, (low, high) in ends.items():
                 y = tracks[net]
                 if net in spine_x:
@@ -333,14 +373,14 @@ def draw(path):
     capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
 
     # Each switch keeps its devices and bootstrap capacitor in one row, so its boosted nodes stay
-    # on short tracks. The input pair, cf, cinj and the reset switches share the top row, so the
-    # input node is one short track.
+    # on short tracks. The input pair, cf, cinj, the switches and clear share the top row, so the
+    # input node and the bottom plate of cf each stay on one shielded track.
     rows = [
-        Row(connect + connect_fine + [("n", "vss", [clear] + sum((b[0] for b in buffers), [])),
-                                      ("p", "vdd", sum((b[1] for b in buffers), []))]),
+        Row([("n", "vss", sum((b[0] for b in buffers), [])), ("p", "vdd", sum((b[1] for b in buffers), []))]),
         Row([("n", "vss", bias)]),
         Row([("p", "vdd", ota_pmos), ("p", "ta", regulation)]),
-        Row([("n", "vss", matched), ("c", None, capacitors)] + reset + reset_fine),
+        Row([("n", "vss", matched), ("c", None, capacitors)] + reset + reset_fine + connect + connect_fine
+            + [("n", "vss", [clear])]),
     ]
     ring_rows = (1, 3)
 
