@@ -27,6 +27,7 @@ DEVICE_GAP = 0.9       # between neighbours in a row
 IMPLANT = 0.125
 QUIET = ["cf_out", "in"]  # charge-holding nodes, shielded on the top tracks
 SHIELD = "vss"
+DRIVES = ["reset", "connect", "clear"]   # switch controls and their drivers
 WELL = 0.18
 PAD = 0.9                     # gate contact past the diffusion, clear of the drain stub
 BASE = GATE_GAP + BAR + 0.1   # diffusion above the row's baseline, under it the gate bar
@@ -199,7 +200,7 @@ class Capacitor:
 
 
 class Plan:
-    """Rows from the bottom up, a channel of m2 tracks above each, and an m3 spine on the left."""
+    """Rows from the bottom up, a channel of m2 tracks above each, and an m3 spine on either side."""
 
     def __init__(self, out):
         self.out = out
@@ -234,8 +235,13 @@ class Plan:
         for tracks, _ in self.channels:
             for net in tracks:
                 seen[net] = seen.get(net, 0) + 1
+        # The OTA's nets climb a spine on the left, the switch drives one on the right, so no drive
+        # runs under the input pair or the capacitors
         spine_nets = [net for net in seen if seen[net] > 1]
-        spine_x = {net: self.left - 2.0 - index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+        left = [net for net in spine_nets if not any(word in net for word in DRIVES)]
+        right = [net for net in spine_nets if net not in left]
+        spine_x = {net: self.left - 2.0 - index * SPINE_PITCH for index, net in enumerate(left)}
+        spine_x.update({net: self.right + 2.0 + index * SPINE_PITCH for index, net in enumerate(right)})
         reach = {}
         for tracks, stubs in self.channels:
             ends = {}
@@ -256,8 +262,11 @@ class Plan:
             for net, (low, high) in ends.items():
                 y = tracks[net]
                 if net in spine_x:
-                    low = spine_x[net]
-                    out.square("via2", low, y, 0.2)
+                    if spine_x[net] < low:
+                        low = spine_x[net]
+                    else:
+                        high = spine_x[net]
+                    out.square("via2", spine_x[net], y, 0.2)
                     low_y, high_y = reach.get(net, (y, y))
                     reach[net] = (min(low_y, y), max(high_y, y))
                 out.box("m2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
