@@ -27,8 +27,19 @@ xmid pint pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xmi_casc ib_int vcp pint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ramp current, 1 uA sunk
-xmramp nramp iref vss vss sky130_fd_pr__nfet_01v8 w=1.82 l=2 ad=0.5278 as=0.5278 pd=4.22 ps=4.22
-xmramp_casc ib_ramp vcn nramp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The branch is a stack of eight 2/2 um sections, seven wide, so it keeps the
+* reference diode's length and tracks it over temperature, and its wide cascode
+* holds it about 0.2 V into saturation. A single 1.82/2 um device sat at 0.1 V
+* and moved the ramp current by 7% from -30 to 85 C.
+xmramp0 nramp1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7  $ 224 um2 for matching
+xmramp1 nramp2 iref nramp1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+xmramp2 nramp3 iref nramp2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+xmramp3 nramp4 iref nramp3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+xmramp4 nramp5 iref nramp4 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+xmramp5 nramp6 iref nramp5 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+xmramp6 nramp7 iref nramp6 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+xmramp7 nramp iref nramp7 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+xmramp_casc ib_ramp vcn nramp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * comparator current, 2 uA sunk
 xmcmp ncmp iref vss vss sky130_fd_pr__nfet_01v8 w=3.46 l=2 ad=1.0034 as=1.0034 pd=7.5 ps=7.5
