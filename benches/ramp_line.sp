@@ -48,13 +48,23 @@ cw_ramp_run ramp_run 0 5f
 
 .control
 set num_threads=1
-save v(sig_hold) v(rst_hold) v(ramp)
+save v(sig_hold) v(rst_hold) v(ramp) v(comp) v(vdd)
 tran 1n 3.8u 0 2n
 
 * find the crossing of the hold nodes
 meas tran top_v find v(sig_hold) at=800n
 meas tran cross_time when v(sig_hold)=v(rst_hold) fall=1 from=800n
 meas tran bottom_v find v(sig_hold) at=cross_time
+
+* find the decision and how far past the crossing it came
+let half_vdd = v(vdd) / 2
+meas tran decision_time when v(comp)=half_vdd rise=1 from=800n
+let held_apart = v(rst_hold) - v(sig_hold)
+meas tran trip_v find held_apart at=decision_time
+let delay_ns = (decision_time - cross_time) * 1e9
+let trip_mv = trip_v * 1e3
+set delay = "$&delay_ns"
+set trip = "$&trip_mv"
 let near_bottom = cross_time - 200n
 meas tran top_next find v(sig_hold) at=1000n
 meas tran bottom_before find v(sig_hold) at=near_bottom
@@ -89,5 +99,7 @@ echo "lsb_mv = $&lsb_mv"
 echo "swing_v = $swing"
 echo "slope_change_pct = $change"
 echo "line_error_lsb = $&line_error_lsb"
+echo "delay_ns = $delay"
+echo "trip_mv = $trip"
 .endc
 .end
