@@ -65,6 +65,8 @@ let delay_ns = (decision_time - cross_time) * 1e9
 let trip_mv = trip_v * 1e3
 set delay = "$&delay_ns"
 set trip = "$&trip_mv"
+
+* compare the slope at both ends
 let near_bottom = cross_time - 200n
 meas tran top_next find v(sig_hold) at=1000n
 meas tran bottom_before find v(sig_hold) at=near_bottom
