@@ -27,8 +27,9 @@ DEVICE_GAP = 0.9       # between neighbours in a row
 IMPLANT = 0.125
 QUIET = ["cf_out", "in"]  # charge-holding nodes, shielded on the top tracks
 SHIELD = "vss"
-DRIVES = ["reset", "connect", "clear"]   # switch controls and their drivers
+RIGHT = ["reset", "connect", "clear", "out"]   # switch controls, their drivers and the output
 WELL = 0.18
+PASS_SD = 1.5                 # switch terminals held apart, so out barely couples to in or cf_out
 PAD = 0.9                     # gate contact past the diffusion, clear of the drain stub
 BASE = GATE_GAP + BAR + 0.1   # diffusion above the row's baseline, under it the gate bar
 
@@ -140,19 +141,20 @@ class Row:
     def device(self, out, device, x, y0):
         # The gate bar runs under the diffusion, so no source or drain stub crosses the gate
         name, drain, gate, width, length, fingers, source = device[:7]
+        sd = device[7] if len(device) > 7 else SD
         finger = width / fingers
-        span = SD * (fingers + 1) + length * fingers
+        span = sd * (fingers + 1) + length * fingers
         base = y0 + BASE
         out.box("diff", x, base, x + span, base + finger)
         bar_bottom = base - GATE_GAP - BAR
         for index in range(fingers + 1):
-            cx = x + SD / 2 + index * (SD + length)
+            cx = x + sd / 2 + index * (sd + length)
             self.strip(out, source if index % 2 == 0 else drain, cx, base, finger)
             if index < fingers:
-                gx = cx + SD / 2
+                gx = cx + sd / 2
                 out.box("poly", gx, bar_bottom, gx + length, base + finger + 0.13)
         pad = x + span + PAD
-        out.box("poly", x + SD, bar_bottom, pad + 0.165, bar_bottom + BAR)
+        out.box("poly", x + sd, bar_bottom, pad + 0.165, bar_bottom + BAR)
         cy = bar_bottom + BAR / 2
         out.square("licon", pad, cy, CONTACT)
         out.square("npc", pad, cy, CONTACT + 0.2)
@@ -235,10 +237,10 @@ class Plan:
         for tracks, _ in self.channels:
             for net in tracks:
                 seen[net] = seen.get(net, 0) + 1
-        # The OTA's nets climb a spine on the left, the switch drives one on the right, so no drive
-        # runs under the input pair or the capacitors
+        # The OTA's nets climb a spine on the left, the switch drives and the output one on the right,
+        # so neither runs under the input pair or the capacitors
         spine_nets = [net for net in seen if seen[net] > 1]
-        left = [net for net in spine_nets if not any(word in net for word in DRIVES)]
+        left = [net for net in spine_nets if not any(word in net for word in RIGHT)]
         right = [net for net in spine_nets if net not in left]
         spine_x = {net: self.left - 2.0 - index * SPINE_PITCH for index, net in enumerate(left)}
         spine_x.update({net: self.right + 2.0 + index * SPINE_PITCH for index, net in enumerate(right)})
@@ -311,8 +313,8 @@ def bootswitch(name, a, b, on, width):
         big = index % 2 == 1
         nmos.append((f"{name}.inv{index}n", net(sink), source_net, 0.75 if big else 0.42, 0.15, 1, "vss"))
         pmos.append((f"{name}.inv{index}p", net(sink), source_net, 1.5 if big else 0.84, 0.15, 1, "vdd"))
-    passing = [(f"{name}.main", a, net("gate"), width, 0.15, 1, b),
-               (f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b)]
+    passing = [(f"{name}.main", a, net("gate"), width, 0.15, 1, b, PASS_SD),
+               (f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b, PASS_SD)]
     nmos += [
         (f"{name}.charge_n", net("bot"), net("onb3"), 2, 0.15, 1, "vss"),
         (f"{name}.boost_n", a, net("gate"), 1, 0.15, 1, net("bot")),
