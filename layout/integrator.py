@@ -63,9 +63,11 @@ def contacts(extent):
 class Row:
     """Groups side by side on one baseline; every terminal leaves upwards as an m1 or m3 stub."""
 
-    def __init__(self, groups):
+    def __init__(self, groups, down=()):
         self.groups = groups                # [(kind n, p or c, body net, [devices or capacitors])]
         self.stubs = []                     # (net, x, start of the stub[, "m3"])
+        self.down = down                    # nets that leave downwards, into the channel below
+        self.down_stubs = []
         self.height = 0.0
 
     def draw(self, out, x0, y0):
@@ -118,7 +120,10 @@ class Row:
             out.square("mcon", cx, cy, CONTACT)
         out.box("li", cx - 0.165, centres[0] - 0.165, cx + 0.085, centres[-1] + 0.165)
         out.box("m1", cx - COLUMN / 2, centres[0] - 0.145, cx + COLUMN / 2, centres[-1] + 0.145)
-        self.leave(out, net, cx, centres[-1] + 0.145)
+        if net in self.down:
+            self.down_stubs.append((net, cx, centres[0] - 0.145))
+        else:
+            self.leave(out, net, cx, centres[-1] + 0.145)
 
     def leave(self, out, net, x, top):
         """Start a terminal's stub; a quiet node climbs to m3 at once, away from the m1 stubs."""
@@ -391,7 +396,7 @@ def draw(path):
         Row([("n", "vss", bias)]),
         Row([("p", "vdd", ota_pmos), ("p", "ta", regulation)]),
         Row([("n", "vss", matched), ("c", None, capacitors)] + reset + reset_fine + connect + connect_fine
-            + [("n", "vss", [clear])]),
+            + [("n", "vss", [clear])], down=["out"]),
     ]
     ring_rows = (1, 3)
 
@@ -406,6 +411,14 @@ def draw(path):
         if index >= ring_rows[0]:
             ring_right = max(ring_right, right)
         y = plan.channel(y + row.height + 0.6, row.stubs) + 0.6
+
+        # The output reaches the switches of the top row from the channel below it, so it never
+        # runs under the stubs of the input node and the bottom plate of cf
+        if row.down_stubs:
+            tracks, stubs = plan.channels[-2]
+            clashes = [x for _, x, *_ in row.down_stubs for _, other, *_ in stubs if abs(x - other) < 0.8]
+            assert not clashes, f"output stubs meet the stubs below at {clashes}"
+            stubs += row.down_stubs
 
         # guard ring, tied to the vss track below its top side
         if index == ring_rows[1]:
