@@ -14,9 +14,9 @@ rgate gate_b gate 50
 vconvert convert_source 0 pwl(0 {vdd} 4.6u {vdd} 4.6001u 0 20u 0 20.0001u {vdd})
 rconvert convert_source convert 50
 
-* one 235 fC packet in frame A, sixteen 14.6875 fC packets in frame B
+* one 235 fC packet in frame A, sixteen 14.6875 fC packets in frame B, each 100 ns after its gate rises
 ipacket in vss pwl(0 0 1.6u 0 1.601u 11.75u 1.62u 11.75u 1.621u 0)
-iwindows in vss pulse(0 0.734375u 5.55u 1n 1n 19n 1u)
+iwindows in vss pulse(0 0.734375u 5.6u 1n 1n 19n 1u)
 
 .control
 set num_threads=1

@@ -20,10 +20,20 @@ xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69   $ 235 fF
 ccinj_bottom inj vss 12f   $ bottom-plate parasitic estimate
 
 * reset and connect switches
+* The fine switches open last and carry no dummy. In every window reset_fine puts its charge on in
+* and connect_fine an equal charge on cf_out, which reaches in with the opposite sign, so the pair
+* cancels to within 0.07 fC per window over the corners. Keep both the same size.
 xreset out in reset_on vdd vss bootswitch w=2
-xreset_fine out in reset_fine_on vdd vss bootswitch w=0.84
+xreset_fine out in reset_fine_on vdd vss bootswitch_bare w=0.84
 xconnect out cf_out connect_on vdd vss bootswitch w=4
-xconnect_fine out cf_out connect_fine_on vdd vss bootswitch w=0.84
+xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=0.84
+
+* shutter load
+* In a shutter both hold capacitors hold and cf is off, so without this load the reset loop has
+* about 40 degrees of margin. It follows reset_fine, so it also damps the loop while reset_fine
+* alone holds it, and it always returns at the level it left, so it moves no charge.
+xload_switch out load reset_fine_on vdd vss bootswitch w=1
+xload load vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ 1 pF
 
 * clear switch
 xclear cf_out clear_on vrst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ passes vrst only

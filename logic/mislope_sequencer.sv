@@ -169,6 +169,7 @@ module mislope_sequencer (
                 switches_next.connect_fine = 1'b1;
                 switches_next.sample_rst   = (step_next < 8'(SAMPLE_CYCLES - 1));
             end
+            // c_sig reconnects with cf, at the level that it held, so the loop need not drag it
             WINDOW: begin
                 switches_next.reset        = 1'b0;
                 switches_next.reset_fine   = (step_next < 8'(FINE_DELAY));
@@ -176,14 +177,17 @@ module mislope_sequencer (
                 switches_next.connect      = (step_next >= 8'(SWITCHED));
                 switches_next.connect_fine = (step_next >= 8'(SWITCHED));
                 switches_next.sample_rst   = 1'b0;
+                switches_next.sample_sig   = (step_next >= 8'(SWITCHED));
             end
+            // c_sig holds through the shutter, one step before cf opens, as in the hold step
             SHUTTER: begin
-                switches_next.reset        = (step_next >= 8'(SWITCHED));
-                switches_next.reset_fine   = (step_next >= 8'(SWITCHED));
+                switches_next.reset        = (step_next > 8'(1 + FINE_DELAY));
+                switches_next.reset_fine   = (step_next > 8'(1 + FINE_DELAY));
                 switches_next.clear        = 1'b0;
-                switches_next.connect      = 1'b0;
-                switches_next.connect_fine = (step_next < 8'(FINE_DELAY));
+                switches_next.connect      = (step_next < 8'd1);
+                switches_next.connect_fine = (step_next < 8'(1 + FINE_DELAY));
                 switches_next.sample_rst   = 1'b0;
+                switches_next.sample_sig   = 1'b0;
             end
             HOLD: begin
                 switches_next.sample_rst   = 1'b0;
