@@ -14,10 +14,11 @@ vconnect_sense connect_drive b_connect 0
 xconnect a_connect b_connect on vdd 0 bootswitch w=4
 
 * fine connect switch at the same level
+* The plain cell stands in for bootswitch_bare, which differs only by the dummy on b.
 vfine_level a_fine 0 0.8
 vfine_diff a_fine fine_drive 5m
 vfine_sense fine_drive b_fine 0
-xfine a_fine b_fine on vdd 0 bootswitch_bare w=0.84
+xfine a_fine b_fine on vdd 0 bootswitch w=0.84
 
 * sample switch at the same level
 vsample_level a_sample 0 0.8
@@ -33,46 +34,40 @@ xreset a_reset b_reset on vdd 0 bootswitch w=2
 
 .control
 set num_threads=1
-save v(xconnect.gate) v(xfine.gate) v(xsample.gate) v(xreset.gate) i(vconnect_sense) i(vfine_sense) i(vsample_sense) i(vreset_sense)
-tran 10n 100u 0 20n
+save v(a_connect) v(a_fine) v(a_sample) v(a_reset)
+save v(xconnect.gate) v(xfine.gate) v(xsample.gate) v(xreset.gate)
+save i(vconnect_sense) i(vfine_sense) i(vsample_sense) i(vreset_sense)
+tran 10n 100.1u 0 20n
 
-* gate overdrive above the switched level and on-resistance
-let connect_vgs = v(xconnect.gate) - 0.8
-let fine_vgs = v(xfine.gate) - 0.8
-let sample_vgs = v(xsample.gate) - 0.8
-let reset_vgs = v(xreset.gate) - 0.95
-let connect_kohm = 0.005/abs(i(vconnect_sense))/1000
-let fine_kohm = 0.005/abs(i(vfine_sense))/1000
-let sample_kohm = 0.005/abs(i(vsample_sense))/1000
-let reset_kohm = 0.005/abs(i(vreset_sense))/1000
-
-* read each switch at 0.2, 1, 3, 10, 30 and 100 us of on-time
+* read each switch at 0.5, 1, 3, 10, 30 and 100 us of on-time
+* The gate is read above the switched level, and the current through the 5 mV step over 200 ns.
 foreach name connect fine sample reset
-  let vgs = {$name}_vgs
-  let kohm = {$name}_kohm
   let vgs_start = -1e30
-  let kohm_start = -1e30
-  meas tran vgs_start find vgs at=0.25u
-  meas tran kohm_start find kohm at=0.25u
-  if (vgs_start > -1e29) & (kohm_start > -1e29)
-    echo "{$name}_vgs_start_v = $&vgs_start"
-    echo "{$name}_ron_start_kohm = $&kohm_start"
-    foreach time 1 3 10 30 100
-      let at_time = 0.05u + $time*1u - 10n
-      let vgs_now = -1e30
-      let kohm_now = -1e30
-      meas tran vgs_now find vgs at=$&at_time
-      meas tran kohm_now find kohm at=$&at_time
-      if (vgs_now > -1e29) & (kohm_now > -1e29)
-        let droop = 1000*(vgs_start - vgs_now)
-        echo "{$name}_droop_{$time}us_mv = $&droop"
-        echo "{$name}_ron_{$time}us_kohm = $&kohm_now"
+  foreach time 0.5 1 3 10 30 100
+    let at_time = 0.05u + $time*1u - 10n
+    let from_time = at_time - 200n
+    let gate_now = -1e30
+    let level_now = -1e30
+    let current_now = 0
+    meas tran gate_now find v(x{$name}.gate) at=$&at_time
+    meas tran level_now find v(a_{$name}) at=$&at_time
+    meas tran current_now avg i(v{$name}_sense) from=$&from_time to=$&at_time
+    if (gate_now > -1e29) & (level_now > -1e29) & (abs(current_now) > 0)
+      let vgs = gate_now - level_now
+      let kohm = 0.005/abs(current_now)/1000
+      if $time = 0.5
+        let vgs_start = vgs
+        echo "{$name}_ron_start_kohm = $&kohm"
       else
-        echo "droop: the $name reading at $time us failed"
+        if vgs_start > -1e29
+          let droop = 1000*(vgs_start - vgs)
+          echo "{$name}_droop_{$time}us_mv = $&droop"
+          echo "{$name}_ron_{$time}us_kohm = $&kohm"
+        end
       end
+    else
+      echo "droop: the $name reading at $time us failed"
     end
-  else
-    echo "droop: the $name start reading failed"
   end
 end
 .endc
