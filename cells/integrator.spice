@@ -21,8 +21,8 @@ ccinj_bottom inj vss 12f   $ bottom-plate parasitic estimate
 
 * reset and connect switches
 * The fine switches open last and carry no dummy. In every window reset_fine puts its charge on in
-* and connect_fine an equal charge on cf_out, which reaches in with the opposite sign, so the pair
-* cancels to within 0.07 fC per window over the corners. Keep both the same size.
+* and connect_fine a nearly equal charge on cf_out, which reaches in with the opposite sign, so the
+* pair cancels at any output level. Keep both the same size.
 xreset out in reset_on vdd vss bootswitch w=2
 xreset_fine out in reset_fine_on vdd vss bootswitch_bare w=0.84
 xconnect out cf_out connect_on vdd vss bootswitch w=4
