@@ -2,8 +2,8 @@ mislope accumulation with the shortest windows and shutters
 * Frame B takes sixteen gates shorter than the minimum window, spaced so that every window and every
 * shutter runs at its minimum length. Each window carries 235/16 fC, against frame A's single
 * 235 fC window. window_cycles and shutter_cycles must match the sequencer's minimums.
-* The gates of frame B rise 0.5 ns after a clock edge, the latest that the synchronizer allows,
-* so cf connects 59.5 ns after each gate rises.
+* The gates of frame B rise 0.5 ns after a clock edge, the latest phase for the synchronizer, so cf
+* connects 59.5 ns after each gate rises, and each packet arrives 60 ns after its gate rises.
 .param window_cycles=15 shutter_cycles=10 packet_delay=60n
 .param period={(window_cycles + shutter_cycles)*10n}
 .param first_gate=5.5055u
