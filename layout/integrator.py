@@ -308,7 +308,7 @@ def guard_ring(out, x0, y0, x1, y1):
     return tie
 
 
-def bootswitch(name, a, b, on, width):
+def bootswitch(name, a, b, on, width, dummy=True):
     """Devices of one bootstrapped switch: inverter chain, switch, dummy, charge, boost, discharge."""
     net = lambda local: f"{name}.{local}"
     chain = [(on, "onb"), ("onb", "ond"), ("ond", "onb2"), ("onb2", "ond2"), ("ond2", "onb3")]
@@ -318,8 +318,9 @@ def bootswitch(name, a, b, on, width):
         big = index % 2 == 1
         nmos.append((f"{name}.inv{index}n", net(sink), source_net, 0.75 if big else 0.42, 0.15, 1, "vss"))
         pmos.append((f"{name}.inv{index}p", net(sink), source_net, 1.5 if big else 0.84, 0.15, 1, "vdd"))
-    passing = [(f"{name}.main", a, net("gate"), width, 0.15, 1, b, PASS_SD),
-               (f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b, PASS_SD)]
+    passing = [(f"{name}.main", a, net("gate"), width, 0.15, 1, b, PASS_SD)]
+    if dummy:
+        passing.append((f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b, PASS_SD))
     nmos += [
         (f"{name}.charge_n", net("bot"), net("onb3"), 2, 0.15, 1, "vss"),
         (f"{name}.boost_n", a, net("gate"), 1, 0.15, 1, net("bot")),
@@ -329,7 +330,7 @@ def bootswitch(name, a, b, on, width):
         (f"{name}.dis_n1", net("dis1"), net("onb2"), 1.5, 0.15, 1, net("dis2")),
         (f"{name}.dis_n2", net("dis2"), net("onb"), 1.5, 0.15, 1, "vss"),
     ]
-    pmos.append((f"{name}.ctl_p", net("ctl"), net("ond"), 2, 0.15, 1, "vdd"))
+    pmos.append((f"{name}.ctl_p", net("ctl"), net("ond"), 2, 0.5, 1, "vdd"))
     boosted = [
         (f"{name}.charge_p", net("top"), net("gate"), 2, 0.15, 1, "vdd"),
         (f"{name}.boost_p", net("gate"), net("ctl"), 2, 0.15, 1, net("top")),
@@ -379,9 +380,10 @@ def draw(path):
     out = Layout("integrator")
     plan = Plan(out)
     reset = bootswitch("xreset", "out", "in", "reset_on", 2)
-    reset_fine = bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84)
+    reset_fine = bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84, dummy=False)
     connect = bootswitch("xconnect", "out", "cf_out", "connect_on", 4)
-    connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 0.84)
+    connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 0.84, dummy=False)
+    load = bootswitch("xload_switch", "out", "load", "reset_fine_on", 1)
     buffers = [buffer(f"xbuf_{name}", name, f"{name}_on")
                for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
     matched, bias, ota_pmos, regulation = ota()
@@ -392,7 +394,8 @@ def draw(path):
     # on short tracks. The input pair, cf, cinj, the switches and clear share the top row, so the
     # input node and the bottom plate of cf each stay on one shielded track.
     rows = [
-        Row([("n", "vss", sum((b[0] for b in buffers), [])), ("p", "vdd", sum((b[1] for b in buffers), []))]),
+        Row([("n", "vss", sum((b[0] for b in buffers), [])), ("p", "vdd", sum((b[1] for b in buffers), []))]
+            + load + [("c", None, [Capacitor("xload", "load", "vss", 22.36)])]),
         Row([("n", "vss", bias)]),
         Row([("p", "vdd", ota_pmos), ("p", "ta", regulation)]),
         Row([("n", "vss", matched), ("c", None, capacitors)] + reset + reset_fine + connect + connect_fine
