@@ -64,7 +64,7 @@ xsteer ramp run sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 xdump vdd run_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * precharge switch
-xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=0.5 for low leakage when off
+xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low resistance, c_sig is the OTA load through it
 
 * ramp capacitor, four sections of 0.95 pF
 * Sized for 0.235 V/us at sig_hold at word 16 and tt, with 1.5 pF c_sig and the
