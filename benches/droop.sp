@@ -14,11 +14,10 @@ vconnect_sense connect_drive b_connect 0
 xconnect a_connect b_connect on vdd 0 bootswitch w=4
 
 * fine connect switch at the same level
-* The plain cell stands in for bootswitch_bare, which differs only by the dummy on b.
 vfine_level a_fine 0 0.8
 vfine_diff a_fine fine_drive 5m
 vfine_sense fine_drive b_fine 0
-xfine a_fine b_fine on vdd 0 bootswitch w=0.84
+xfine a_fine b_fine on vdd 0 bootswitch_bare w=0.84
 
 * sample switch at the same level
 vsample_level a_sample 0 0.8
@@ -35,7 +34,7 @@ xreset a_reset b_reset on vdd 0 bootswitch w=2
 .control
 set num_threads=1
 save v(a_connect) v(a_fine) v(a_sample) v(a_reset)
-save v(xconnect.gate) v(xfine.gate) v(xsample.gate) v(xreset.gate)
+save v(xconnect.xcore.gate) v(xfine.xcore.gate) v(xsample.xcore.gate) v(xreset.xcore.gate)
 save i(vconnect_sense) i(vfine_sense) i(vsample_sense) i(vreset_sense)
 tran 10n 100.1u 0 20n
 
