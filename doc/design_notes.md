@@ -12,8 +12,10 @@ instances.
 
 **DC gain of 39 to 47 dB near 0.2 V output.** The NMOS output cascode was biased at 0.95 V and fell
 into triode at low output levels. A 2/8 um bias diode now holds the cascode source near 0.1 V. The
-gain is still below the 66 dB at 0.2 V budgeted in the Mislope architecture (Budgets), at 54 dB at tt,
-which is open.
+gain was still 54 dB at tt against the 66 dB at 0.2 V budgeted in the Mislope architecture (Budgets).
+With 0.1 V on each device in weak inversion the cascode's gain cannot exceed about 56 dB at 85 C. A
+four-device amplifier now holds the cascode source at a triode-stack reference near 0.1 V, and the
+open-loop gain at 0.2 V is 76 to 90 dB at tt, ss_cold and ss_hot (`open_loop`).
 
 **Settling error of 1.07 mV at tt.** The input pair's gate capacitance kicked vcm by 2 to 5 mV as `in`
 moved, and vcm recovered over about 100 ns. vcm is now filtered (about 1 MOhm and 4 pF) and the input
@@ -27,13 +29,32 @@ slow for the 55 MHz crossing. The PMOS mirrors went from 0.5 to 0.35 um and the 
 gate bias from the same reference, a loop with a stable zero-current state. The reference branches
 are now plain diodes fed forward from iref, and only the output mirrors are cascoded.
 
-**Start-up of vcm and vrst takes 6 to 9 us.** The vcm filter that fixed the settling error is slow to
-charge, and vrst follows it. This misses the 5 us limit and is open.
+**Start-up of vcm and vrst takes 6 to 13 us.** The filter charged 4 pF through its pseudo-resistor from
+a 1.9 uA replica, and at ss_cold the pseudo-resistor's gate clamped at vdd, so vcm still moved at
+20 us. A follower now drives vcm to the replica with the filter off for about 2 us after the reference
+flows, then fades out on a delay ramp. The bias outputs settle within 2.7 us at every corner except
+the ramp current at ss_cold (`startup`).
 
-**Noise of 916 e- at tt, against 600 e-.** The OTA part dominates (886 e-) with a noise factor of 22
-to 33 instead of the 2.3 of the Mislope architecture (Budgets). The output spectrum falls as flicker noise up to several MHz, so the
-0.25 um input devices and followers are the likely cause. Longer input devices would trade against
-the settling fix above. This is open.
+**Noise of 916 e- at tt, against 600 e-.** The estimate added kT/C of both hold capacitors on top of
+`.noise`, which already carries the sample switches' noise onto them, so it counted them twice. It
+now weights each device's own spectrum by the double sampling and adds the ramp precharge opening
+instead. The original OTA reads 886 e- that way. Doubling the follower current gave 803 e-, shared
+mostly by the followers (27%), the input devices (22%) and the output NMOS mirror (21%), with 28%
+flicker. Input devices and followers at 0.5 um gave 796 e- because the input capacitance ate the
+flicker gain, and a 10/1 um output mirror gave 813 e-, so both were reverted. A band-limiting
+sample switch was estimated from the measured spectra at 650 to 690 e- at best. The row is open.
+
+**The input crept by 2 mV after the packet.** The ramp's precharge switch (2/0.5 um, about 5.5 kOhm)
+left c_sig's bottom plate on c_ramp, a pole-zero pair near 5 MHz in the OTA's load, and a PMOS cascode
+bias that left the output PMOS only 0.19 V added a second slow part. The precharge switch is now
+16/0.15 um and the cascode bias leaves 0.3 V.
+
+**OTA gain at ff_hot limited by switch leakage.** Each bootstrapped switch that is on leaked about
+50 nA from vdd through its 2/0.15 um boost-control pull-up into the switched node, so four switches
+loaded the output with about 2 MOhm and the gain read 56 dB at 0.2 V. The pull-up is now 0.5 um long.
+
+**The loop bench printed 450 degrees.** At high loop gain the DC fixture turns the phase at a few
+hertz, so the unwrapped phase started a turn away. The margin is now folded into one turn.
 
 **The settle bench passed where the channel missed.** The bench opened the window long before the
 packet and ran no shutter, while the channel reconnects cf about 50 ns before the packet, after
@@ -66,9 +87,22 @@ device that was still on. The dummy moved to the last stage of the chain.
 the gate charged. The bottom-plate clamp is now released on the last stage.
 
 **Residual injection of 0.13 to 0.43 fC at tt for the minimum switch.** The dummy gate swings between
-0 and vdd while the main gate swings between b + vdd and 0, so the residue grows with level (about
-0.5 fC/V). A dummy with a bootstrapped gate would cancel it. This is open, against the integrator's
-budget of 0.1 fC per window.
+0 and vdd while the main gate falls from b + vdd, and near vcm the dummy has almost no overdrive, so
+reset_fine left about 0.3 fC per window. The fine switches now carry no dummy and work as a pair:
+reset_fine leaves its charge on `in` and connect_fine a nearly equal charge on cf_out, which reaches
+`in` with the opposite sign. The residue is within 0.07 fC per window from 0.2 to 0.65 V at every
+corner. The core of the cell is shared by the switch with a dummy and the bare one.
+
+**c_sig dragged at every reconnect.** c_sig tracked the output to vcm during each shutter, so each
+window had to pull 1.5 pF back down by 0.6 V, which kicked `in` to 1.05 V. c_sig now holds through
+shutters and reconnects together with cf at the level it held. Sixteen minimum windows went from
+15.1% to 0.66% at ss_hot (`short_windows`).
+
+**Reset loop at about 40 degrees with c_sig held.** In a shutter neither hold capacitor nor cf is on
+the output. A 1 pF load now joins the output with reset_fine, and it returns at the level it left,
+so it moves no charge. The shutter margin is 71 to 78 degrees. When the load followed reset instead,
+the loop rang for about 35 ns while reset_fine alone held it, and reset_fine opened at a random phase
+of the ringing, adding about 0.1 fC per window.
 
 ## Ramp and comparator
 
@@ -90,10 +124,22 @@ from the tail, so the inn device keeps half the tail current. The drift is about
 **comp rose before the crossing at ss_hot and 0.1 V common mode.** The pair drains sat above the tail
 when the pair's source-gate voltage was small. The pair wells moved to vdd and the mirror to W/L 0.25.
 
-**Comparator input capacitance changes with level.** It rises from 195 fF at 0.75 V to 377 fF at
-0.24 V as the inp device turns on, which bends the ramp at sig_hold by about 5 mV over the swing
-(about 3 LSB of INL, estimated from the capacitance curve). It scales with the pair's area and so
-trades against offset. This is open.
+**Comparator input capacitance changes with level.** It rises from 195 fF at 0.75 V to 394 fF at
+0.22 V as the sig-side device of the PMOS pair goes into inversion, so the hold-node attenuation falls
+from 0.885 to 0.782 over the swing and sig_hold leaves its best straight line by 3.4 to 4.3 LSB
+(`ramp_line`). Source followers ahead of an NMOS pair starved at the top of the swing (15.7 LSB), the
+pair's wells on the tail gave 3.54 LSB and four times the W/L at the same area 3.23 LSB. A quarter
+of the area gave 1.10 LSB but doubled the offset. The pair stays at 120 um2 a side, for 1.04 mV of
+trip-point sigma and 13.8 ns of delay, and the row is open.
+
+**Ramp current moved 7% from -30 to 85 C.** The 1.82/2 um ramp bias device sat at 0.08 to 0.12 V of
+drain-source voltage, so 235 fC read 193 to 215 at each process. The branch is now a stack of eight
+2/2 um sections, seven wide, under a 20/0.5 um cascode, 0.16 to 0.23 V into saturation, and the code
+spans 1.5 to 2% over supply and temperature at each process.
+
+**Channel-to-channel gain spread of 4 to 5 codes.** The 3.6 um2 ramp bias device spread the ramp
+current by 3.9%. The 224 um2 stack brings it to 1.48%, of which 1.42% now comes from the 5 uA
+reference diode itself, and the code's sigma over eight samples is 2.42 codes at tt.
 
 ## Channel and logic
 
