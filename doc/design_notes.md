@@ -141,6 +141,22 @@ spans 1.5 to 2% over supply and temperature at each process.
 current by 3.9%. The 224 um2 stack brings it to 1.48%, of which 1.42% now comes from the 5 uA
 reference diode itself, and the code's sigma over eight samples is 2.42 codes at tt.
 
+## Gain and offset between channels
+
+The code of 235 fC depends on the ramp current, the capacitor ratios and the comparator's trip
+point. Each contributor below was read at tt from fixed-seed mismatch samples of the schematic (30
+seeds of the bias and ramp alone for the currents, 20 seeds of `ramp_line` for the comparator). One
+code is 0.5% of gain or 2.35 mV of offset at the comparator.
+
+| Contributor | Sigma | Codes at 235 fC |
+|---|---|---|
+| reference diode, four 2/2 um NMOS in weak inversion | 1.42% | 2.8 |
+| ramp bias branch, 224 um2 stack | 0.32% | 0.64 |
+| ramp PMOS reference, DAC at word 16 and NMOS turnaround, together | 0.31% | 0.62 |
+| comparator trip point | 1.04 mV | 0.44 |
+| MIM ratios (0.47%/sqrt(um2)) | 0.04% | 0.08 |
+| pedestal capacitor, 9 fF | 0.02 mV | 0.01 |
+
 ## Channel and logic
 
 **A trim word from the command line stopped the channel bench.** `--at trim_word=16` reaches the
