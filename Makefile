@@ -8,7 +8,7 @@ VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 LAYOUT_GDS  := $(BUILD)/layout/integrator.gds
 
-.PHONY: all logic layout cells test signoff check convert review clean
+.PHONY: all logic layout plots cells test signoff check convert review clean
 
 all: logic layout
 
@@ -31,6 +31,12 @@ $(LAYOUT_GDS): layout/integrator.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/integrator.py $@
+
+# Picture of the drawing for the documents, written by layout/plot.py
+plots: doc/integrator_layout.png
+
+doc/integrator_layout.png: $(LAYOUT_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 clean:
 	rm -rf $(BUILD)
