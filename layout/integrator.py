@@ -336,7 +336,7 @@ def bootswitch(name, a, b, on, width, dummy=True):
         (f"{name}.boost_p", net("gate"), net("ctl"), 2, 0.15, 1, net("top")),
     ]
     capacitor = Capacitor(f"{name}.cboot", net("top"), net("bot"), 8.5)
-    return [("n", "vss", passing + nmos), ("p", "vdd", pmos), ("p", net("top"), boosted), ("c", None, [capacitor])]
+    return passing, [("n", "vss", nmos), ("p", "vdd", pmos), ("p", net("top"), boosted), ("c", None, [capacitor])]
 
 
 def buffer(name, source, sink):
@@ -390,16 +390,17 @@ def draw(path):
     clear = ("xclear", "cf_out", "clear_on", 1, 0.15, 1, "vrst")
     capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
 
-    # Each switch keeps its devices and bootstrap capacitor in one row, so its boosted nodes stay
-    # on short tracks. The input pair, cf, cinj, the switches and clear share the top row, so the
-    # input node and the bottom plate of cf each stay on one shielded track.
+    # The input pair, cf, cinj, the pass devices of the switches and clear sit together in the top
+    # row, so the input node and the bottom plate of cf each stay on one short shielded track. Each
+    # switch keeps its drivers and bootstrap capacitor beside them in the same row.
     rows = [
         Row([("n", "vss", sum((b[0] for b in buffers), [])), ("p", "vdd", sum((b[1] for b in buffers), []))]
-            + load + [("c", None, [Capacitor("xload", "load", "vss", 22.36)])]),
+            + [("n", "vss", load[0])] + load[1] + [("c", None, [Capacitor("xload", "load", "vss", 22.36)])]),
         Row([("n", "vss", bias)]),
         Row([("p", "vdd", ota_pmos), ("p", "ta", regulation)]),
-        Row([("n", "vss", matched), ("c", None, capacitors)] + reset + reset_fine + connect + connect_fine
-            + [("n", "vss", [clear])], down=["out"]),
+        Row([("n", "vss", matched), ("c", None, capacitors),
+             ("n", "vss", reset[0] + reset_fine[0] + connect[0] + connect_fine[0] + [clear])]
+            + reset[1] + reset_fine[1] + connect[1] + connect_fine[1], down=["out"]),
     ]
     ring_rows = (1, 3)
 
