@@ -1,7 +1,7 @@
 * bootstrapped nmos switch
 
-.subckt bootswitch a b on vdd vss w=2
-xcore a b on onb3 vdd vss bootswitch_core w={w}
+.subckt bootswitch a b on vdd vss w=2 side=8.5
+xcore a b on onb3 vdd vss bootswitch_core w={w} side={side}
 
 * dummy on b
 * It is half the main width, so w must be at least 0.84 (0.42 um is the smallest legal width).
@@ -11,11 +11,11 @@ xdummy b onb3 b vss sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w*0.145} as={w*0.
 * bootstrapped nmos switch without dummy
 * Use it only in pairs whose openings cancel each other. A dummy gate that swings from 0 to vdd
 * cannot match a main gate that falls from b + vdd, and near vcm it absorbs little of the charge.
-.subckt bootswitch_bare a b on vdd vss w=2
-xcore a b on onb3 vdd vss bootswitch_core w={w}
+.subckt bootswitch_bare a b on vdd vss w=2 side=8.5
+xcore a b on onb3 vdd vss bootswitch_core w={w} side={side}
 .ends bootswitch_bare
 
-.subckt bootswitch_core a b on onb3 vdd vss w=2
+.subckt bootswitch_core a b on onb3 vdd vss w=2 side=8.5
 
 * input delay chain
 * Five stages order the edges. At turn-off the boost pfet opens first, then the gate discharges,
@@ -37,7 +37,7 @@ xinv5n onb3 ond2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.21
 xmain a gate b vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
 
 * bootstrap capacitor
-xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ 150 fF, ten times the gate-node load
+xcboot top bot sky130_fd_pr__cap_mim_m3_1 w={side} l={side}   $ 150 fF at 8.5 um, ten times a short gate node
 
 * recharge while off
 * The n-wells of the top-plate pfets sit on top, because top rises vdd above a while on.

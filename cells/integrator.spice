@@ -18,19 +18,21 @@ xcf in cf_out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ 500 fF
 xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69   $ 235 fF
 
 * reset and connect switches
+* Their gates run from the pass devices beside cf to the drivers, about 60 to 110 fF of wiring, so
+* the bootstrap capacitors are 290 fF to keep the boost near 70% of vdd.
 * The fine switches open last and carry no dummy. In every window reset_fine puts its charge on in
 * and connect_fine a nearly equal charge on cf_out, which reaches in with the opposite sign, so the
 * pair cancels at any output level. Keep both the same size.
-xreset out in reset_on vdd vss bootswitch w=2
-xreset_fine out in reset_fine_on vdd vss bootswitch_bare w=0.84
-xconnect out cf_out connect_on vdd vss bootswitch w=4
-xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=0.84
+xreset out in reset_on vdd vss bootswitch w=2 side=12
+xreset_fine out in reset_fine_on vdd vss bootswitch_bare w=0.84 side=12
+xconnect out cf_out connect_on vdd vss bootswitch w=4 side=12
+xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=0.84 side=12
 
 * shutter load
 * In a shutter both hold capacitors hold and cf is off, so without this load the reset loop has
 * about 40 degrees of margin. It follows reset_fine, so it also damps the loop while reset_fine
 * alone holds it, and it always returns at the level it left, so it moves no charge.
-xload_switch out load reset_fine_on vdd vss bootswitch w=1
+xload_switch out load reset_fine_on vdd vss bootswitch w=1 side=12
 xload load vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ 1 pF
 
 * clear switch

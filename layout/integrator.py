@@ -308,7 +308,7 @@ def guard_ring(out, x0, y0, x1, y1):
     return tie
 
 
-def bootswitch(name, a, b, on, width, dummy=True):
+def bootswitch(name, a, b, on, width, dummy=True, side=12):
     """Devices of one bootstrapped switch: inverter chain, switch, dummy, charge, boost, discharge."""
     net = lambda local: f"{name}.{local}"
     chain = [(on, "onb"), ("onb", "ond"), ("ond", "onb2"), ("onb2", "ond2"), ("ond2", "onb3")]
@@ -335,7 +335,7 @@ def bootswitch(name, a, b, on, width, dummy=True):
         (f"{name}.charge_p", net("top"), net("gate"), 2, 0.15, 1, "vdd"),
         (f"{name}.boost_p", net("gate"), net("ctl"), 2, 0.15, 1, net("top")),
     ]
-    capacitor = Capacitor(f"{name}.cboot", net("top"), net("bot"), 8.5)
+    capacitor = Capacitor(f"{name}.cboot", net("top"), net("bot"), side)
     return passing, [("n", "vss", nmos), ("p", "vdd", pmos), ("p", net("top"), boosted), ("c", None, [capacitor])]
 
 
