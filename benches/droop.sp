@@ -34,7 +34,7 @@ xreset a_reset b_reset on vdd 0 bootswitch w=2
 .control
 set num_threads=1
 save v(a_connect) v(a_fine) v(a_sample) v(a_reset)
-save v(xconnect.xcore.gate) v(xfine.xcore.gate) v(xsample.xcore.gate) v(xreset.xcore.gate)
+save v(xconnect.gate) v(xfine.gate) v(xsample.gate) v(xreset.gate)
 save i(vconnect_sense) i(vfine_sense) i(vsample_sense) i(vreset_sense)
 tran 10n 100.1u 0 20n
 

@@ -35,17 +35,17 @@ rtrim0 trim_low trim0 1k
 * bootstrap capacitors charged
 * A DC operating point cannot charge a bootstrap capacitor, so each one is held at vdd through an
 * inductor that is open at AC. The node names follow the bootswitch and sample_stage cells.
-vboot_reset boot_reset xint.xreset.xcore.bot {vdd}
-lboot_reset boot_reset xint.xreset.xcore.top 1e15
-vboot_reset_fine boot_reset_fine xint.xreset_fine.xcore.bot {vdd}
-lboot_reset_fine boot_reset_fine xint.xreset_fine.xcore.top 1e15
-vboot_connect boot_connect xint.xconnect.xcore.bot {vdd}
-lboot_connect boot_connect xint.xconnect.xcore.top 1e15
-vboot_connect_fine boot_connect_fine xint.xconnect_fine.xcore.bot {vdd}
-lboot_connect_fine boot_connect_fine xint.xconnect_fine.xcore.top 1e15
-vboot_load boot_load xint.xload_switch.xcore.bot {vdd}
-lboot_load boot_load xint.xload_switch.xcore.top 1e15
-vboot_sw_rst boot_sw_rst xsample.xsw_rst.xcore.bot {vdd}
-lboot_sw_rst boot_sw_rst xsample.xsw_rst.xcore.top 1e15
-vboot_sw_sig boot_sw_sig xsample.xsw_sig.xcore.bot {vdd}
-lboot_sw_sig boot_sw_sig xsample.xsw_sig.xcore.top 1e15
+vboot_reset boot_reset xint.xreset.bot {vdd}
+lboot_reset boot_reset xint.xreset.top 1e15
+vboot_reset_fine boot_reset_fine xint.xreset_fine.bot {vdd}
+lboot_reset_fine boot_reset_fine xint.xreset_fine.top 1e15
+vboot_connect boot_connect xint.xconnect.bot {vdd}
+lboot_connect boot_connect xint.xconnect.top 1e15
+vboot_connect_fine boot_connect_fine xint.xconnect_fine.bot {vdd}
+lboot_connect_fine boot_connect_fine xint.xconnect_fine.top 1e15
+vboot_load boot_load xint.xload_switch.bot {vdd}
+lboot_load boot_load xint.xload_switch.top 1e15
+vboot_sw_rst boot_sw_rst xsample.xsw_rst.bot {vdd}
+lboot_sw_rst boot_sw_rst xsample.xsw_rst.top 1e15
+vboot_sw_sig boot_sw_sig xsample.xsw_sig.bot {vdd}
+lboot_sw_sig boot_sw_sig xsample.xsw_sig.top 1e15

@@ -1,7 +1,7 @@
 * bootstrapped nmos switch
 
 .subckt bootswitch a b on vdd vss w=2 side=8.5
-xcore a b on onb3 vdd vss bootswitch_core w={w} side={side}
+xcore a b on onb3 gate top bot vdd vss bootswitch_core w={w} side={side}
 
 * dummy on b
 * It is half the main width, so w must be at least 0.84 (0.42 um is the smallest legal width).
@@ -12,10 +12,19 @@ xdummy b onb3 b vss sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w*0.145} as={w*0.
 * Use it only in pairs whose openings cancel each other. A dummy gate that swings from 0 to vdd
 * cannot match a main gate that falls from b + vdd, and near vcm it absorbs little of the charge.
 .subckt bootswitch_bare a b on vdd vss w=2 side=8.5
-xcore a b on onb3 vdd vss bootswitch_core w={w} side={side}
+xcore a b on onb3 gate top bot vdd vss bootswitch_core w={w} side={side}
 .ends bootswitch_bare
 
-.subckt bootswitch_core a b on onb3 vdd vss w=2 side=8.5
+* bootstrapped nmos switch with wire estimates, for blocks that are not drawn
+.subckt bootswitch_wired a b on vdd vss w=2 side=8.5
+xcore a b on onb3 gate top bot vdd vss bootswitch_core w={w} side={side}
+xdummy b onb3 b vss sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w*0.145} as={w*0.145} pd={w+0.58} ps={w+0.58}
+cbot bot vss {0.1f*side*side}   $ bottom-plate parasitic estimate, 5 percent of cboot
+ctop top vss 2f
+cgate gate vss 2f
+.ends bootswitch_wired
+
+.subckt bootswitch_core a b on onb3 gate top bot vdd vss w=2 side=8.5
 
 * input delay chain
 * Five stages order the edges. At turn-off the boost pfet opens first, then the gate discharges,

@@ -4,8 +4,8 @@
 
 * sample switches
 * Width 1 keeps the on-resistance near 1.5 kOhm at ss_cold and the level-dependent injection below 0.2 mV.
-xsw_rst out rst_hold sample_rst vdd vss bootswitch w=1
-xsw_sig out sig_hold sample_sig vdd vss bootswitch w=1
+xsw_rst out rst_hold sample_rst vdd vss bootswitch_wired w=1
+xsw_sig out sig_hold sample_sig vdd vss bootswitch_wired w=1
 
 * hold capacitors
 xc_rst rst_hold vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25   $ 1.5 pF

@@ -20,8 +20,8 @@ set num_threads=1
 tran 20p 300n uic
 let reset_kohm = 0.005/abs(i(vreset_sense))/1000
 let connect_kohm = 0.005/abs(i(vconnect_sense))/1000
-let reset_cap = v(xreset.xcore.top) - v(xreset.xcore.bot)
-let connect_cap = v(xconnect.xcore.top) - v(xconnect.xcore.bot)
+let reset_cap = v(xreset.top) - v(xreset.bot)
+let connect_cap = v(xconnect.top) - v(xconnect.bot)
 meas tran ron_reset_before_kohm find reset_kohm at=140n
 meas tran ron_reset_after_kohm find reset_kohm at=290n
 meas tran ron_connect_after_kohm find connect_kohm at=290n
