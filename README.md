@@ -28,15 +28,22 @@ reset level near 0.2 V. The OTA is a single-stage current-mirror OTA with NMOS i
 are driven by flipped voltage followers from the opposite input, after Koerner, Tate and Gruner, "An
 Accumulating Pixel Array Detector for Single-Bunch Synchrotron Experiments" (IEEE Transactions on
 Nuclear Science, 2009), Section II. A large input step turns one side fully on, so the slew current is
-set by the step rather than by the quiescent current. Every switch that must pass levels between 0.2
-and 0.95 V at 1.62 V and -30 C is a bootstrapped NMOS with a matched dummy.
+set by the step rather than by the quiescent current. A small amplifier holds the source of the
+output NMOS cascode near 0.1 V, so the OTA keeps its gain with the output at 0.2 V. Every switch that
+must pass levels between 0.2 and 0.95 V at 1.62 V and -30 C is a bootstrapped NMOS. The main reset
+and connect switches carry a half-size dummy. The fine reset and connect switches, which open two
+cycles after the main ones, carry none and are used as a pair, so that the charge that reset_fine
+leaves on `in` and the charge that connect_fine leaves on the bottom plate of cf cancel.
 
 Between windows the feedback capacitor is disconnected and holds its charge while the OTA sits in
-unity-gain reset. At the end of the last window c_sig holds, and the ramp block discharges the bottom
-plate of c_sig with a constant current, so sig_hold falls onto rst_hold and the comparator always
-decides near 0.2 V. A capacitor in the sample stage lowers rst_hold by about 10 mV when the ramp
-starts, so that zero charge reads a few codes above 0. The ramp current comes from a 5-bit
-binary-weighted PMOS DAC (steps of about 0.75%), which is the trim.
+unity-gain reset. c_sig holds through each shutter and reconnects together with cf, so the loop never
+has to pull it back from vcm, and a 1 pF load joins the output with reset_fine to keep the reset loop
+stable while both hold capacitors are off. At the end of the last window c_sig holds, and the ramp
+block discharges the bottom plate of c_sig with a constant current, so sig_hold falls onto rst_hold
+and the comparator always decides near 0.2 V. A capacitor in the sample stage lowers rst_hold by
+about 10 mV when the ramp starts, so that zero charge reads a few codes above 0. The ramp current
+comes from a 5-bit binary-weighted PMOS DAC (steps of about 0.75%), which is the trim. At power-up a
+follower drives vcm for about 2 us while its filter is bypassed, then fades out.
 
 | Step | Cycles at 100 MHz | Integrator | Sample stage | Ramp |
 |---|---|---|---|---|
@@ -44,8 +51,8 @@ binary-weighted PMOS DAC (steps of about 0.75%), which is the trim.
 | clear | 20 | reset and clear on | c_sig and c_rst track | precharged |
 | connect | 40 | reset off in two steps, clear off, then connect on | both track | precharged |
 | reset sample | 5 | integrating | c_rst holds at the end | precharged |
-| window | 15 or more, while `gate` is high | integrating | c_sig tracks | precharged |
-| shutter | 10 or more, between windows | connect off in two steps, then reset on | c_sig tracks | precharged |
+| window | 15 or more, while `gate` is high | reset off in two steps, then connect on | c_sig reconnects with cf | precharged |
+| shutter | 10 or more, between windows | connect off in two steps, then reset on | c_sig holds once connect_fine opens | precharged |
 | hold | 6, when `gate` falls with `convert` high | connect off, then reset and clear on | c_sig holds | precharge opens |
 | conversion | up to 257 | reset and clear on | both hold | runs down until the crossing |
 
@@ -54,6 +61,13 @@ arrives before the first gate is discarded. The code counts clock periods from t
 comparator edge, less the two cycles of the synchroniser. The comparator is ignored for the first
 four cycles of the ramp, while it settles on the pedestal, and a comparator already high at the end
 of that time returns code 0 with the underflow flag.
+
+| Operating limit | Value | Basis |
+|---|---|---|
+| earliest packet after `gate` rises | 60 ns | cf connects 50 to 60 ns after the rise, depending on the clock phase (`settle` runs at 60 ns) |
+| shortest window | 15 cycles | sequencer minimum, `short_windows` |
+| shortest shutter | 10 cycles | sequencer minimum, `short_windows` |
+| longest window or shutter | 2 us | the bootstrap gates droop, and beyond 2 us the fine pair's balance moves by more than 0.04 fC per window at ff_hot (`droop`, schematic) |
 
 ## Ports
 
