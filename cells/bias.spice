@@ -2,21 +2,21 @@
 
 .subckt bias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss
 
-* reference diode, 1.25 uA units
-* Every branch is fed forward from iref, so no loop needs a start-up circuit.
-xmr0a iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr0b iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr0c iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmr0d iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference diode, four strings of three 6/20 um sections
+* The diode and the ramp branch are strings of the same three sections in strong
+* inversion (gm/Id near 8 /V), so the ramp ratio rests on 1700 um2 of gate and
+* tracks over temperature. Every branch is fed forward from iref, so no loop
+* needs a start-up circuit.
+xmr0a iref iref nr1 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
+xmr0b nr1 iref nr0 vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
+xmr0c nr0 iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
 
-* cascode gate bias
-xmvcn_src vcn pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmvcp_sink vcp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos cascode gate bias
+xmvcp_sink vcp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reference density, 1.25 uA
 xmvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos reference
-xmp0_sink pr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp0_sink pr iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reference density, 1.25 uA
 xmp0 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integrator current, 5 uA sourced
@@ -27,23 +27,18 @@ xmid pint pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xmi_casc ib_int vcp pint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ramp current, 1 uA sunk
-* The branch is a stack of eight 2/2 um sections, seven wide, so it keeps the
-* reference diode's length and tracks it over temperature, and its wide cascode
-* holds it about 0.2 V into saturation. A single 1.82/2 um device sat at 0.1 V
-* and moved the ramp current by 7% from -30 to 85 C.
-xmramp0 nramp1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7  $ 224 um2 for matching
-xmramp1 nramp2 iref nramp1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
-xmramp2 nramp3 iref nramp2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
-xmramp3 nramp4 iref nramp3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
-xmramp4 nramp5 iref nramp4 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
-xmramp5 nramp6 iref nramp5 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
-xmramp6 nramp7 iref nramp6 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
-xmramp7 nramp iref nramp7 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
-xmramp_casc ib_ramp vcn nramp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* One string of the reference's sections at a fifth of its width. The string has
+* no cascode. It needs 0.3 V, which a cascode under the ramp's PMOS diode (0.46 V
+* at ss_cold) cannot leave it, and at 60 um its output conductance moves the
+* current by less than 0.3% over the corners.
+xmramp0 nramp1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 288 um2 for matching
+xmramp1 nramp0 iref nramp1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmramp2 ib_ramp iref nramp0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * comparator current, 2 uA sunk
-xmcmp ncmp iref vss vss sky130_fd_pr__nfet_01v8 w=3.46 l=2 ad=1.0034 as=1.0034 pd=7.5 ps=7.5
-xmcmp_casc ib_cmp vcn ncmp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* No cascode, for the same reason as the ramp branch. The comparator's diode leaves
+* 0.45 V at ss_cold, and the current only sets the comparator's delay.
+xmcmp ib_cmp iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=20 ad=0.986 as=0.986 pd=7.38 ps=7.38  $ reference density
 
 * common-mode replica
 * The triode device under the follower replica sets the shunt drain level of the integrator followers.

@@ -7,10 +7,12 @@ import sys
 
 UNIT = "w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 CASC = "w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-NSTACK = "w=2.5 l=18 ad=0.725 as=0.725 pd=5.58 ps=5.58"
+NSTACK = "w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+NSECTIONS = 8
 NCASC = "w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58"
 INV_N = "w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"
 INV_P = "w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26"
+PSECTIONS = 3
 REF_UNITS = 121
 BASE_UNITS = 117
 REF_CASC = 10
@@ -28,6 +30,15 @@ def units(count):
     group with the sigma of the group's sum, which is what a binary-weighted DAC needs.
     """
     return f"m={count} mult={count}"
+
+
+def unit_string(name, drain, count, note=""):
+    """A group of PMOS units, each PSECTIONS sections in series from vdd down to drain."""
+    for section in range(PSECTIONS):
+        top = "vdd" if section == 0 else f"{drain}_{section}"
+        bottom = drain if section == PSECTIONS - 1 else f"{drain}_{section + 1}"
+        emit(f"{name}_{section} {bottom} ibias {top} vdd sky130_fd_pr__pfet_01v8 {UNIT} {units(count)}"
+             + (note if section == 0 else ""))
 
 
 emit("* ramp generator")
@@ -49,19 +60,21 @@ for bit in range(5):
 emit("")
 
 emit("* reference diode, 121 units")
-emit("* The cascodes are wide and short, so the unit gate line biases them too")
-emit("* and still leaves the units about 0.15 V of drain-source voltage.")
-emit(f"xref xref ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT} {units(REF_UNITS)}  $ long unit, 8.3 nA, sigma 2.5%")
+emit(f"* Each unit is {PSECTIONS} 1/20 um sections in series, which puts it in moderate inversion")
+emit("* (gm/Id near 11 /V) with three times the gate, for matching. The cascodes are wide and")
+emit("* short, so the unit gate line biases them too and still leaves the units about")
+emit("* 0.2 V of drain-source voltage.")
+unit_string("xref", "xref", REF_UNITS, "  $ 8.3 nA a unit")
 emit(f"xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 {CASC} {units(REF_CASC)}")
 emit("")
 
 emit("* base units, always on")
-emit(f"xbase xdac ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT} {units(BASE_UNITS)}")
+unit_string("xbase", "xdac", BASE_UNITS)
 emit("")
 
 emit("* binary trim units")
 for bit in range(5):
-    emit(f"xtrim{bit} xt{bit} ibias vdd vdd sky130_fd_pr__pfet_01v8 {UNIT} {units(1 << bit)}")
+    unit_string(f"xtrim{bit}", f"xt{bit}", 1 << bit)
     note = "  $ static select, nA only" if bit == 0 else ""
     emit(f"xsel{bit} xdac trim_b{bit} xt{bit} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42{note}")
 emit("")
@@ -71,14 +84,17 @@ emit(f"xdacc idac ibias xdac vdd sky130_fd_pr__pfet_01v8 {CASC} {units(DAC_CASC)
 emit("")
 
 emit("* nmos turnaround, 1:1")
-emit("* Each mirror device is two sections in series (36 um long), because in strong")
-emit("* inversion the current mismatch only falls with length.")
-emit(f"xnda nda idac vss vss sky130_fd_pr__nfet_01v8 {NSTACK}  $ 0.13% per side")
-emit(f"xndb ndb idac nda vss sky130_fd_pr__nfet_01v8 {NSTACK}")
-emit(f"xndc idac idac ndb vss sky130_fd_pr__nfet_01v8 {NCASC}  $ weak inversion, self-cascode")
-emit(f"xnsa nsa idac vss vss sky130_fd_pr__nfet_01v8 {NSTACK}")
-emit(f"xnsb nsb idac nsa vss sky130_fd_pr__nfet_01v8 {NSTACK}")
-emit(f"xnsc sink idac nsb vss sky130_fd_pr__nfet_01v8 {NCASC}  $ small drain, see below")
+emit(f"* Each mirror device is {NSECTIONS} sections in series ({20 * NSECTIONS} um long), because in strong")
+emit("* inversion the current mismatch only falls with gate area and overdrive. The ramp node")
+emit("* stays above 0.9 V, so the sink has room for the 0.45 V that the string needs.")
+for side, top in (("d", "idac"), ("s", "sink")):
+    for section in range(NSECTIONS):
+        drain = f"n{side}{section + 1}" if section < NSECTIONS - 1 else f"n{side}c"
+        source = f"n{side}{section}" if section else "vss"
+        note = "  $ 640 um2 a side" if side == "d" and section == 0 else ""
+        emit(f"xn{side}{section} {drain} idac {source} vss sky130_fd_pr__nfet_01v8 {NSTACK}{note}")
+    gate_note = "weak inversion, self-cascode" if side == "d" else "small drain, see below"
+    emit(f"xn{side}c {top} idac n{side}c vss sky130_fd_pr__nfet_01v8 {NCASC}  $ {gate_note}")
 emit("")
 
 emit("* run and dump steering")
