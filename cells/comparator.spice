@@ -14,15 +14,28 @@ xload0 out2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 
 * input pair, four sections a side
 * The wells are on vdd. With the wells on the tail, the pair runs out of drain
-* voltage at 0.1 V common mode at 85 C.
-xinp0 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 120 um2 a side for offset, weak inversion
-xinp1 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp2 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinp3 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn0 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn1 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn2 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn3 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* voltage at 0.1 V common mode at 85 C. The pair is short and only 45 um2 a side:
+* the gate capacitance on sig_hold grows as the inp side turns on over the last
+* 0.35 V of the ramp, by an amount that scales with gate area, and this bends the
+* ramp at sig_hold. The area is the trade between that bend (ramp_line) and the
+* offset, 1.3 mV sigma (schematic, 30 fixed seeds at tt).
+xinp0 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58  $ weak inversion
+xinp1 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xinp2 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xinp3 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xinn0 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xinn1 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xinn2 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xinn3 dn inn tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+
+* input capacitance compensation
+* Two gate capacitors on inp lose capacitance as sig_hold falls, against the pair's
+* rise. The NMOS leaves inversion between 0.7 and 0.35 V, and the PMOS, with its
+* well on vss, leaves accumulation lower down, between 0.45 and 0.15 V. Their
+* corner shifts run in opposite directions, so the sum holds the bend under
+* 0.4 LSB at every corner.
+xcomp_n vss inp vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcomp_p vss inp vss vss sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ own well on vss
 
 * drain cascodes
 * The gates sit on vss. The cascodes keep the large pair drains off the
