@@ -14,11 +14,10 @@ xload0 out2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 
 * input pair, four sections a side
 * The wells are on vdd. With the wells on the tail, the pair runs out of drain
-* voltage at 0.1 V common mode at 85 C. The pair is short and only 45 um2 a side:
-* the gate capacitance on sig_hold grows as the inp side turns on over the last
-* 0.35 V of the ramp, by an amount that scales with gate area, and this bends the
-* ramp at sig_hold. The area is the trade between that bend (ramp_line) and the
-* offset, 1.3 mV sigma (schematic, 30 fixed seeds at tt).
+* voltage at 0.1 V common mode at 85 C. The gate capacitance on sig_hold grows as
+* the inp side turns on over the last 0.35 V of the ramp, by an amount that scales
+* with gate area, and this bends the ramp at sig_hold. The pair is therefore short
+* and only 45 um2 a side, which sets the offset near 1.3 mV sigma.
 xinp0 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58  $ weak inversion
 xinp1 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
 xinp2 dp inp tail vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.5 ad=6.525 as=6.525 pd=45.58 ps=45.58

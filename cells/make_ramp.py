@@ -60,8 +60,8 @@ for bit in range(5):
 emit("")
 
 emit("* reference diode, 121 units")
-emit(f"* Each unit is {PSECTIONS} 1/20 um sections in series, which puts it in moderate inversion")
-emit("* (gm/Id near 11 /V) with three times the gate, for matching. The cascodes are wide and")
+emit(f"* Each unit is a string of {PSECTIONS} sections of 1/20 um, which puts it in moderate")
+emit(f"* inversion (gm/Id near 11 /V) with {PSECTIONS} times the gate, for matching. The cascodes are wide and")
 emit("* short, so the unit gate line biases them too and still leaves the units about")
 emit("* 0.2 V of drain-source voltage.")
 unit_string("xref", "xref", REF_UNITS, "  $ 8.3 nA a unit")
@@ -84,7 +84,7 @@ emit(f"xdacc idac ibias xdac vdd sky130_fd_pr__pfet_01v8 {CASC} {units(DAC_CASC)
 emit("")
 
 emit("* nmos turnaround, 1:1")
-emit(f"* Each mirror device is {NSECTIONS} sections in series ({20 * NSECTIONS} um long), because in strong")
+emit(f"* Each mirror device is a string of {NSECTIONS} sections ({20 * NSECTIONS} um long), because in strong")
 emit("* inversion the current mismatch only falls with gate area and overdrive. The ramp node")
 emit("* stays above 0.9 V, so the sink has room for the 0.45 V that the string needs.")
 for side, top in (("d", "idac"), ("s", "sink")):

@@ -22,8 +22,8 @@ xtr4n trim_b4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xtr4p trim_b4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * reference diode, 121 units
-* Each unit is 3 1/20 um sections in series, which puts it in moderate inversion
-* (gm/Id near 11 /V) with three times the gate, for matching. The cascodes are wide and
+* Each unit is a string of 3 sections of 1/20 um, which puts it in moderate
+* inversion (gm/Id near 11 /V) with 3 times the gate, for matching. The cascodes are wide and
 * short, so the unit gate line biases them too and still leaves the units about
 * 0.2 V of drain-source voltage.
 xref_0 xref_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=121 mult=121  $ 8.3 nA a unit
@@ -62,7 +62,7 @@ xsel4 xdac trim_b4 xt4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.12
 xdacc idac ibias xdac vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
 
 * nmos turnaround, 1:1
-* Each mirror device is 8 sections in series (160 um long), because in strong
+* Each mirror device is a string of 8 sections (160 um long), because in strong
 * inversion the current mismatch only falls with gate area and overdrive. The ramp node
 * stays above 0.9 V, so the sink has room for the 0.45 V that the string needs.
 xnd0 nd1 idac vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 640 um2 a side
