@@ -17,7 +17,7 @@ REF_UNITS = 121
 BASE_UNITS = 117
 REF_CASC = 10
 DAC_CASC = 11
-C_SIDE = float(sys.argv[2]) if len(sys.argv) > 2 else 20.75
+C_SIDE = float(sys.argv[2]) if len(sys.argv) > 2 else 20.9
 
 out = []
 emit = out.append
@@ -110,7 +110,7 @@ emit("* precharge switch")
 emit("xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=0.5 for low leakage when off")
 emit("")
 
-emit("* ramp capacitor, four sections of 0.96 pF")
+emit("* ramp capacitor, four sections of 0.98 pF")
 emit("* Sized for 0.24 V/us at sig_hold at word 16 and tt, with 1.95 pF c_sig and the")
 emit("* comparator's input on sig_hold. The bottom plate is on vss, so its parasitic is not added.")
 for index in range(4):

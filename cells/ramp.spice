@@ -95,13 +95,13 @@ xdump vdd run_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 * precharge switch
 xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=0.5 for low leakage when off
 
-* ramp capacitor, four sections of 0.96 pF
+* ramp capacitor, four sections of 0.98 pF
 * Sized for 0.24 V/us at sig_hold at word 16 and tt, with 1.95 pF c_sig and the
 * comparator's input on sig_hold. The bottom plate is on vss, so its parasitic is not added.
-xcr0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
-xcr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
-xcr2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
-xcr3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75
+xcr0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
+xcr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
+xcr2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
+xcr3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
 cwire ramp vss 10f  $ wire estimate
 
 .ends ramp
