@@ -14,8 +14,8 @@ cbottom_sig ramp vss 97f   $ bottom-plate parasitic estimate, 5 percent of xc_si
 
 * pedestal
 * xc_ped lowers rst_hold by 10 mV (+/- 3 mV over corners and 1.62 to 1.98 V) when ramp_run rises,
-* so zero charge reads about code 4. It scales with vdd and with the ratio to xc_rst plus 100 fF of
-* comparator load.
+* so zero charge reads about code 4. It scales with vdd and with the ratio to xc_rst plus the
+* comparator's inn load.
 xped_p ped ramp_run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xped_n ped ramp_run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_ped rst_hold ped sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97   $ 9.0 fF, 10 mV pedestal
