@@ -42,7 +42,7 @@ ccomp comp vss 5f
 
 .control
 set num_threads=1
-tran 2n 20u uic
-wrdata startup.txt v(vcm) v(vrst) i(vib_int) i(vib_ramp) i(vib_cmp)
+tran 2n 40u uic
+wrdata startup.txt v(vcm) v(vrst) i(vib_int) i(vib_ramp) i(vib_cmp) v(ib_ramp)
 .endc
 .end

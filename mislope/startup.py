@@ -5,7 +5,8 @@ import pathlib
 
 from mislope import measure
 
-SIGNALS = ["vcm", "vrst", "ib_int", "ib_ramp", "ib_cmp"]
+# The ramp's gate line carries the DAC's whole gate area, so its voltage settles after its current
+SIGNALS = ["vcm", "vrst", "ib_int", "ib_ramp", "ib_cmp", "ramp_gate"]
 TOLERANCE = 0.01
 
 

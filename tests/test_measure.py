@@ -112,9 +112,18 @@ def test_startup_takes_the_latest_signal_in_either_order():
     from mislope import startup
     times = [index * 1e-7 for index in range(100)]
     early, late = step_at(times, 1e-6), step_at(times, 6e-6)
-    waves = [early, late, early, early, early]
+    waves = [early, late, early, early, early, early]
     _, latest = startup.settle_times(times, waves)
     assert latest == pytest.approx(5.9e-6)
-    waves = [late, early, early, early, early]
+    waves = [late, early, early, early, early, early]
     _, latest = startup.settle_times(times, waves)
     assert latest == pytest.approx(5.9e-6)
+
+
+def test_startup_sees_the_ramp_gate_last():
+    from mislope import startup
+    times = [index * 1e-7 for index in range(100)]
+    early, late = step_at(times, 1e-6), step_at(times, 8e-6)
+    each, latest = startup.settle_times(times, [early] * 5 + [late])
+    assert latest == pytest.approx(7.9e-6)
+    assert each["ramp_gate"] == pytest.approx(7.9e-6)
