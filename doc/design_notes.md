@@ -124,36 +124,54 @@ from the tail, so the inn device keeps half the tail current. The drift is about
 **comp rose before the crossing at ss_hot and 0.1 V common mode.** The pair drains sat above the tail
 when the pair's source-gate voltage was small. The pair wells moved to vdd and the mirror to W/L 0.25.
 
-**Comparator input capacitance changes with level.** It rises from 195 fF at 0.75 V to 394 fF at
-0.22 V as the sig-side device of the PMOS pair goes into inversion, so the hold-node attenuation falls
-from 0.885 to 0.782 over the swing and sig_hold leaves its best straight line by 3.4 to 4.3 LSB
-(`ramp_line`). Source followers ahead of an NMOS pair starved at the top of the swing (15.7 LSB), the
-pair's wells on the tail gave 3.54 LSB and four times the W/L at the same area 3.23 LSB. A quarter
-of the area gave 1.10 LSB but doubled the offset. The pair stays at 120 um2 a side, for 1.04 mV of
-trip-point sigma and 13.8 ns of delay, and the row is open.
+**Comparator input capacitance changes with level.** It rose from 195 fF at 0.75 V to 394 fF at
+0.22 V as the sig-side device of the PMOS pair went into inversion, so the hold-node attenuation fell
+from 0.885 to 0.782 over the swing and sig_hold left its best straight line by 3.4 to 4.3 LSB
+(`ramp_line`). Source followers ahead of an NMOS pair starved at the top of the swing, because a PMOS
+gated by sig_hold at 0.75 V needs its source near 1.75 V. The inp side is now a short 45 um2 pair
+half, two gate capacitors of opposite sense on sig_hold (an NMOS 3/4 um and a PMOS 15/1 um with its
+well on vss) cancel most of the remaining change, and c_sig grew from 1.5 to 1.95 pF. `ramp_line`
+reads 0.25 to 0.37 LSB over the corners (schematic).
+
+**Offset after shrinking the pair.** The smaller inp side raised the offset to 1.30 mV. The inn side
+now carries three times the current in twelve sections with a 3:1 mirror and a cascode scaled with
+it, for 0.88 mV of offset sigma and 8 to 10 ns of delay. An unscaled cascode left the two halves at
+different drain voltages, which gave 3.7 mV of systematic offset and an early trip of 16 mV at
+ss_hot.
 
 **Ramp current moved 7% from -30 to 85 C.** The 1.82/2 um ramp bias device sat at 0.08 to 0.12 V of
-drain-source voltage, so 235 fC read 193 to 215 at each process. The branch is now a stack of eight
-2/2 um sections, seven wide, under a 20/0.5 um cascode, 0.16 to 0.23 V into saturation, and the code
-spans 1.5 to 2% over supply and temperature at each process.
+drain-source voltage, so 235 fC read 193 to 215 at each process. Every branch that sets a ratio to
+iref is now the same string of long sections in strong inversion, with no cascode under the ramp's
+PMOS diode, which leaves only 0.45 V at ss_cold. A string of five sections against the reference's
+two drifted 2% over temperature through body effect, so the strings match in depth.
 
-**Channel-to-channel gain spread of 4 to 5 codes.** The 3.6 um2 ramp bias device spread the ramp
-current by 3.9%. The 224 um2 stack brings it to 1.48%, of which 1.42% now comes from the 5 uA
-reference diode itself, and the code's sigma over eight samples is 2.42 codes at tt.
+**Channel-to-channel gain spread of 4 to 5 codes.** The four 2/2 um reference devices in weak
+inversion alone spread the ramp current by 1.42%. The reference is now four strings of three 6/20 um
+sections (1440 um2, gm/Id about 8 /V), the ramp branch one string of the same sections, the ramp's
+PMOS units three 1/20 um sections each and its NMOS turnaround 640 um2 a side. The ramp current
+spreads by 0.15% over 30 seeds, and `gain_mismatch` reads 0.64 codes at tt (schematic).
+
+**The ramp's gate line starts slowly.** The PMOS units now carry about 100 pF of gate on the ramp's
+bias line, which the 1 uA branch charges with a time constant near 9 us, so the line was still 0.5 V
+from its operating point 20 us after the supply ramp. The start-up bench watched only the bias
+currents and missed it. It now watches that line too, and the start-up row is open until the line
+gets a power-up path like vcm's.
 
 ## Gain and offset between channels
 
 The code of 235 fC depends on the ramp current, the capacitor ratios and the comparator's trip
-point. Each contributor below was read at tt from fixed-seed mismatch samples of the schematic (30
-seeds of the bias and ramp alone for the currents, 20 seeds of `ramp_line` for the comparator). One
+point. Each contributor below was read at tt from 30 fixed-seed mismatch samples of the schematic
+(the bias and ramp alone for the currents, a DC deck of the comparator for its offset). Before the
+reference moved into strong inversion, the reference diode alone gave 1.42% and the old ramp bias
+device 3.6%. One
 code is 0.5% of gain or 2.35 mV of offset at the comparator.
 
 | Contributor | Sigma | Codes at 235 fC |
 |---|---|---|
-| reference diode, four 2/2 um NMOS in weak inversion | 1.42% | 2.8 |
-| ramp bias branch, 224 um2 stack | 0.32% | 0.64 |
-| ramp PMOS reference, DAC at word 16 and NMOS turnaround, together | 0.31% | 0.62 |
-| comparator trip point | 1.04 mV | 0.44 |
+| reference and ramp bias branch, strings of 6/20 um sections | 0.14% | 0.28 |
+| ramp PMOS DAC at word 16 against its reference | 0.12% | 0.24 |
+| ramp NMOS turnaround | 0.06% | 0.12 |
+| comparator offset | 0.88 mV | 0.37 |
 | MIM ratios (0.47%/sqrt(um2)) | 0.04% | 0.08 |
 | pedestal capacitor, 9 fF | 0.02 mV | 0.01 |
 
