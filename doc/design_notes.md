@@ -64,9 +64,27 @@ frame under the logic, with the packet 100 ns after the gate rises.
 
 ## Layout
 
-**Wiring on the input node.** The first drawing routes every net on its own m2 track to a shared
-m3 spine, so `in` collects 139 fF of wiring against the 10 fF estimate, and the edges of cf and
-cinj add 32 fF and 21 fF in parallel with them.
+**Wiring on the input node.** The first drawing routed every net on its own m2 track to a shared
+m3 spine, so `in` collected 139 fF of wiring against the 10 fF estimate, and the edges of cf and
+cinj add 32 fF and 21 fF in parallel with them. The OTA, cf, cinj and the pass devices now share the
+top row, and `in` carries 112 fF, of which 28 fF is the edge of cf.
+
+**Bootstrapped gates lost their boost.** With each switch's devices spread over four rows, every
+gate, top and bottom-plate node reached 70 to 90 fF of wiring against a 150 fF bootstrap capacitor,
+and sixteen windows on the extracted integrator landed 36% from one. Each switch now keeps its
+drivers and capacitor in one row, and the integrator's bootstrap capacitors are 290 fF, because the
+gates still run 60 to 110 fF from the pass devices to their drivers.
+
+**Switch drives coupled into the charge-holding nodes.** A floating `in` or cf bottom plate takes
+the charge of every coupling capacitance times the swing of its neighbour, and 1 fF against a 1.8 V
+drive is 1.8 fC, against a budget of 0.1 fC per window. Replacing the coupling capacitances of `in`
+and cf_out by capacitances to ground brought sixteen windows from 14% to 2% on the extracted
+integrator, and those of the output alone from 14% to 3.8%. The drawing now takes `in` and cf_out
+to the top tracks of their channel on m3 over a vss track, runs the gate bars under the diffusion
+so that no source or drain stub crosses a gate, holds the pass devices' terminals 1.5 um apart,
+brings the output to the pass devices from the channel below and routes the switch drives up a
+spine of their own. Together these took the output's coupling to `in` and cf_out from 5.4 to
+0.6 fF.
 
 ## Bootstrapped switch
 
