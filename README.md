@@ -125,21 +125,27 @@ that every failing item is listed in `signoff/pending`, with its reason.
 
 | Command | What it does |
 |---|---|
-| `make check` | builds the logic library, runs `signoff run` on every configuration in `signoff/` and the unit tests. This is the test command of CI. |
-| `make review` | runs the review benches of `doc/design_review.rst` at the corners their findings name and writes `doc/review_results.md` (about 45 minutes) |
+| `make convert` | builds the logic and converts one 235 fC frame at tt, printing the code, its error and the power |
+| `make check` | builds the logic library and the integrator's drawing, runs `signoff run` on every configuration in `signoff/` and the unit tests. This is the test command of CI. |
+| `make layout` | draws the integrator into `build/layout/integrator.gds` with `layout/integrator.py` |
+| `make plots` | writes the picture of the drawing, `doc/integrator_layout.png`, with `layout/plot.py` |
+| `make review` | runs the review benches of `doc/design_review.rst` at the corners their findings name, and the shortest bench of each block at the crossings of the specification's ranges, and writes `doc/review_results.md` |
 | `signoff sim signoff/mislope.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make cells` | regenerates the ramp cell from `cells/make_ramp.py` |
 
-You need ngspice 45 with d_cosim, Verilator, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and the
-packages in `requirements.txt`. `.ci/run` installs what is missing and runs `make check`.
+You need ngspice 45 with d_cosim, Verilator, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the
+packages in `requirements.txt`, and Python's klayout module, found through `$PYTHON_EXE` (the kit's
+own Python) or installed from the package registry. `.ci/run` installs what is missing and runs
+`make check`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block: integrator, sample_stage, ramp, comparator, bias, and the bootstrapped switch (bootswitch) that the integrator and the sample stage share, which the sign-off configuration lists as a cell of its own |
+| `cells/` | one SPICE subcircuit per block: integrator, sample_stage, ramp, comparator, bias, and the bootstrapped switch (bootswitch, with its bare and wire-estimated variants) that the integrator and the sample stage share, which the sign-off configuration lists as a cell of its own |
+| `layout/` | the klayout.db script that draws the integrator with cf and cinj, and the picture script |
 | `channel/` | the channel top level, with the logic in d_cosim |
 | `logic/` | SystemVerilog sequencer, counter and synchronisers |
 | `benches/` | ngspice testbenches, one per row group, and the review runs in `benches/review/` |
 | `mislope/` | the channel bench driver and the measurement code behind the benches |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the channel (kind models) and of the drawn integrator (kind analog), the locked limits and the pending list |
 | `doc/` | design review and design notes |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
