@@ -9,8 +9,8 @@ xsw_sig out sig_hold sample_sig vdd vss bootswitch_wired w=1
 
 * hold capacitors
 xc_rst rst_hold vss sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25   $ 1.5 pF
-xc_sig sig_hold ramp sky130_fd_pr__cap_mim_m3_1 w=31.07 l=31.07  $ 1.95 pF, bottom plate on the ramp, 1.3 times xc_rst against the comparator input
-cbottom_sig ramp vss 97f   $ bottom-plate parasitic estimate, 5 percent of xc_sig
+xc_sig sig_hold ramp sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25  $ 1.5 pF, bottom plate on the ramp; 1.95 pF straightened the ramp but slowed settling to 3.2 mV at ss_hot
+cbottom_sig ramp vss 75f   $ bottom-plate parasitic estimate, 5 percent of xc_sig
 
 * pedestal
 * xc_ped lowers rst_hold by 10 mV (+/- 3 mV over corners and 1.62 to 1.98 V) when ramp_run rises,
