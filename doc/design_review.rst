@@ -130,3 +130,150 @@ Second reading
      - No block produced the 10 mV pedestal.
      - The pedestal is a named capacitor in the sample stage, stepped by ramp_run.
      - Fixed. xc_ped (9 fF) in the sample stage; zero charge reads codes 6 to 9 (``dark_code``).
+
+Repairs of the first cut
+------------------------
+
+The first cut met its rows at typical in a bench kinder than the channel. The repairs below each
+answer a failing case read from that cut. Results name the row or bench, come from the extracted
+integrator with the other blocks as schematics unless they say schematic, and are from the
+sign-off run that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - P1
+     - Noise of one window read 916 e- at tt against 600 e-, and the estimate added kT/C of both hold
+       capacitors on top of ``.noise``, which already carries the sample switches' noise.
+     - serious
+     - Per-device spectra weighted by the double sampling, kT/C no longer added twice, the ramp
+       precharge opening added; follower current doubled.
+     - ``noise`` at tt, with each device group's share printed
+     - RESULT_NOISE
+   * - P2
+     - OTA gain of 46 to 61 dB at 0.2 V output, so each reconnect left C_in times the virtual-ground
+       step on cf; each empty window added 0.40 to 0.60 fC against 0.1 fC.
+     - serious
+     - Regulated NMOS output cascode; fine switches without dummies, used as a cancelling pair;
+       boost-control pull-up lengthened against leakage at ff_hot.
+     - ``open_loop`` (``ota_gain_low``, ``ota_gain``), ``dark_frame``, ``accumulation``,
+       ``accumulation_mismatch``
+     - RESULT_GAIN
+   * - P3
+     - Bias outputs took 6.9 to 13.2 us to settle after the supply ramp, against 5 us, because the
+       vcm filter charged slowly.
+     - moderate
+     - A follower drives vcm with the filter bypassed for about 2 us after the reference flows, then
+       fades out. The start-up bench now also watches the ramp's gate line.
+     - ``startup`` at every corner; ``settle`` for the filter's purpose
+     - RESULT_STARTUP
+   * - P4
+     - The comparator's input capacitance rose from 195 to 394 fF over the swing and bent the ramp
+       at sig_hold by 3.4 to 4.3 LSB.
+     - serious
+     - A shorter inp side, an inn side three times larger for offset, and two gate capacitors of
+       opposite sense on sig_hold.
+     - ``ramp_line`` at every corner
+     - RESULT_RAMP
+   * - P5
+     - Five mismatch samples spread by 2 to 5 codes, mostly from the weak-inversion reference diode
+       and the 3.6 um2 ramp bias device.
+     - serious
+     - Reference and every ratio-setting branch as strings of long sections in strong inversion;
+       larger ramp PMOS units and NMOS turnaround.
+     - ``gain_mismatch`` (sigma over eight samples at tt), ``trim_mismatch``
+     - RESULT_MISMATCH
+   * - P6
+     - Sixteen 15-cycle windows with 10-cycle gaps landed 15.1% from one window at ss_hot, because
+       the loop had to pull c_sig back from vcm after every shutter.
+     - serious
+     - c_sig holds through shutters and reconnects with cf; a 1 pF shutter load keeps the reset
+       loop stable; the longest window and shutter are stated from a droop run.
+     - ``short_windows`` at every corner; ``droop`` at ff_hot
+     - RESULT_SHORT
+   * - P7
+     - In the channel's own frame the output was 2 mV from its final value 120 ns after the packet
+       at tt, while the settle bench, with a kinder sequence and stand-in loads, read 0.14 mV.
+     - serious
+     - The settle bench runs the channel's frame with the real ramp and comparator; c_sig held
+       through shutters; ramp precharge switch widened from 2/0.5 to 16/0.15 um, which removed a
+       slow pole-zero pair in the OTA's load.
+     - ``settle`` in both configurations
+     - RESULT_SETTLE
+   * - P8
+     - At word 16 the packet read 7% from code 200 at ss_cold, and 193 to 215 over supply and
+       temperature at each process, because the ramp bias device sat at the edge of saturation.
+     - moderate
+     - The ramp bias branch in saturation, as a string matched to the reference.
+     - ``convert_corners``; channel runs over 1.62 to 1.98 V and -30 to 85 C (schematic)
+     - RESULT_SPREAD
+   * - P9
+     - ``--at trim_word=16`` stopped the channel bench, and a missing logic library looked like a
+       conversion that never finished.
+     - minor
+     - The bench reads an integral word written as a float, refuses a fraction, and names a missing
+       logic library with the command to run; ``make convert`` converts one frame.
+     - unit tests in ``tests/test_channel.py``
+     - Fixed.
+   * - L1
+     - On the extracted integrator sixteen windows landed 36% from one window, because the first
+       drawing spread each switch over four rows and coupled the switch drives and the output into
+       the floating input and cf bottom plate.
+     - serious
+     - Each switch in one row with its capacitor, the pass devices beside cf and cinj, charge-holding
+       nodes on shielded top tracks, the output from the channel below, the drives on their own
+       spine, bootstrap capacitors of 290 fF.
+     - ``accumulation`` and ``dark_frame`` on the extracted integrator
+     - RESULT_LAYOUT
+
+Reading of the repairs
+----------------------
+
+The repairs that changed a block's topology or the switching sequence (P2, P3, P6) were read by a
+reviewer who had no part in them and got only the requirements, the architecture and the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Result
+   * - C1
+     - Sixteen 14.7 fC windows against one 235 fC window, with the charge through cinj: +3.46% at tt,
+       +2.23% at ss_cold, because connect_fine opens at the window level with the OTA open loop
+       while reset_fine opens at vcm in closed loop, so the pair does not cancel at every level.
+     - serious
+     - Not changed yet. The accumulation row holds the case at every corner.
+     - RESULT_C1
+   * - C2
+     - In shutter steps 1 and 2 connect_fine alone held the loop with c_sig off and the shutter load
+       off, and the loop rang near 87 MHz with about 30 degrees of margin, leaving up to 1.1 mV on
+       ``in`` when connect_fine opened at ff_hot.
+     - moderate
+     - c_sig now stays on in a shutter until connect_fine opens.
+     - Fixed in the sequencer; covered by ``accumulation`` and ``short_windows``.
+   * - C3
+     - With a 20 us supply ramp at ss_cold the power-up follower lets go before vdd is final and
+       leaves vcm 116 mV low, and with a 1 us ramp its offset leaves vcm 3.65 mV low for about
+       17 us at -30 C.
+     - moderate
+     - Not changed yet. The proposed fix drives the filter device's gate to vdd instead of running a
+       follower and starts the delay from a supply-good condition.
+     - Open; listed on the pending list.
+   * - C4
+     - The shared switch cell lost its wire estimates with the drawing, so the sample stage's
+       schematic switches ran with none.
+     - moderate
+     - A switch variant with the estimates serves the undrawn sample stage; the integrator is
+       simulated extracted.
+     - Fixed.
