@@ -78,8 +78,9 @@ def main(benches):
             lines.append(f"- {corner}: {text}")
         earlier[section] = f"Run on {stamp}.\n\n" + "\n".join(lines)
     out = ["# Review run results", "",
-           "Written by `make review` (mislope/review.py) from `signoff sim` runs of the schematic.",
-           "Each bench lists the figures it printed at each corner; a run that gave none says why.", ""]
+           "Written by `make review` (mislope/review.py) from `signoff sim` runs of the channel's",
+           "configuration, in which the integrator is its extracted drawing and every other block its",
+           "schematic. Each bench lists the figures it printed at each corner; a run that gave none says why.", ""]
     for section, *_ in RUNS:
         if section in earlier:
             out += [f"## {section}", "", earlier[section], ""]
