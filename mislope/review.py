@@ -79,8 +79,9 @@ def main(benches):
         earlier[section] = f"Run on {stamp}.\n\n" + "\n".join(lines)
     out = ["# Review run results", "",
            "Written by `make review` (mislope/review.py) from `signoff sim` runs of the channel's",
-           "configuration, in which the integrator is its extracted drawing and every other block its",
-           "schematic. Each bench lists the figures it printed at each corner; a run that gave none says why.", ""]
+           "configuration. Runs from 2026-12-21 on simulate the integrator as its extracted drawing, earlier",
+           "ones as its schematic; every other block is its schematic. Each bench lists the figures it",
+           "printed at each corner; a run that gave none says why.", ""]
     for section, *_ in RUNS:
         if section in earlier:
             out += [f"## {section}", "", earlier[section], ""]
