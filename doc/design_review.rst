@@ -4,7 +4,8 @@ Design review
 The Mislope architecture was reviewed before any design work by reviewers who had no part in it and
 read only the requirements, the architecture, the locked limits and the tool notes. Each finding below is a case that fails
 on the architecture as first written, with the fix taken and the run that covers it. A second reading of the
-fixed architecture added the cases R1 to R5. Every result comes from the schematic. Rows named in a result
+fixed architecture added the cases R1 to R5. The results of F1 to F10 and R1 to R5 come from the schematic of
+the first cut; the repairs that followed are in their own tables below. Rows named in a result
 are from the run that the results table of the README names, and review benches from
 ``doc/review_results.md``.
 
@@ -50,7 +51,7 @@ Findings
      - Bootstrapped switches with dummies, reset and connect opened in two steps (main device, then a
        minimum device two cycles later).
      - ``dark_frame`` at every corner; ``accumulation`` and ``accumulation_mismatch``
-     - Open. Each empty window adds 0.40 to 0.60 fC (``dark_frame``), four to six times the budget, because the dummy gate swings to vdd only. ``accumulation`` gives 1.39 to 2.28%, missed at ss_cold and ss_hot; ``accumulation_mismatch`` 0.98 to 1.73% at tt.
+     - Open. Repaired as P2 and L1 below, where the present figures stand.
    * - F5
      - With both sample switches open and reset on, the OTA output carries about 0.57 pF, the
        crossover moves near 100 MHz and the reset loop keeps 1 to 13 degrees.
@@ -78,7 +79,7 @@ Findings
      - serious
      - Minimum window of 15 cycles and minimum shutter of 10 cycles in the sequencer.
      - ``short_windows`` at ss_hot
-     - Open. Sixteen 15-cycle windows with 10-cycle gaps land 15.1% away from one window at ss_hot (``short_windows``). After each reconnect the output settles with a time constant near 30 ns, not the 10 ns that the architecture budgeted, so a 15-cycle window ends before the charge has moved onto cf.
+     - Holds on the schematic and is open on the extracted integrator. Repaired as P6 below, where the present figures stand.
    * - F9
      - The test step carries the absolute MIM value (12%), and the comparator gate attenuates the ramp
        by 15 to 25%, so the corners cannot be trimmed back.
@@ -92,7 +93,7 @@ Findings
      - serious
      - Mirror ratio 1, input devices at about 9 uA each.
      - ``noise`` with each sample's share printed
-     - Open. 916 e- at tt against 600 e-; the OTA noise factor is 33 for the reset sample and 22 for the signal sample, against the 2.3 that the architecture budgeted (``noise``).
+     - Open. Repaired as P1 below, where the present figure stands.
 
 Second reading
 --------------
@@ -156,7 +157,7 @@ sign-off run that the README's results table names.
      - Per-device spectra weighted by the double sampling, kT/C no longer added twice, the ramp
        precharge opening added; follower current doubled.
      - ``noise`` at tt, with each device group's share printed
-     - RESULT_NOISE
+     - Open. 737.6 e- at tt against 600 e- (``noise``). Three attempts on the OTA are in the design notes; a band-limiting sample switch was estimated at 650 to 690 e- at best and not built.
    * - P2
      - OTA gain of 46 to 61 dB at 0.2 V output, so each reconnect left C_in times the virtual-ground
        step on cf; each empty window added 0.40 to 0.60 fC against 0.1 fC.
@@ -165,7 +166,7 @@ sign-off run that the README's results table names.
        boost-control pull-up lengthened against leakage at ff_hot.
      - ``open_loop`` (``ota_gain_low``, ``ota_gain``), ``dark_frame``, ``accumulation``,
        ``accumulation_mismatch``
-     - RESULT_GAIN
+     - Gain holds: 68.2 to 91.8 dB at 0.2 V and 76.3 to 94.4 dB from 0.3 to 0.8 V (``ota_gain_low``, ``ota_gain``). On the schematic each empty window adds 0.05 to 0.27 fC and sixteen windows land 0.78 to 1.16% from one. On the extracted integrator ``dark_frame`` reads 0.13 to 1.24 fC and ``accumulation`` 1.91 to 10.69% (``accumulation_mismatch`` 0.28 to 6.92%), open (L1, C1).
    * - P3
      - Bias outputs took 6.9 to 13.2 us to settle after the supply ramp, against 5 us, because the
        vcm filter charged slowly.
@@ -173,7 +174,7 @@ sign-off run that the README's results table names.
      - A follower drives vcm with the filter bypassed for about 2 us after the reference flows, then
        fades out. The start-up bench now also watches the ramp's gate line.
      - ``startup`` at every corner; ``settle`` for the filter's purpose
-     - RESULT_STARTUP
+     - vcm, vrst and the bias currents settle within 2.1 to 3.4 us (schematic, ``startup`` before the ramp's gate line was watched). The ramp's gate line, now 100 pF of DAC gate, needs 38.5 to 39.3 us, so ``startup`` is open.
    * - P4
      - The comparator's input capacitance rose from 195 to 394 fF over the swing and bent the ramp
        at sig_hold by 3.4 to 4.3 LSB.
@@ -181,7 +182,7 @@ sign-off run that the README's results table names.
      - A shorter inp side, an inn side three times larger for offset, and two gate capacitors of
        opposite sense on sig_hold.
      - ``ramp_line`` at every corner
-     - RESULT_RAMP
+     - Holds. 0.15 to 0.46 LSB over the corners (``ramp_line``).
    * - P5
      - Five mismatch samples spread by 2 to 5 codes, mostly from the weak-inversion reference diode
        and the 3.6 um2 ramp bias device.
@@ -189,7 +190,7 @@ sign-off run that the README's results table names.
      - Reference and every ratio-setting branch as strings of long sections in strong inversion;
        larger ramp PMOS units and NMOS turnaround.
      - ``gain_mismatch`` (sigma over eight samples at tt), ``trim_mismatch``
-     - RESULT_MISMATCH
+     - Open. 0.76 codes (``gain_mismatch``, 0.64 with c_sig at 1.95 pF, which cost settling); ``trim_mismatch`` 4 to 6 codes at word 16 untrimmed.
    * - P6
      - Sixteen 15-cycle windows with 10-cycle gaps landed 15.1% from one window at ss_hot, because
        the loop had to pull c_sig back from vcm after every shutter.
@@ -197,7 +198,7 @@ sign-off run that the README's results table names.
      - c_sig holds through shutters and reconnects with cf; a 1 pF shutter load keeps the reset
        loop stable; the longest window and shutter are stated from a droop run.
      - ``short_windows`` at every corner; ``droop`` at ff_hot
-     - RESULT_SHORT
+     - Holds on the schematic, 0.66 to 1.33%. On the extracted integrator 1.82 to 10.40% (``short_windows``), open with L1. The longest window and shutter are 2 us (``droop``, schematic).
    * - P7
      - In the channel's own frame the output was 2 mV from its final value 120 ns after the packet
        at tt, while the settle bench, with a kinder sequence and stand-in loads, read 0.14 mV.
@@ -206,14 +207,14 @@ sign-off run that the README's results table names.
        through shutters; ramp precharge switch widened from 2/0.5 to 16/0.15 um, which removed a
        slow pole-zero pair in the OTA's load.
      - ``settle`` in both configurations
-     - RESULT_SETTLE
+     - Holds. 0.18, 0.84, 0.99 and 0.45 mV at tt, ss_cold, ss_hot and ff_hot on the extracted integrator with the packet 60 ns after the gate (``settling``, in both configurations); the stretch row reads 243 to 3070 uV.
    * - P8
      - At word 16 the packet read 7% from code 200 at ss_cold, and 193 to 215 over supply and
        temperature at each process, because the ramp bias device sat at the edge of saturation.
      - moderate
      - The ramp bias branch in saturation, as a string matched to the reference.
      - ``convert_corners``; channel runs over 1.62 to 1.98 V and -30 to 85 C (schematic)
-     - RESULT_SPREAD
+     - Holds. 1.5 to 2% over supply and temperature at each process (schematic channel runs at word 16); ``convert_corners`` 0.5 to 3.5%.
    * - P9
      - ``--at trim_word=16`` stopped the channel bench, and a missing logic library looked like a
        conversion that never finished.
@@ -231,7 +232,7 @@ sign-off run that the README's results table names.
        nodes on shielded top tracks, the output from the channel below, the drives on their own
        spine, bootstrap capacitors of 290 fF.
      - ``accumulation`` and ``dark_frame`` on the extracted integrator
-     - RESULT_LAYOUT
+     - Open. 36% with the first drawing, 19% with each switch in one row, 11.8% with the quiet nodes shielded and the drives on their own spine, and 1.91 to 10.69% over the corners with the pass devices beside cf and larger bootstrap capacitors (``accumulation`` at tt, then every corner).
 
 Reading of the repairs
 ----------------------
@@ -254,7 +255,7 @@ reviewer who had no part in them and got only the requirements, the architecture
        while reset_fine opens at vcm in closed loop, so the pair does not cancel at every level.
      - serious
      - Not changed yet. The accumulation row holds the case at every corner.
-     - RESULT_C1
+     - Open. ``accumulation`` reads 1.91 to 10.69% on the extracted integrator; the pair is the next repair.
    * - C2
      - In shutter steps 1 and 2 connect_fine alone held the loop with c_sig off and the shutter load
        off, and the loop rang near 87 MHz with about 30 degrees of margin, leaving up to 1.1 mV on
