@@ -117,7 +117,7 @@ Second reading
        switches stay on from power-up and through long idle times.
      - Every frame starts with a two-cycle recharge step in which all bootstrapped switches are off.
        Window and shutter on-times are limited in the datasheet.
-     - Fixed in the sequencer. A switch held on through a 100 ns supply ramp recharges to 1.62 V at ss_cold and 1.98 V at ff_hot in the one 10 ns off cycle, and its resistance then equals the steady value (``boot_recharge``). A maximum window and shutter on-time is not stated yet (datasheet not written).
+     - Fixed in the sequencer. A switch held on through a 100 ns supply ramp recharges to 1.62 V at ss_cold and 1.98 V at ff_hot in the one 10 ns off cycle, and its resistance then equals the steady value (``boot_recharge``). The longest window and shutter, 2 us, are stated in the README's operating table from the ``droop`` run at ff_hot.
    * - R3
      - Trimming with the test step puts cinj's absolute error (up to 12%) into the trim word.
      - The trim procedure must model the injected charge as the corner's cinj times 1.0 V and search

@@ -89,33 +89,50 @@ of that time returns code 0 with the underflow flag.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from `signoff run
-signoff/mislope.toml` in the CI run of commit 3c05d71 on 2026-12-20 (1022 s on 8 cores), and are
-copied from its `spec/values.csv`. The run on commit e03ce3b gave the same values. Trim rows ran at word 16, because no recorded trim word exists yet.
-Rows marked open are listed in `signoff/pending` with their reasons.
+The figures below come from `signoff run signoff/mislope.toml` on commit 7b6190b (2026-12-21, 27
+minutes on 8 cores), in which the integrator is its extracted drawing and every other block its
+schematic, and from `signoff run signoff/integrator.toml`, which signs off the drawn integrator with
+the schematic sample stage as its load and reads the same settling figures. Trim rows ran at word 16,
+because no recorded trim word exists yet. Rows marked open are listed in `signoff/pending` with their
+reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| settling, 235 fC, error at 120 ns | 1 mV max | 0.14 | 0.47 | 0.64 | 0.30 | met |
-| settling stretch, error at 100 ns | 250 uV max | 247 | 1674 | 2186 | 167 | stretch, missed at ss |
-| phase margin while integrating, 0.2 / 0.7 V | 55 deg min | 91.5 / 90.5 | 91.4 / 91.1 | 93.6 / 92.4 | 92.5 / 90.1 | met |
-| reset-loop phase margin, worst state | 45 deg min | 56.0 | 59.7 | 59.9 | 53.3 | met |
-| accumulation, 16 x 14.7 fC against 235 fC | 2% max | 1.50 | 2.28 | 2.00 | 1.39 | open |
-| accumulation over 8 mismatch samples | 2% max | 0.98 to 1.73 | | | | met |
-| noise of one window (estimate from .noise plus kT/C) | 600 e- max | 916 | | | | open |
-| start-up of the bias outputs | 5 us max | 7.2 | 13.2 | 12.0 | 6.9 | open |
-| test step at word 16 | 5% max | 0.5 | | | | met |
-| 235 fC at word 16 (error before trim) | 10% max | 0.5 | 7.0 | 2.0 | 3.0 | met |
-| 235 fC at 27 C and 1.8 V | 3 codes max | 1 | | 0 | 3 | met at word 16 |
-| 235 fC over supply and temperature | 4% max | 0.5 | 7.0 | 2.0 | 3.0 | open |
-| 235 fC over 5 mismatch samples | 3 codes max | 2 to 5 | | | | open |
-| power over one frame | 160 uW max | 135.4 | | | | met |
-| zero charge reads above code 0 | 1 code min | 7 | 9 | 8 | 6 | met |
-| zero charge over 5 mismatch samples | 1 code min | 6 to 7 | | | | met |
-| packet before the first gate is dropped | 5% max | 0.5 | | | | met |
+| settling, 235 fC, error at 120 ns (extracted) | 1 mV max | 0.18 | 0.84 | 0.99 | 0.45 | met |
+| settling stretch, error at 100 ns (extracted) | 250 uV max | 436 | 2570 | 3070 | 243 | stretch, missed |
+| phase margin while integrating, 0.2 / 0.7 V (extracted) | 55 deg min | 83.4 / 83.6 | 85.0 / 85.4 | 85.8 / 86.0 | 82.7 / 82.0 | met |
+| reset-loop phase margin, worst state (extracted) | 45 deg min | 67.0 | 70.9 | 70.3 | 64.0 | met |
+| OTA gain at 0.2 V (extracted) | 66 dB min | 85.0 | 91.8 | 77.3 | 68.2 | met |
+| lowest OTA gain, 0.3 to 0.8 V (extracted) | 75 dB min | 93.3 | 94.4 | 89.2 | 76.3 | met |
+| accumulation, 16 x 14.7 fC against 235 fC (extracted) | 2% max | 1.91 | 10.69 | 3.08 | 3.64 | open |
+| accumulation over 8 mismatch samples (extracted) | 2% max | 0.28 to 6.92 | | | | open |
+| charge of one empty window (extracted) | 0.1 fC max | 0.13 | 1.03 | 0.76 | 1.24 | open |
+| sixteen shortest windows against one (extracted) | 2% max | 1.82 | 10.40 | 3.15 | 2.93 | open |
+| noise of one window (estimate from .noise, extracted) | 600 e- max | 738 | | | | open |
+| start-up of the bias outputs and the ramp's gate line | 5 us max | 38.6 | 39.3 | 39.0 | 38.5 | open |
+| ramp straightness at sig_hold | 0.5 LSB max | 0.31 | 0.46 | 0.40 | 0.15 | met |
+| test step at word 16 | 5% max | 2.0 | | | | met |
+| 235 fC at word 16 (error before trim) | 10% max | 2.5 | 3.5 | 3.5 | 0.5 | met |
+| 235 fC at 27 C and 1.8 V | 3 codes max | 5 | | 7 | 2 | open, untrimmed |
+| 235 fC over supply and temperature | 4% max | 2.5 | 3.5 | 3.5 | 0.5 | met at word 16 |
+| 235 fC over 5 mismatch samples | 3 codes max | 4 to 6 | | | | open, untrimmed |
+| code sigma over 8 mismatch samples at word 16 | 0.7 codes max | 0.76 | | | | open |
+| power over one frame | 160 uW max | 154.0 | | | | met |
+| zero charge reads above code 0 | 1 code min | 5 | 7 | 0 | 0 | open |
+| zero charge over 5 mismatch samples | 1 code min | 0 to 7 | | | | open |
+| packet before the first gate is dropped | 5% max | 3.0 | | | | met |
 
-The model's rows (DNL, INL, error before trim, agreement with the transistors), the logic bench and
-the logic flow are not built yet and are listed as open.
+The noise figure is an estimate from .noise: the hold-node spectra of the reset and signal samples
+are weighted by double sampling over 300 ns, and the ramp precharge opening after the signal sample
+is added. The sample switches' thermal noise already reaches the hold capacitors in .noise, so their
+kT/C is not added again, and the noise of the conversion itself (ramp current and comparator) is not
+included.
+
+The drawn integrator (`layout/integrator.py`, picture in `doc/integrator_layout.png`) passes Magic's
+and KLayout's DRC and netgen's LVS in `signoff run signoff/integrator.toml`, which ends in SIGNOFF
+PASS. It takes 66,400 um2, because every net runs on its own track of a routing channel. The model's
+rows, the trim procedure, the logic bench and the logic flow are not built yet and are listed as
+open, and so are the crossings of the specification's ranges on the repaired circuits.
 
 ## Using the project
 
