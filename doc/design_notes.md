@@ -175,6 +175,18 @@ from its operating point 20 us after the supply ramp. The start-up bench watched
 currents and missed it. It now watches that line too, and the start-up row is open until the line
 gets a power-up path like vcm's.
 
+**A larger c_sig slowed the packet's settling.** c_sig at 1.95 pF halved the ramp's bend at the
+comparator but loads the OTA while integrating, and the error 120 ns after the packet grew from 0.73
+to 3.2 mV at ss_hot on the extracted integrator. c_sig is back at 1.5 pF. `ramp_line` still holds at
+0.15 to 0.46 LSB, and `gain_mismatch` rose from 0.64 to 0.76 codes, which is open.
+
+**Zero charge underflows at ss_hot and ff_hot.** With the fine switches cancelling, a dark frame
+leaves sig_hold within 1 mV of rst_hold, inside the comparator's offset, so the comparator is high
+before the ramp. After the pedestal it must fall back within the four blanked cycles, and at ss_hot
+and ff_hot it does not, so zero charge reads code 0 with underflow. Applying the pedestal when c_sig
+holds, six cycles earlier, or a faster recovery of the comparator's first stage are the candidate
+fixes. This is open.
+
 ## Gain and offset between channels
 
 The code of 235 fC depends on the ramp current, the capacitor ratios and the comparator's trip
