@@ -13,7 +13,7 @@ CONFIG = "signoff/mislope.toml"
 CROSSINGS = "benches/review/crossings.toml"
 CROSSING_CORNERS = ["ss_cold_high", "ff_hot_low", "ss_fast_rc", "ff_slow_rc"]
 RESULTS = ROOT / "doc" / "review_results.md"
-RUN_FOLDER = ROOT / "build" / "signoff" / "mislope.sim.{bench}" / "spec" / "{bench}" / "{corner}"
+RUN_FOLDER = ROOT / "build" / "signoff" / "mislope.sim.{bench}" / "spec" / "{bench}"
 
 # Section, configuration, bench, the corners that its finding names, and the figures recorded
 RUNS = [(bench, CONFIG, bench, corners, names) for bench, corners, names in [
@@ -41,18 +41,30 @@ RUNS += [(f"{bench} at the crossings", CROSSINGS, bench, CROSSING_CORNERS, names
 ]]
 
 
-def run(config, bench, corner, names):
-    """Return the bench's figures as one line, and whether the run gave them all."""
-    print(f"review: {bench} at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"],
+def run(config, bench, corners, names):
+    """Return the bench's figures at each corner as one line, and whether every run gave them all."""
+    print(f"review: {bench} at {', '.join(corners)}", flush=True)
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0"],
                             cwd=ROOT, capture_output=True, text=True)
-    log = pathlib.Path(str(RUN_FOLDER).format(bench=bench, corner=corner)) / "run.log"
-    try:
-        figures = measure.read_figures(log.read_text(), names)
-    except (OSError, measure.MeasureError) as error:
-        tail = " / ".join((result.stdout + result.stderr).strip().splitlines()[-2:])
-        return False, f"no result ({error}): {tail}"
-    return True, ", ".join(f"{name} = {figures[name]:.6g}" for name in names)
+    # Each corner has a run folder, one for each parameter value where the bench sweeps one
+    folder = pathlib.Path(str(RUN_FOLDER).format(bench=bench))
+    lines, complete = [], True
+    for corner in corners:
+        runs = sorted(folder.glob(corner)) + sorted(folder.glob(f"{corner}_*"))
+        if not runs:
+            tail = " / ".join((result.stdout + result.stderr).strip().splitlines()[-2:])
+            lines.append(f"- {corner}: no run folder: {tail}")
+            complete = False
+        for run_folder in runs:
+            text = "\n".join(log.read_text() for log in sorted(run_folder.glob("*.log")))
+            try:
+                figures = measure.read_figures(text, names)
+            except measure.MeasureError as error:
+                lines.append(f"- {run_folder.name}: no result ({error})")
+                complete = False
+                continue
+            lines.append(f"- {run_folder.name}: " + ", ".join(f"{name} = {figures[name]:.6g}" for name in names))
+    return complete, lines
 
 
 def sections(text):
@@ -71,11 +83,8 @@ def main(benches):
     for section, config, bench, corners, names in RUNS:
         if benches and section not in benches and bench not in benches:
             continue
-        lines = []
-        for corner in corners:
-            ok, text = run(config, bench, corner, names)
-            failed |= not ok
-            lines.append(f"- {corner}: {text}")
+        ok, lines = run(config, bench, corners, names)
+        failed |= not ok
         earlier[section] = f"Run on {stamp}.\n\n" + "\n".join(lines)
     out = ["# Review run results", "",
            "Written by `make review` (mislope/review.py) from `signoff sim` runs of the channel's",

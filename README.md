@@ -89,8 +89,8 @@ of that time returns code 0 with the underflow flag.
 
 ## Results
 
-The figures below come from `signoff run signoff/mislope.toml` on commit 7b6190b (2026-12-21, 27
-minutes on 8 cores), in which the integrator is its extracted drawing and every other block its
+The figures below come from `signoff run signoff/mislope.toml` in the CI run of commit 7b6190b on a
+clean clone (2026-12-21, 1717 s for the whole of CI on 8 cores), in which the integrator is its extracted drawing and every other block its
 schematic, and from `signoff run signoff/integrator.toml`, which signs off the drawn integrator with
 the schematic sample stage as its load and reads the same settling figures. Trim rows ran at word 16,
 because no recorded trim word exists yet. Rows marked open are listed in `signoff/pending` with their
@@ -130,9 +130,12 @@ included.
 
 The drawn integrator (`layout/integrator.py`, picture in `doc/integrator_layout.png`) passes Magic's
 and KLayout's DRC and netgen's LVS in `signoff run signoff/integrator.toml`, which ends in SIGNOFF
-PASS. It takes 66,400 um2, because every net runs on its own track of a routing channel. The model's
-rows, the trim procedure, the logic bench and the logic flow are not built yet and are listed as
-open, and so are the crossings of the specification's ranges on the repaired circuits.
+PASS. It takes 66,400 um2, because every net runs on its own track of a routing channel. The shortest
+bench of each block ran once at four crossings of the specification's ranges (slow and cold at
+1.98 V, fast and hot at 1.62 V, and slow and fast devices against fast and slow passives); the
+results, with one open finding on the comparator's lowest common mode, are in
+`doc/review_results.md`. The model's rows, the trim procedure, the logic bench and the logic flow
+are not built yet and are listed as open.
 
 ## Using the project
 

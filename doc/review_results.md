@@ -1,7 +1,9 @@
 # Review run results
 
-Written by `make review` (mislope/review.py) from `signoff sim` runs of the schematic.
-Each bench lists the figures it printed at each corner; a run that gave none says why.
+Written by `make review` (mislope/review.py) from `signoff sim` runs of the channel's
+configuration. Runs from 2026-12-21 on simulate the integrator as its extracted drawing, earlier
+ones as its schematic; every other block is its schematic. Each bench lists the figures it
+printed at each corner; a run that gave none says why.
 
 ## switch_ron
 
@@ -49,3 +51,70 @@ Run on 2026-12-20 19:59 UTC; each line is what `signoff sim` printed.
 Run on 2026-12-20 19:59 UTC; each line is what `signoff sim` printed.
 
 - ss_hot: short_windows ss_hot: held_one=0.4156, held_sixteen=0.47853, error_pct=15.142
+
+## loop at the crossings
+
+Run on 2026-12-21 02:52 UTC.
+
+- ss_cold_high_vout_0.2: phase_margin_deg = 83.8029
+- ss_cold_high_vout_0.7: phase_margin_deg = 84.17
+- ff_hot_low_vout_0.2: phase_margin_deg = 83.4147
+- ff_hot_low_vout_0.7: phase_margin_deg = 83.2354
+- ss_fast_rc_vout_0.2: phase_margin_deg = 84.217
+- ss_fast_rc_vout_0.7: phase_margin_deg = 84.2733
+- ff_slow_rc_vout_0.2: phase_margin_deg = 83.1753
+- ff_slow_rc_vout_0.7: phase_margin_deg = 83.4355
+
+## reset_loop at the crossings
+
+Run on 2026-12-21 02:52 UTC.
+
+- ss_cold_high: phase_margin_deg = 68.5448
+- ff_hot_low: phase_margin_deg = 65.8702
+- ss_fast_rc: phase_margin_deg = 66.0817
+- ff_slow_rc: phase_margin_deg = 68.3117
+
+## settle at the crossings
+
+Run on 2026-12-21 02:52 UTC.
+
+- ss_cold_high: error_120ns_mv = 0.1619
+- ff_hot_low: error_120ns_mv = 0.1477
+- ss_fast_rc: error_120ns_mv = 0.3153
+- ff_slow_rc: error_120ns_mv = 0.256
+
+## switch_ron at the crossings
+
+Run on 2026-12-21 02:52 UTC.
+
+- ss_cold_high: ron_reset_kohm = 0.409739, ron_connect_kohm = 0.201102, ron_sample_kohm = 0.848846
+- ff_hot_low: ron_reset_kohm = 0.607583, ron_connect_kohm = 0.297229, ron_sample_kohm = 1.22498
+- ss_fast_rc: ron_reset_kohm = 0.836028, ron_connect_kohm = 0.389238, ron_sample_kohm = 1.75042
+- ff_slow_rc: ron_reset_kohm = 0.318084, ron_connect_kohm = 0.153365, ron_sample_kohm = 0.635591
+
+## comparator_cm at the crossings
+
+Run on 2026-12-21 02:52 UTC.
+
+- ss_cold_high: cm_max_v = 0.85, delay_ns_at_0p2 = 9.8186
+- ff_hot_low: cm_max_v = 0, delay_ns_at_0p2 = 7.2101
+- ss_fast_rc: cm_max_v = 0, delay_ns_at_0p2 = 10.2945
+- ff_slow_rc: cm_max_v = 0.85, delay_ns_at_0p2 = 7.2544
+
+## startup at the crossings
+
+Run on 2026-12-21 02:52 UTC.
+
+- ss_cold_high: time_us = 38.93
+- ff_hot_low: time_us = 39
+- ss_fast_rc: time_us = 38.96
+- ff_slow_rc: time_us = 38.97
+
+## convert at the crossings
+
+Run on 2026-12-21 02:52 UTC.
+
+- ss_cold_high: code = 193, code_error_pct = 3.5
+- ff_hot_low: code = 200, code_error_pct = 0
+- ss_fast_rc: code = 200, code_error_pct = 0
+- ff_slow_rc: code = 191, code_error_pct = 4.5
