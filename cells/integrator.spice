@@ -30,14 +30,27 @@ xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=0.84 side=12
 
 * shutter load
 * In a shutter both hold capacitors hold and cf is off, so without this load the reset loop has
-* about 40 degrees of margin. It follows reset_fine, so it also damps the loop while reset_fine
-* alone holds it, and it always returns at the level it left, so it moves no charge.
-xload_switch out load reset_fine_on vdd vss bootswitch w=1 side=12
+* about 40 degrees of margin. It closes with reset_fine and stays on while reset_fine alone holds
+* the loop, and it always returns at the level it left, so it moves no charge.
+xload_switch out load load_on vdd vss bootswitch w=1 side=12
 xload load vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36   $ 1 pF
+* load latch
+* Set by reset_fine and cleared by connect_fine, so the load opens only when the loop closes
+* through cf. Opening with reset_fine, its kick on out reached in through the opening fine switch
+* and left 2 to 4 fC on cf in each window at ss_cold.
+xload_set load_off reset_fine_on load_on vdd vss integrator_nor
+xload_clear load_on connect_fine_on load_off vdd vss integrator_nor
 
 * clear switch
 xclear cf_out clear_on vrst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ passes vrst only
 .ends integrator
+
+.subckt integrator_nor out a b vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends integrator_nor
 
 .subckt integrator_buffer in out vdd vss
 xinv1p mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

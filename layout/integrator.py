@@ -27,7 +27,8 @@ DEVICE_GAP = 0.9       # between neighbours in a row
 IMPLANT = 0.125
 QUIET = ["cf_out", "in"]  # charge-holding nodes, shielded on the top tracks
 SHIELD = "vss"
-RIGHT = ["reset", "connect", "clear", "out"]   # switch controls, their drivers and the output
+OUTPUT = "out"
+RIGHT = ["reset", "connect", "clear"]   # switch controls and their drivers
 WELL = 0.18
 PASS_SD = 1.5                 # switch terminals held apart, so out barely couples to in or cf_out
 PAD = 0.9                     # gate contact past the diffusion, clear of the drain stub
@@ -169,6 +170,8 @@ class Row:
         if gate in QUIET:
             out.box("m1", pad - COLUMN / 2, cy, pad + COLUMN / 2, base + finger)
             self.leave(out, gate, pad, base + finger)
+        elif gate in self.down:
+            self.down_stubs.append((gate, pad, cy - 0.145))
         else:
             self.stubs.append((gate, pad, cy + 0.145))
         self.height = max(self.height, BASE + finger + 0.6)
@@ -215,7 +218,7 @@ class Plan:
         self.right = 0.0
         self.left = -3.0
 
-    def channel(self, y, stubs):
+    def channel(self, y, stubs, upper=()):
         # Put the nets with the shortest spans on the lowest tracks, which keeps local nodes short
         spans = {}
         for net, x, *_ in stubs:
@@ -232,6 +235,19 @@ class Plan:
             high = max(spans[net][1] for net in quiet)
             stubs.append((SHIELD, low - 1.0, None))
             stubs.append((SHIELD, high + 1.0, None))
+
+        # Put the output on the lowest track with a supply track above it, away from the switch
+        # drives and the bias lines, which it would otherwise kick at every switch edge
+        if OUTPUT in nets and len(nets) > 1:
+            guard = next((net for net in (SHIELD, "vdd") if net in nets), None)
+            if guard is None:
+                guard = SHIELD
+                stubs.append((SHIELD, spans[OUTPUT][0] - 1.0, None))
+                stubs.append((SHIELD, spans[OUTPUT][1] + 1.0, None))
+            nets = [OUTPUT, guard] + [net for net in nets if net not in (OUTPUT, guard)]
+
+        # Reserve the top tracks for the nets that the row above sends down
+        nets += [net for net in upper if net not in nets]
         tracks = {net: y + 0.4 + index * TRACK_PITCH for index, net in enumerate(nets)}
         self.channels.append((tracks, stubs))
         return y + 0.4 + len(nets) * TRACK_PITCH + 0.3
@@ -242,12 +258,14 @@ class Plan:
         for tracks, _ in self.channels:
             for net in tracks:
                 seen[net] = seen.get(net, 0) + 1
-        # The OTA's nets climb a spine on the left, the switch drives and the output one on the right,
+        # The OTA's nets and the output climb a spine on the left, the switch drives one on the right,
         # so neither runs under the input pair or the capacitors
         spine_nets = [net for net in seen if seen[net] > 1]
         left = [net for net in spine_nets if not any(word in net for word in RIGHT)]
         right = [net for net in spine_nets if net not in left]
-        spine_x = {net: self.left - 2.0 - index * SPINE_PITCH for index, net in enumerate(left)}
+        # The output leads the left spine, three pitches clear of the bias lines
+        left = sorted(left, key=lambda net: net != OUTPUT)
+        spine_x = {net: self.left - 2.0 - (index + 2 * (index > 0)) * SPINE_PITCH for index, net in enumerate(left)}
         spine_x.update({net: self.right + 2.0 + index * SPINE_PITCH for index, net in enumerate(right)})
         reach = {}
         for tracks, stubs in self.channels:
@@ -345,6 +363,12 @@ def buffer(name, source, sink):
             [(f"{name}.inv1p", mid, source, 1, 0.15, 1, "vdd"), (f"{name}.inv2p", sink, mid, 1, 0.15, 1, "vdd")])
 
 
+def nor(name, output, first, second):
+    """A two-input NOR: parallel nmos, series pmos."""
+    return ([(f"{name}.na", output, first, 0.42, 0.15, 1, "vss"), (f"{name}.nb", output, second, 0.42, 0.15, 1, "vss")],
+            [(f"{name}.pa", f"{name}.mid", first, 1, 0.15, 1, "vdd"), (f"{name}.pb", output, second, 1, 0.15, 1, f"{name}.mid")])
+
+
 def ota():
     """The OTA in three rows: matched input pair and followers, nmos bias and output, pmos."""
     dummy = ("dummy", "vss", "vss", 4, 0.25, 1, "vss")
@@ -372,6 +396,10 @@ def ota():
     return matched, bias, pmos, regulation
 
 
+# The fine switches open last, so the level of their gates at that moment stays on whatever node
+# couples to them; their gates run in the channel below, where no stub of in or cf_out passes.
+FINE_GATES = ["xreset_fine.gate", "xconnect_fine.gate"]
+
 PORTS = ["in", "inj", "out", "vcm", "vrst", "ibias", "reset", "reset_fine", "connect", "connect_fine",
          "clear", "vdd", "vss"]
 
@@ -383,24 +411,28 @@ def draw(path):
     reset_fine = bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84, dummy=False)
     connect = bootswitch("xconnect", "out", "cf_out", "connect_on", 4)
     connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 0.84, dummy=False)
-    load = bootswitch("xload_switch", "out", "load", "reset_fine_on", 1)
+    load = bootswitch("xload_switch", "out", "load", "load_on", 1)
     buffers = [buffer(f"xbuf_{name}", name, f"{name}_on")
                for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
+    buffers += [nor("xload_set", "load_off", "reset_fine_on", "load_on"),
+                nor("xload_clear", "load_on", "connect_fine_on", "load_off")]
     matched, bias, ota_pmos, regulation = ota()
     clear = ("xclear", "cf_out", "clear_on", 1, 0.15, 1, "vrst")
     capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
 
     # The input pair, cf, cinj, the pass devices of the switches and clear sit together in the top
     # row, so the input node and the bottom plate of cf each stay on one short shielded track. Each
-    # switch keeps its drivers and bootstrap capacitor beside them in the same row.
+    # switch keeps its drivers and bootstrap capacitor beside them in the same row. The buffers sit
+    # at the right end of the bottom row, next to the spine that the drives climb, so the drives
+    # leave the output's track early.
     rows = [
-        Row([("n", "vss", sum((b[0] for b in buffers), [])), ("p", "vdd", sum((b[1] for b in buffers), []))]
-            + [("n", "vss", load[0])] + load[1] + [("c", None, [Capacitor("xload", "load", "vss", 22.36)])]),
+        Row([("n", "vss", load[0])] + load[1] + [("c", None, [Capacitor("xload", "load", "vss", 22.36)])]
+            + [("n", "vss", sum((b[0] for b in buffers), [])), ("p", "vdd", sum((b[1] for b in buffers), []))]),
         Row([("n", "vss", bias)]),
         Row([("p", "vdd", ota_pmos), ("p", "ta", regulation)]),
         Row([("n", "vss", matched), ("c", None, capacitors),
              ("n", "vss", reset[0] + reset_fine[0] + connect[0] + connect_fine[0] + [clear])]
-            + reset[1] + reset_fine[1] + connect[1] + connect_fine[1], down=["out"]),
+            + reset[1] + reset_fine[1] + connect[1] + connect_fine[1], down=["out"] + FINE_GATES),
     ]
     ring_rows = (1, 3)
 
@@ -414,7 +446,8 @@ def draw(path):
         plan.right = max(plan.right, right)
         if index >= ring_rows[0]:
             ring_right = max(ring_right, right)
-        y = plan.channel(y + row.height + 0.6, row.stubs) + 0.6
+        upper = rows[index + 1].down if index + 1 < len(rows) else ()
+        y = plan.channel(y + row.height + 0.6, row.stubs, upper) + 0.6
 
         # The output reaches the switches of the top row from the channel below it, so it never
         # runs under the stubs of the input node and the bottom plate of cf

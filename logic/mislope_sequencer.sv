@@ -179,8 +179,9 @@ module mislope_sequencer (
                 switches_next.sample_rst   = 1'b0;
                 switches_next.sample_sig   = (step_next >= 8'(SWITCHED));
             end
-            // c_sig holds through the shutter. It stays on until connect_fine opens, because
-            // connect_fine alone rings with the bare output and leaves charge on cf.
+            // c_sig holds through the shutter. It opens one step after connect_fine, because
+            // connect_fine alone rings with the bare output and leaves charge on cf, and the kick
+            // of its own opening must not reach cf while connect_fine opens.
             SHUTTER: begin
                 switches_next.reset        = (step_next > 8'(1 + FINE_DELAY));
                 switches_next.reset_fine   = (step_next > 8'(1 + FINE_DELAY));
@@ -188,7 +189,7 @@ module mislope_sequencer (
                 switches_next.connect      = (step_next < 8'd1);
                 switches_next.connect_fine = (step_next < 8'(1 + FINE_DELAY));
                 switches_next.sample_rst   = 1'b0;
-                switches_next.sample_sig   = (step_next < 8'(1 + FINE_DELAY));
+                switches_next.sample_sig   = (step_next < 8'(2 + FINE_DELAY));
             end
             HOLD: begin
                 switches_next.sample_rst   = 1'b0;
