@@ -155,7 +155,9 @@ class Row:
         bar_bottom = base - GATE_GAP - BAR
         for index in range(fingers + 1):
             cx = x + sd / 2 + index * (sd + length)
-            self.strip(out, source if index % 2 == 0 else drain, cx, base, finger)
+            # contact a pass device's quiet terminal at its outer edge, away from the output
+            contact = x + SD / 2 if sd > SD and index == 0 else cx
+            self.strip(out, source if index % 2 == 0 else drain, contact, base, finger)
             if index < fingers:
                 gx = cx + sd / 2
                 out.box("poly", gx, bar_bottom, gx + length, base + finger + 0.13)

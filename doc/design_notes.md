@@ -86,6 +86,20 @@ brings the output to the pass devices from the channel below and routes the swit
 spine of their own. Together these took the output's coupling to `in` and cf_out from 5.4 to
 0.6 fF.
 
+**The fine gates crossed cf_out.** With the pass devices beside cf, the gate tracks of reset_fine
+and connect_fine ran under the m3 stubs of cf_out on their way to the drivers, 0.66 fF and 0.23 fF.
+A fine switch isolates its node partway down its gate's swing, so the rest of the swing stays on
+whatever couples to the gate, about 0.9 fC per window here. Both gates now leave their pass devices
+downwards and run in the channel below the top row, where no stub of `in` or cf_out passes: 0.06 fF
+and less than 0.05 fF.
+
+**The output ran beside the switch drives.** The output's track in the bottom channel and its spine
+ran for about 400 um next to reset_on, 53 fF, and when reset opened, the output and `in` dipped by
+45 mV and were still 10 mV low when reset_fine opened 20 ns later. The output now climbs the left
+spine three pitches from the bias lines, takes the lowest track of each channel with a supply track
+above it, and the buffers sit at the right end of the bottom row. The output's coupling to each
+buffer output is now below 0.1 fF, and `settle` at ss_hot went from 0.99 to 0.70 mV.
+
 ## Bootstrapped switch
 
 **Injection of -3 to -7 fC at turn-off.** The bottom plate of the bootstrap capacitor was discharged
@@ -121,6 +135,25 @@ the output. A 1 pF load now joins the output with reset_fine, and it returns at 
 so it moves no charge. The shutter margin is 71 to 78 degrees. When the load followed reset instead,
 the loop rang for about 35 ns while reset_fine alone held it, and reset_fine opened at a random phase
 of the ringing, adding about 0.1 fC per window.
+
+**The shutter load's opening reached `in`.** The load opened together with reset_fine, and its kick
+on the output, 70 mV at ss_cold, reached `in` through the fine switch while it was still opening. A
+latch set by reset_fine and cleared by connect_fine now keeps the load on until the loop closes
+through cf, so it still damps the loop while reset_fine alone holds it.
+
+**c_sig's opening reached cf.** sample_sig opened on the same clock edge as connect_fine, and its kick
+moved the output while connect_fine was still on. In a shutter c_sig now opens one step later, with
+reset, when cf_out already floats. In the last window it still opens first, while the loop holds.
+With the drawing changes above, the charge per empty window went from 2.9 to 0.79 fC at ss_cold on
+the extracted integrator (`dark_frame`).
+
+**The fine pair balances at one corner only.** With both fine switches 0.84 um wide, reset_fine's
+opening left about 2 fC on cf at ss_cold and connect_fine's took back about 1 fC. Widening
+connect_fine to 1.26 um gives 0.12 fC at tt, 0.57 at ss_cold and -0.20 at ff_hot per window
+(`dark_frame`, extracted). The two open at different levels, reset_fine near vcm and connect_fine
+near the output, so their thresholds and the overdrive left at the opening move apart over the
+corners, and no single ratio holds 0.1 fC at all of them. Halving both (0.42 and 0.63 um) gave -0.33
+to -0.80 fC and was not kept.
 
 ## Ramp and comparator
 
