@@ -1,15 +1,17 @@
 mislope start-up from a supply ramp
-* supply and reference rise together in 1 us
-vsupply vdd_source 0 pwl(0 0 1u {vdd})
+* supply and reference rise together in ramp_us
+.param ramp_us=1
+.csparam stop_time={ramp_us*1u + 39u}
+vsupply vdd_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsupply vdd_source vdd 0.5
 vground vss 0 0
-vreference ref_source 0 pwl(0 0 1u {vdd})
+vreference ref_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 ireference ref_source iref 5u
 rreference iref vss 10meg
 creference iref vss 1p
 
 * idle logic levels: reset, clear, sampling and precharge on
-vhigh high_source 0 pwl(0 0 1u {vdd})
+vhigh high_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 vlow low_source 0 0
 rreset high_source reset 1k
 rreset_fine high_source reset_fine 1k
@@ -42,7 +44,7 @@ ccomp comp vss 5f
 
 .control
 set num_threads=1
-tran 2n 40u uic
+tran 2n $&stop_time uic
 wrdata startup.txt v(vcm) v(vrst) i(vib_int) i(vib_ramp) i(vib_cmp) v(ib_ramp)
 .endc
 .end

@@ -47,37 +47,94 @@ xmvcm_shunt vcm_shunt vcm_raw vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as
 
 * common-mode filter
 * The subthreshold pseudo-resistor (about 1 MOhm) and cvcm keep replica noise and the input-pair
-* kickback slow compared with one frame. Its gate tracks vcm_raw, so it conducts hard at power-up.
+* kickback slow compared with one frame.
 xmvcm_tail vg pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 50 nA
 xmvcm_gate vg vg vcm_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmvcm_res vcm vg vcm_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
 
-* power-up buffer around the filter
-* The filter would take several microseconds to charge, so a follower drives vcm to vcm_raw until
-* the delay capacitor reaches the inverter threshold, about 2 us after the reference flows. Its
-* tail current then fades with the delay ramp, so it lets go of vcm without a step.
+* supply slope
+* The delay must not start until vdd has stopped rising, so the capacitor current of a rising
+* supply holds it at vss through a 1:4 mirror. The hold is cut once the start ends, so ripple on
+* vdd cannot bring the start back.
+xcslope vdd slope sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4   $ 750 fF, holds the delay for ramps up to 20 us
+xmslope_diode slope slope vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhold delay slope hold_en vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xmhold_en hold_en start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsteady_src steady pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsteady_pull steady slope vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+
 * power-up delay
 xmstart_src delay pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3   $ 600 fF
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3   $ 1.6 pF, about 6 us, so the ramp strings settle under the clamp
 xmstart_p start delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, little crossover current
 xmstart_n start delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartb_p start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartb_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* follower tail, on while starting
-xmtail_src tail_ref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail_on tail_gate start_b tail_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail_off tail_gate start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* filter bypass
+* At 1.62 V no plain switch conducts near vcm, and the filter's own gate already sits within 30 mV
+* of vdd at ss_cold, so a bootstrapped switch shorts the filter from the end of the supply ramp until
+* the delay runs out. vcm then sits on vcm_raw with no follower offset. The switch's a side is on vcm,
+* whose 4 pF absorbs the boost driver's pull at turn-off.
+xmbypass_nand_pa bypass_b steady vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbypass_nand_pb bypass_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbypass_nand_na bypass_b steady bypass_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbypass_nand_nb bypass_mid start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbypass_p bypass bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbypass_n bypass bypass_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypass vcm vcm_raw bypass vdd vss bootswitch_wired w=2
 
-* follower, with the filter turned off
+* follower, on while the supply rises
+* It charges vcm ahead of the bypass, which can take only the replica's 1.9 uA.
+xmtail_src tail_ref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail_on tail_gate steady tail_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail_off tail_gate steady vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* follower stage, with the filter turned off
 xmfilter_off vg start vcm_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ turns the filter off and keeps its bias current in vcm_raw
 xmbuf_tail buf_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 5 uA while starting
 xmbuf_in buf_mirror vcm_raw buf_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbuf_out vcm vcm buf_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbuf_diode buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbuf_load vcm buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ramp gate power-up clamp
+* The ramp's gate line carries about 130 pF and settles from its 1 uA diode with a time constant near
+* 10 us. While starting, two sense copies of the ramp diode compare the line with copies of the ramp
+* current and pull it down through one mirror. The fine sense is single 1/20 um sections at three
+* times the unit current, so it balances at the diode's own gate voltage. Its drain takes part of its
+* gate current while the line moves, so its loop gain is kept low. The coarse sense is short and fast,
+* balances about 60 mV above the line's level, and does most of the pull. Both carry no current at
+* balance, and when the start ends they are cut and their reference strings are steered to vdd, so
+* that no drain collapse couples into iref.
+xmsense ramp_sense ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=41 mult=41   $ 25 nA a section, as in the ramp diode
+xmsense_casc clamp_x ib_ramp ramp_sense vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10   $ the ramp diode's cascode
+xmclamp_ref0 clamp_ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18   $ copy of the ramp current string
+xmclamp_ref1 clamp_ref0 iref clamp_ref1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmclamp_ref2 clamp_top iref clamp_ref0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmclamp_en clamp_x start clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclamp_hold clamp_x start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_steer clamp_top start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_diode clamp_x clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_mirror clamp_y clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2   $ loop gain 8, below the drain's share of gate current
+
+* coarse sense
+xmcoarse coarse_x ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80   $ a fifth of the fine sense's length
+xmcoarse_ref0 coarse_r1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmcoarse_ref1 coarse_r2 iref coarse_r1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmcoarse_ref2 coarse_top iref coarse_r2 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmcoarse_en coarse_x start coarse_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcoarse_hold coarse_x start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcoarse_steer coarse_top start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcoarse_diode coarse_x coarse_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcoarse_mirror clamp_y coarse_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
+
+* pull-down
+xmclamp_sink clamp_y clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_off clamp_y start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_pull ib_ramp clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4   $ 40 uA at most
 
 * reset level follower
 * The follower runs at a lower current density than the replica, so vrst sits a little above the
