@@ -42,6 +42,10 @@ xramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ib_ramp vdd vss ramp
 xcomparator sig_hold rst_hold comp ib_cmp vdd vss comparator
 ccomp comp vss 5f
 
+* Integrate with Gear's method. Trapezoidal steps ring on the supply's 0.5 Ohm source once the start
+* ends, by 0.5 uA in the bias current readings, and the ringing never decays.
+.option method=gear
+
 .control
 set num_threads=1
 tran 2n $&stop_time uic

@@ -54,19 +54,21 @@ xmvcm_res vcm vg vcm_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
 
 * supply slope
-* The delay must not start until vdd has stopped rising, so the capacitor current of a rising
-* supply holds it at vss through a 1:4 mirror. The hold is cut once the start ends, so ripple on
-* vdd cannot bring the start back.
-xcslope vdd slope sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4   $ 750 fF, holds the delay for ramps up to 20 us
+* The delay must not start until vdd has stopped rising, so the capacitor current of a rising supply
+* holds it at vss through a 1:4 mirror, and steady stays low meanwhile. The hold is cut once the start
+* ends, so ripple on vdd cannot bring the start back.
+xcslope vdd slope sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4   $ 750 fF, holds the delay for supply ramps up to 20 us
 xmslope_diode slope slope vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmhold delay slope hold_en vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
 xmhold_en hold_en start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsteady_src steady pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsteady_pull steady slope vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xmsteadyb_p steady_b steady vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsteadyb_n steady_b steady vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up delay
 xmstart_src delay pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3   $ 1.6 pF, about 6 us, so the ramp strings settle under the clamp
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, about 12 us, so the ramp units settle under the clamp
 xmstart_p start delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, little crossover current
 xmstart_n start delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartb_p start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,8 +94,8 @@ xmtail_on tail_gate steady tail_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 xmtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtail_off tail_gate steady vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* follower stage, with the filter turned off
-xmfilter_off vg start vcm_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ turns the filter off and keeps its bias current in vcm_raw
+* follower stage, with the filter turned off until the bypass closes
+xmfilter_off vg steady_b vcm_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ keeps vcm_raw off the empty cvcm and its bias current in vcm_raw
 xmbuf_tail buf_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 5 uA while starting
 xmbuf_in buf_mirror vcm_raw buf_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbuf_out vcm vcm buf_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -101,15 +103,14 @@ xmbuf_diode buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.5
 xmbuf_load vcm buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp gate power-up clamp
-* The ramp's gate line carries about 130 pF and settles from its 1 uA diode with a time constant near
-* 10 us. While starting, two sense copies of the ramp diode compare the line with copies of the ramp
-* current and pull it down through one mirror. The fine sense is single 1/20 um sections at three
-* times the unit current, so it balances at the diode's own gate voltage. Its drain takes part of its
-* gate current while the line moves, so its loop gain is kept low. The coarse sense is short and fast,
-* balances about 60 mV above the line's level, and does most of the pull. Both carry no current at
-* balance, and when the start ends they are cut and their reference strings are steered to vdd, so
-* that no drain collapse couples into iref.
-xmsense ramp_sense ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=41 mult=41   $ 25 nA a section, as in the ramp diode
+* The ramp's gate line carries about 130 pF, and its 60 um units take about 10 us to settle after
+* the line moves. While starting, a sense copy of the ramp diode compares the line with a copy of the
+* ramp current and pulls the line down forty times harder than the diode can, until the units have
+* settled. The sense is 8.4 um long, in the model bin of the ramp's 20 um sections, and balances within
+* 1.3 mV of the ramp diode over the corners. A sense as long as the ramp's sections passes so much of
+* its gate current to its drain while the line moves that the loop rings. At the end of the start the
+* clamp is cut and its string is steered to vdd, because a collapsing string drain kicks iref.
+xmsense ramp_sense ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 mult=17   $ the ramp unit's density at 1 uA
 xmsense_casc clamp_x ib_ramp ramp_sense vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10   $ the ramp diode's cascode
 xmclamp_ref0 clamp_ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18   $ copy of the ramp current string
 xmclamp_ref1 clamp_ref0 iref clamp_ref1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
@@ -118,23 +119,10 @@ xmclamp_en clamp_x start clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 xmclamp_hold clamp_x start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamp_steer clamp_top start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamp_diode clamp_x clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmclamp_mirror clamp_y clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2   $ loop gain 8, below the drain's share of gate current
-
-* coarse sense
-xmcoarse coarse_x ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80   $ a fifth of the fine sense's length
-xmcoarse_ref0 coarse_r1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmcoarse_ref1 coarse_r2 iref coarse_r1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmcoarse_ref2 coarse_top iref coarse_r2 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmcoarse_en coarse_x start coarse_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcoarse_hold coarse_x start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcoarse_steer coarse_top start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcoarse_diode coarse_x coarse_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcoarse_mirror clamp_y coarse_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
-
-* pull-down
+xmclamp_mirror clamp_y clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
 xmclamp_sink clamp_y clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamp_off clamp_y start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmclamp_pull ib_ramp clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4   $ 40 uA at most
+xmclamp_pull ib_ramp clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8   $ 40 uA at most
 
 * reset level follower
 * The follower runs at a lower current density than the replica, so vrst sits a little above the
