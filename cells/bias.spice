@@ -79,12 +79,12 @@ xmstartb_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as
 * of vdd at ss_cold, so a bootstrapped switch shorts the filter from the end of the supply ramp until
 * the delay runs out. vcm then sits on vcm_raw with no follower offset. The switch's a side is on vcm,
 * whose 4 pF absorbs the boost driver's pull at turn-off.
-xmbypass_nand_pa bypass_b steady vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbypass_nand_pb bypass_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbypass_nand_na bypass_b steady bypass_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbypass_nand_nb bypass_mid start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbypass_p bypass bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmbypass_n bypass bypass_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Drive the bypass from the inverted levels. A gate on the weakly held steady node kicked it above
+* vdd when the switch turned off, and steady's source device passed the kick to pr.
+xmbypass_pa bypass_mid steady_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbypass_pb bypass start_b bypass_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbypass_na bypass steady_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbypass_nb bypass start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbypass vcm vcm_raw bypass vdd vss bootswitch_wired w=2
 
 * follower, on while the supply rises
