@@ -78,9 +78,8 @@ xmstartb_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as
 * At 1.62 V no plain switch conducts near vcm, and the filter's own gate already sits within 30 mV
 * of vdd at ss_cold, so a bootstrapped switch shorts the filter from the end of the supply ramp until
 * the delay runs out. vcm then sits on vcm_raw with no follower offset. The switch's a side is on vcm,
-* whose 4 pF absorbs the boost driver's pull at turn-off.
-* Drive the bypass from the inverted levels. A gate on the weakly held steady node kicked it above
-* vdd when the switch turned off, and steady's source device passed the kick to pr.
+* whose 4 pF absorbs the boost driver's pull at turn-off. The gate takes the inverted levels, because
+* a gate on the weakly held steady node was kicked above vdd and passed the kick to pr.
 xmbypass_pa bypass_mid steady_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbypass_pb bypass start_b bypass_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbypass_na bypass steady_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,27 +102,33 @@ xmbuf_diode buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.5
 xmbuf_load vcm buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp gate power-up clamp
-* The ramp's gate line carries about 130 pF, and its 60 um units take about 10 us to settle after
-* the line moves. While starting, a sense copy of the ramp diode compares the line with a copy of the
-* ramp current and pulls the line down forty times harder than the diode can, until the units have
-* settled. The sense is 8.4 um long, in the model bin of the ramp's 20 um sections, and balances within
-* 1.3 mV of the ramp diode over the corners. A sense as long as the ramp's sections passes so much of
-* its gate current to its drain while the line moves that the loop rings. At the end of the start the
-* clamp is cut and its string is steered to vdd, because a collapsing string drain kicks iref.
-* Switch the clamp on sharp edges, so the string drain never floats between its enable and its steering.
+* The ramp's gate line carries about 130 pF, and its 60 um units take about 10 us to settle after the
+* line moves. While starting, a sense copy of the ramp diode compares the line with a copy of the ramp
+* current, and the clamp pulls the line down forty times harder than the diode can until the units
+* have settled. The sense is 8.4 um long, in the model bin of the ramp's 20 um sections, and balances
+* within 1.3 mV of the ramp diode over the corners. A sense as long as those sections passes so much of
+* its gate current to its drain while the line moves that the loop rings.
+xmsense ramp_sense ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 mult=17   $ the ramp unit's density at 1 uA
+xmsense_casc clamp_x ib_ramp ramp_sense vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10   $ the ramp diode's cascode
+
+* ramp current copy
+xmclamp_ref0 clamp_ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18   $ copy of the ramp current string
+xmclamp_ref1 clamp_ref0 iref clamp_ref1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmclamp_ref2 clamp_top iref clamp_ref0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+
+* clamp switching
+* Switch on buffered edges and lift the string drain slowly when the clamp is cut, because a string
+* drain that floats or jumps kicks iref.
 xmclampon_p clamp_on start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmclampon_n clamp_on start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamponb_p clamp_on_b clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmclamponb_n clamp_on_b clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsense ramp_sense ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 mult=17   $ the ramp unit's density at 1 uA
-xmsense_casc clamp_x ib_ramp ramp_sense vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10   $ the ramp diode's cascode
-xmclamp_ref0 clamp_ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18   $ copy of the ramp current string
-xmclamp_ref1 clamp_ref0 iref clamp_ref1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmclamp_ref2 clamp_top iref clamp_ref0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xmclamp_en clamp_x clamp_on clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclamp_hold clamp_x clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamp_steer clamp_top clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, with ctop it lifts the drain over about 30 ns
 xctop clamp_top vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF
+
+* pull-down mirror
 xmclamp_diode clamp_x clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamp_mirror clamp_y clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
 xmclamp_sink clamp_y clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
