@@ -47,37 +47,93 @@ xmvcm_shunt vcm_shunt vcm_raw vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as
 
 * common-mode filter
 * The subthreshold pseudo-resistor (about 1 MOhm) and cvcm keep replica noise and the input-pair
-* kickback slow compared with one frame. Its gate tracks vcm_raw, so it conducts hard at power-up.
+* kickback slow compared with one frame.
 xmvcm_tail vg pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 50 nA
 xmvcm_gate vg vg vcm_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmvcm_res vcm vg vcm_raw vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF
 
-* power-up buffer around the filter
-* The filter would take several microseconds to charge, so a follower drives vcm to vcm_raw until
-* the delay capacitor reaches the inverter threshold, about 2 us after the reference flows. Its
-* tail current then fades with the delay ramp, so it lets go of vcm without a step.
+* supply slope
+* The delay must not start until vdd has stopped rising, so the capacitor current of a rising supply
+* holds it at vss through a 1:4 mirror, and steady stays low meanwhile. The hold is cut once the start
+* ends, so ripple on vdd cannot bring the start back.
+xcslope vdd slope sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4   $ 750 fF, holds the delay for supply ramps up to 20 us
+xmslope_diode slope slope vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhold delay slope hold_en vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xmhold_en hold_en start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsteady_src steady pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsteady_pull steady slope vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xmsteadyb_p steady_b steady vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsteadyb_n steady_b steady vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * power-up delay
 xmstart_src delay pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3   $ 600 fF
+xcdelay delay vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, about 12 us, so the ramp units settle under the clamp
 xmstart_p start delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, little crossover current
 xmstart_n start delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartb_p start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmstartb_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* follower tail, on while starting
-xmtail_src tail_ref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail_on tail_gate start_b tail_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail_off tail_gate start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* filter bypass
+* At 1.62 V no plain switch conducts near vcm, and the filter's own gate already sits within 30 mV
+* of vdd at ss_cold, so a bootstrapped switch shorts the filter from the end of the supply ramp until
+* the delay runs out. vcm then sits on vcm_raw with no follower offset. The switch's a side is on vcm,
+* whose 4 pF absorbs the boost driver's pull at turn-off. The gate takes the inverted levels, because
+* a gate on the weakly held steady node was kicked above vdd and passed the kick to pr.
+xmbypass_pa bypass_mid steady_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbypass_pb bypass start_b bypass_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmbypass_na bypass steady_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbypass_nb bypass start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbypass vcm vcm_raw bypass vdd vss bootswitch_wired w=2
 
-* follower, with the filter turned off
-xmfilter_off vg start vcm_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ turns the filter off and keeps its bias current in vcm_raw
+* follower, on while the supply rises
+* It charges vcm ahead of the bypass, which can take only the replica's 1.9 uA.
+xmtail_src tail_ref pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail_on tail_gate steady tail_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail_off tail_gate steady vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* follower stage, with the filter turned off until the bypass closes
+xmfilter_off vg steady_b vcm_raw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ keeps vcm_raw off the empty cvcm and its bias current in vcm_raw
 xmbuf_tail buf_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 5 uA while starting
 xmbuf_in buf_mirror vcm_raw buf_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbuf_out vcm vcm buf_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbuf_diode buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbuf_load vcm buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ramp gate power-up clamp
+* The ramp's gate line carries about 130 pF, and its 60 um units take about 10 us to settle after the
+* line moves. While starting, a sense copy of the ramp diode compares the line with a copy of the ramp
+* current, and the clamp pulls the line down forty times harder than the diode can until the units
+* have settled. The sense is 8.4 um long, in the model bin of the ramp's 20 um sections, and balances
+* within 1.3 mV of the ramp diode over the corners. A sense as long as those sections passes so much of
+* its gate current to its drain while the line moves that the loop rings.
+xmsense ramp_sense ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 mult=17   $ the ramp unit's density at 1 uA
+xmsense_casc clamp_x ib_ramp ramp_sense vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10   $ the ramp diode's cascode
+
+* ramp current copy
+xmclamp_ref0 clamp_ref1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18   $ copy of the ramp current string
+xmclamp_ref1 clamp_ref0 iref clamp_ref1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmclamp_ref2 clamp_top iref clamp_ref0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+
+* clamp switching
+* Switch on buffered edges and lift the string drain slowly when the clamp is cut, because a string
+* drain that floats or jumps kicks iref.
+xmclampon_p clamp_on start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmclampon_n clamp_on start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamponb_p clamp_on_b clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmclamponb_n clamp_on_b clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_en clamp_x clamp_on clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclamp_hold clamp_x clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_steer clamp_top clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, with ctop it lifts the drain over about 30 ns
+xctop clamp_top vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF
+
+* pull-down mirror
+xmclamp_diode clamp_x clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_mirror clamp_y clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5
+xmclamp_sink clamp_y clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_off clamp_y clamp_on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmclamp_pull ib_ramp clamp_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8   $ 40 uA at most
 
 * reset level follower
 * The follower runs at a lower current density than the replica, so vrst sits a little above the
