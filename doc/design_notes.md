@@ -155,6 +155,36 @@ near the output, so their thresholds and the overdrive left at the opening move 
 corners, and no single ratio holds 0.1 fC at all of them. Halving both (0.42 and 0.63 um) gave -0.33
 to -0.80 fC and was not kept.
 
+## Bias and start-up
+
+**The ramp's gate line cannot settle faster than its units.** Held at its final voltage by an ideal
+source from 3 us in a scratch deck at tt, the line still drew 1.85 uA at 5 us, 100 nA at 8 us and
+24 nA at 10 us while the channels of the 60 um units filled. A power-up clamp must therefore hold
+the line for about 12 us, and the charge it passes shows in the ib_ramp reading until then.
+
+**A sense as long as the ramp's sections made the clamp overshoot.** While the line moved, a 20 um
+sense passed about 1.5 pF of its gate current to its drain, so at loop gains of 30 to 100 the line
+undershot by 72 to 90 mV, and at a gain of 8 the clamp was too soft. A sense of 1/8.4 um sections,
+in the same model bin, balances within 1.3 mV of the ramp diode and allows a gain of 40.
+
+**Cutting the clamp disturbed iref.** When the clamp's reference string was disconnected, its drain
+collapsed and pulled iref down, and ib_int moved 3% at ss_cold. The string is now steered to vdd
+through a weak PMOS and 100 fF on buffered edges, and the disturbance is under 1%.
+
+**Turning the vcm bypass off disturbed pr.** A NAND gate on the weakly held `steady` node kicked it
+45 mV above vdd, and the pr-gated source device passed the kick to pr, so ib_int dipped by 0.8 to 3%.
+The bypass is now a NOR of the inverted levels.
+
+**The vcm follower let go before a slow supply was final.** With a 20 us supply ramp at ss_cold the
+follower's delay ran out while vdd still rose, and vcm was 101 mV low at the end of the ramp. Driving
+the filter device's gate to vdd cannot help, because at ss_cold that gate already sits at 1.596 V
+with vdd at 1.620 V. A supply-steady detector now holds the delay capacitor at vss while vdd rises,
+and a bootstrapped switch shorts the filter from then until the end of the start.
+
+**Trapezoidal integration rang on the supply.** After the start ended, vdd alternated by 10 uV at
+every step and the bias current readings swung by 0.5 uA without decaying. The start-up bench uses
+Gear integration.
+
 ## Ramp and comparator
 
 **Ramp line error of 0.94 mV at ff_hot.** Near the end of the swing the steering NMOS left saturation,
