@@ -12,7 +12,7 @@ xdummy b onb3 b vss sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w*0.145} as={w*0.
 * Use it only in pairs whose openings cancel each other. A dummy gate that swings from 0 to vdd
 * cannot match a main gate that falls from b + vdd, and near vcm it absorbs little of the charge.
 .subckt bootswitch_bare a b on vdd vss w=2 side=8.5
-xcore a b on onb3 gate top bot vdd vss bootswitch_core w={w} side={side}
+xcore a b on onb3 gate top bot vdd vss bootswitch_core w={w} side={side} dis_l=2 clamp_w=0.42 clamp_l=10
 .ends bootswitch_bare
 
 * bootstrapped nmos switch with wire estimates, for blocks that are not drawn
@@ -24,7 +24,7 @@ ctop top vss 2f
 cgate gate vss 2f
 .ends bootswitch_wired
 
-.subckt bootswitch_core a b on onb3 gate top bot vdd vss w=2 side=8.5
+.subckt bootswitch_core a b on onb3 gate top bot vdd vss w=2 side=8.5 dis_l=0.15 clamp_w=1.5 clamp_l=0.15
 
 * input delay chain
 * Five stages order the edges. At turn-off the boost pfet opens first, then the gate discharges,
@@ -39,7 +39,7 @@ xinv3p onb2 ond vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 xinv3n onb2 ond vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xinv4p ond2 onb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv4n ond2 onb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv5p onb3 ond2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinv5p onb3 ond2 vdd vdd sky130_fd_pr__pfet_01v8 w={clamp_w} l={clamp_l} ad={clamp_w*0.29} as={clamp_w*0.29} pd={2*clamp_w+0.58} ps={2*clamp_w+0.58}
 xinv5n onb3 ond2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * main switch
@@ -64,7 +64,7 @@ xctl_p ctl ond vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * The cascode keeps the stack within vdd while the gate sits at a + vdd.
 xdis_casc gate vdd dis1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdis_n1 dis1 onb2 dis2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdis_n2 dis2 onb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdis_n2 dis2 onb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l={dis_l} ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends bootswitch_core
 

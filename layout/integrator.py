@@ -328,7 +328,7 @@ def guard_ring(out, x0, y0, x1, y1):
     return tie
 
 
-def bootswitch(name, a, b, on, width, dummy=True, side=12):
+def bootswitch(name, a, b, on, width, dummy=True, side=12, dis_l=0.15, clamp=(1.5, 0.15)):
     """Devices of one bootstrapped switch: inverter chain, switch, dummy, charge, boost, discharge."""
     net = lambda local: f"{name}.{local}"
     chain = [(on, "onb"), ("onb", "ond"), ("ond", "onb2"), ("onb2", "ond2"), ("ond2", "onb3")]
@@ -337,7 +337,8 @@ def bootswitch(name, a, b, on, width, dummy=True, side=12):
         source_net = source_net if source_net == on else net(source_net)
         big = index % 2 == 1
         nmos.append((f"{name}.inv{index}n", net(sink), source_net, 0.75 if big else 0.42, 0.15, 1, "vss"))
-        pmos.append((f"{name}.inv{index}p", net(sink), source_net, 1.5 if big else 0.84, 0.15, 1, "vdd"))
+        pull_up = clamp if index == len(chain) else ((1.5 if big else 0.84), 0.15)
+        pmos.append((f"{name}.inv{index}p", net(sink), source_net, pull_up[0], pull_up[1], 1, "vdd"))
     passing = [(f"{name}.main", a, net("gate"), width, 0.15, 1, b, PASS_SD)]
     if dummy:
         passing.append((f"{name}.dummy", b, net("onb3"), width / 2, 0.15, 1, b, PASS_SD))
@@ -348,7 +349,7 @@ def bootswitch(name, a, b, on, width, dummy=True, side=12):
         (f"{name}.ctl_n", net("ctl"), net("ond"), 1, 0.15, 1, net("bot")),
         (f"{name}.dis_casc", net("gate"), "vdd", 1.5, 0.15, 1, net("dis1")),
         (f"{name}.dis_n1", net("dis1"), net("onb2"), 1.5, 0.15, 1, net("dis2")),
-        (f"{name}.dis_n2", net("dis2"), net("onb"), 1.5, 0.15, 1, "vss"),
+        (f"{name}.dis_n2", net("dis2"), net("onb"), 1.5, dis_l, 1, "vss"),
     ]
     pmos.append((f"{name}.ctl_p", net("ctl"), net("ond"), 2, 0.5, 1, "vdd"))
     boosted = [
@@ -401,6 +402,7 @@ def ota():
 # The fine switches open last, so the level of their gates at that moment stays on whatever node
 # couples to them; their gates run in the channel below, where no stub of in or cf_out passes.
 FINE_GATES = ["xreset_fine.gate", "xconnect_fine.gate"]
+SLOW = {"dis_l": 2, "clamp": (0.42, 10)}
 
 PORTS = ["in", "inj", "out", "vcm", "vrst", "ibias", "reset", "reset_fine", "connect", "connect_fine",
          "clear", "vdd", "vss"]
@@ -410,9 +412,9 @@ def draw(path):
     out = Layout("integrator")
     plan = Plan(out)
     reset = bootswitch("xreset", "out", "in", "reset_on", 2)
-    reset_fine = bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84, dummy=False)
+    reset_fine = bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84, dummy=False, **SLOW)
     connect = bootswitch("xconnect", "out", "cf_out", "connect_on", 4)
-    connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 1.26, dummy=False)
+    connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 1.26, dummy=False, **SLOW)
     load = bootswitch("xload_switch", "out", "load", "load_on", 1)
     buffers = [buffer(f"xbuf_{name}", name, f"{name}_on")
                for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
