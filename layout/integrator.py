@@ -414,7 +414,7 @@ def draw(path):
     reset = bootswitch("xreset", "out", "in", "reset_on", 2)
     reset_fine = bootswitch("xreset_fine", "out", "in", "reset_fine_on", 0.84, dummy=False, **SLOW)
     connect = bootswitch("xconnect", "out", "cf_out", "connect_on", 4)
-    connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 1.26, dummy=False, **SLOW)
+    connect_fine = bootswitch("xconnect_fine", "out", "cf_out", "connect_fine_on", 1.68, dummy=False, **SLOW)
     load = bootswitch("xload_switch", "out", "load", "load_on", 1)
     buffers = [buffer(f"xbuf_{name}", name, f"{name}_on")
                for name in ["reset", "reset_fine", "connect", "connect_fine", "clear"]]
