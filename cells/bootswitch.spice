@@ -11,6 +11,9 @@ xdummy b onb3 b vss sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w*0.145} as={w*0.
 * bootstrapped nmos switch without dummy
 * Use it only in pairs whose openings cancel each other. A dummy gate that swings from 0 to vdd
 * cannot match a main gate that falls from b + vdd, and near vcm it absorbs little of the charge.
+* Its gate falls over a few nanoseconds through a long discharge device, so most of the channel
+* charge leaves through a, which the loop holds, and a slow clamp pull-up waits for the gate before
+* it grounds the bottom plate, which the boost device still ties to a until then.
 .subckt bootswitch_bare a b on vdd vss w=2 side=8.5
 xcore a b on onb3 gate top bot vdd vss bootswitch_core w={w} side={side} dis_l=2 clamp_w=0.42 clamp_l=10
 .ends bootswitch_bare

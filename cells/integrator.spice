@@ -20,13 +20,13 @@ xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69   $ 235 fF
 * reset and connect switches
 * Their gates run from the pass devices beside cf to the drivers, about 60 to 110 fF of wiring, so
 * the bootstrap capacitors are 290 fF to keep the boost near 70% of vdd.
-* The fine switches open last and carry no dummy. In every window reset_fine puts its charge on in
-* and connect_fine a nearly equal charge on cf_out, which reaches in with the opposite sign, so the
-* pair cancels at any output level. Keep both the same size.
+* The fine switches open last, slowly, and carry no dummy. In every window reset_fine puts its charge
+* on in and connect_fine a similar charge on cf_out, which reaches in with the opposite sign. They
+* open at different levels, so connect_fine is wider to balance the pair over the corners.
 xreset out in reset_on vdd vss bootswitch w=2 side=12
 xreset_fine out in reset_fine_on vdd vss bootswitch_bare w=0.84 side=12
 xconnect out cf_out connect_on vdd vss bootswitch w=4 side=12
-xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=1.68 side=12
+xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=1.68 side=12   $ 1.26 and 0.84 left 0.57 and 0.79 fC per window at ss_cold
 
 * shutter load
 * In a shutter both hold capacitors hold and cf is off, so without this load the reset loop has
