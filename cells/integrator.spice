@@ -26,7 +26,7 @@ xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69   $ 235 fF
 xreset out in reset_on vdd vss bootswitch w=2 side=12
 xreset_fine out in reset_fine_on vdd vss bootswitch_bare w=0.84 side=12
 xconnect out cf_out connect_on vdd vss bootswitch w=4 side=12
-xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=1.68 side=12   $ 1.26 and 0.84 left 0.57 and 0.79 fC per window at ss_cold
+xconnect_fine out cf_out connect_fine_on vdd vss bootswitch_bare w=1.68 side=12   $ leaves -0.39 to 0.23 fC per window over the corners
 
 * shutter load
 * In a shutter both hold capacitors hold and cf is off, so without this load the reset loop has

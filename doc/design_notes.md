@@ -160,7 +160,7 @@ charge split between the node being isolated and the output, by a ratio that mov
 The bare switch now discharges its gate through a 1.5/2 um device over a few nanoseconds, so the loop
 takes most of the charge through the output, and its bottom-plate clamp waits behind a 0.42/10 um
 pull-up so that the boost device is off before the bottom plate is grounded. With connect_fine at
-1.68 um, `dark_frame` reads -0.18 fC at tt, 0.23 at ss_cold and 0.20 at ff_hot, and `accumulation`
+1.68 um, `dark_frame` reads -0.18 fC at tt, 0.23 at ss_cold, -0.39 at ss_hot and 0.20 at ff_hot, and `accumulation`
 0.25, 1.84, 2.12 and 1.06% at tt, ss_cold, ss_hot and ff_hot (extracted). A discharge device twice as
 long (1.5/4 um, with a 0.42/20 um pull-up) let the gate still be falling when the next step began,
 and the charge per window rose to 0.6 to 3.0 fC.
