@@ -33,9 +33,8 @@ module mislope_sequencer (
     localparam int MIN_WINDOW      = 15;
     localparam int MIN_SHUTTER     = 10;
     localparam int FINE_DELAY      = 2;
-    localparam int HOLD_CYCLES     = 6;
+    localparam int HOLD_CYCLES     = 10;
     localparam int SYNC_LATENCY    = 2;
-    localparam int BLANK_CYCLES    = 4;
 
     // Steps at which a window or shutter has finished opening its switches
     localparam int SWITCHED = FINE_DELAY + 1;
@@ -78,9 +77,11 @@ module mislope_sequencer (
     logic       early;
     logic [7:0] code_raw;
 
-    // Ignore the comparator until it has settled on the pedestal that the ramp start applies
-    assign crossed  = (comp && count >= 9'(BLANK_CYCLES)) || count_full;
-    assign early    = comp && count == 9'(BLANK_CYCLES);
+    // Read the first synchronised comparator sample after the ramp starts as the pedestal check
+    // The pedestal arrives with the hold, and the hold is long enough for the comparator to
+    // fall on it at 85 C, so no ramp cycle is blanked.
+    assign crossed  = (comp && count >= 9'(SYNC_LATENCY)) || count_full;
+    assign early    = comp && count == 9'(SYNC_LATENCY);
     assign code_raw = count_full ? 8'd255 : 8'(count - 9'(SYNC_LATENCY));
 
     // Next state
