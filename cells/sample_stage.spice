@@ -13,16 +13,15 @@ xc_sig sig_hold ramp sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25  $ 1.5 pF, botto
 cbottom_sig ramp vss 75f   $ bottom-plate parasitic estimate, 5 percent of xc_sig
 
 * pedestal
-* xc_ped lowers rst_hold by about 9.5 mV when sample_sig opens for the hold, so zero charge reads
-* about code 5. The comparator sits high while sig_hold tracks, and at 85 C it needs 40 to 80 ns
-* to fall on a few mV, so the pedestal comes with the hold, a whole hold step before the ramp
-* starts. It is removed and reapplied in every shutter, which leaves rst_hold where it was.
-* ramp_run has no load here.
+* xc_ped lowers rst_hold by about 9.5 mV when sample_sig opens, so zero charge reads about code 5.
+* It comes with the hold, 100 ns before the ramp, because the comparator sits high while sig_hold
+* tracks and takes 40 to 80 ns at 85 C to fall on a few mV. Each shutter removes and reapplies it,
+* which leaves rst_hold where it was. ramp_run is not used in this cell.
 xped_bp ped_b sample_sig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xped_bn ped_b sample_sig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xped_p ped ped_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xped_n ped ped_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_ped rst_hold ped sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97   $ 9.0 fF, dark charge plus 4 sigma of comparator offset at every corner
+xc_ped rst_hold ped sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97   $ 9.0 fF, covers the dark offset and 4 sigma of comparator offset
 
 * wire estimates
 cwire_out out vss 5f

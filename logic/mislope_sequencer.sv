@@ -33,7 +33,7 @@ module mislope_sequencer (
     localparam int MIN_WINDOW      = 15;
     localparam int MIN_SHUTTER     = 10;
     localparam int FINE_DELAY      = 2;
-    localparam int HOLD_CYCLES     = 10;
+    localparam int HOLD_CYCLES     = 10;  // comparator settles on the pedestal at 85 C
     localparam int SYNC_LATENCY    = 2;
 
     // Steps at which a window or shutter has finished opening its switches
@@ -77,9 +77,9 @@ module mislope_sequencer (
     logic       early;
     logic [7:0] code_raw;
 
-    // Read the first synchronised comparator sample after the ramp starts as the pedestal check
-    // The pedestal arrives with the hold, and the hold is long enough for the comparator to
-    // fall on it at 85 C, so no ramp cycle is blanked.
+    // Check the pedestal on the first synchronised sample
+    // No ramp cycle is blanked, because the pedestal arrives with the hold and the comparator
+    // has fallen on it before the ramp starts.
     assign crossed  = (comp && count >= 9'(SYNC_LATENCY)) || count_full;
     assign early    = comp && count == 9'(SYNC_LATENCY);
     assign code_raw = count_full ? 8'd255 : 8'(count - 9'(SYNC_LATENCY));
