@@ -1,5 +1,5 @@
 mislope accumulation of sixteen windows against one
-* The held difference sig_hold - rst_hold is read in the hold step of two frames:
+* The held difference sig_hold - rst_hold is read at the hold step of two frames:
 * frame A integrates 235 fC in one window, frame B 235/16 fC in each of sixteen windows 1 us apart.
 .include $ROOT/channel/mislope.spice
 .include $ROOT/benches/frame_fixture.spice
@@ -23,12 +23,24 @@ set num_threads=1
 option klu
 save v(xchannel.sig_hold) v(xchannel.rst_hold) v(xchannel.out)
 tran 1n 20.9u
-let held = v(xchannel.sig_hold) - v(xchannel.rst_hold)
-meas tran held_one find held at=1.86u
-meas tran held_sixteen find held at=20.86u
-let error = 100*abs(held_sixteen/held_one - 1)
-echo "held_one_v = $&held_one"
-echo "held_sixteen_v = $&held_sixteen"
-echo "error_pct = $&error"
+* read rst_hold in each frame's last window, before the hold adds the pedestal to it
+let reset_one = -1e30
+let reset_sixteen = -1e30
+let signal_one = -1e30
+let signal_sixteen = -1e30
+meas tran reset_one find v(xchannel.rst_hold) at=1.75u
+meas tran reset_sixteen find v(xchannel.rst_hold) at=20.75u
+meas tran signal_one find v(xchannel.sig_hold) at=1.86u
+meas tran signal_sixteen find v(xchannel.sig_hold) at=20.86u
+if (reset_one > -1e29) & (reset_sixteen > -1e29) & (signal_one > -1e29) & (signal_sixteen > -1e29)
+  let held_one = signal_one - reset_one
+  let held_sixteen = signal_sixteen - reset_sixteen
+  let error = 100*abs(held_sixteen/held_one - 1)
+  echo "held_one_v = $&held_one"
+  echo "held_sixteen_v = $&held_sixteen"
+  echo "error_pct = $&error"
+else
+  echo "accumulation: a measurement failed"
+end
 .endc
 .end
