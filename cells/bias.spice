@@ -26,13 +26,15 @@ xmic pint pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xmid pint pr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi_casc ib_int vcp pint vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ramp current, 1 uA sunk
-* One string of the reference's sections at a fifth of its width. The string needs
+* ramp current, 2 uA sunk
+* Two strings of the reference's sections, each at a fifth of its width. The string needs
 * about 0.3 V and the ramp's PMOS diode leaves it only 0.45 V at ss_cold, so it has
-* no cascode. At 60 um long its output conductance is small.
-xmramp0 nramp1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 288 um2 for matching
-xmramp1 nramp0 iref nramp1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmramp2 ib_ramp iref nramp0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* no cascode. At 60 um long its output conductance is small. At a fixed depth the
+* current's spread only falls with more gate at the same density, so the branch runs
+* at 2 uA against the ramp's 242-unit diode.
+xmramp0 nramp1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=2 mult=2  $ 576 um2 for matching
+xmramp1 nramp0 iref nramp1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=2 mult=2
+xmramp2 ib_ramp iref nramp0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=2 mult=2
 
 * comparator current, 2 uA sunk
 * No cascode, for the same reason as the ramp branch. The comparator's diode also

@@ -13,9 +13,9 @@ NCASC = "w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58"
 INV_N = "w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42"
 INV_P = "w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26"
 PSECTIONS = 3
-REF_UNITS = 121
+REF_UNITS = 242
 BASE_UNITS = 117
-REF_CASC = 10
+REF_CASC = 20
 DAC_CASC = 11
 C_SIDE = float(sys.argv[2]) if len(sys.argv) > 2 else 20.9
 
@@ -59,7 +59,7 @@ for bit in range(5):
     emit(f"xtr{bit}p trim_b{bit} trim{bit} vdd vdd sky130_fd_pr__pfet_01v8 {INV_P}")
 emit("")
 
-emit("* reference diode, 121 units")
+emit(f"* reference diode, {REF_UNITS} units")
 emit(f"* Each unit is a string of {PSECTIONS} sections of 1/20 um, which puts it in moderate")
 emit(f"* inversion (gm/Id near 11 /V) with {PSECTIONS} times the gate, for matching. The cascodes are wide and")
 emit("* short, so the unit gate line biases them too and still leaves the units about")

@@ -21,15 +21,15 @@ xtr3p trim_b3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xtr4n trim_b4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtr4p trim_b4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* reference diode, 121 units
+* reference diode, 242 units
 * Each unit is a string of 3 sections of 1/20 um, which puts it in moderate
 * inversion (gm/Id near 11 /V) with 3 times the gate, for matching. The cascodes are wide and
 * short, so the unit gate line biases them too and still leaves the units about
 * 0.2 V of drain-source voltage.
-xref_0 xref_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=121 mult=121  $ 8.3 nA a unit
-xref_1 xref_2 ibias xref_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=121 mult=121
-xref_2 xref ibias xref_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=121 mult=121
-xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+xref_0 xref_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242  $ 8.3 nA a unit
+xref_1 xref_2 ibias xref_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
+xref_2 xref ibias xref_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
+xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
 
 * base units, always on
 xbase_0 xdac_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=117 mult=117
