@@ -15,8 +15,8 @@ INV_P = "w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26"
 PSECTIONS = 3
 REF_UNITS = 242
 BASE_UNITS = 117
-REF_CASC = 40
-DAC_CASC = 22
+REF_CASC = 20
+DAC_CASC = 11
 C_SIDE = float(sys.argv[2]) if len(sys.argv) > 2 else 20.9
 
 out = []
@@ -65,7 +65,7 @@ emit(f"* inversion (gm/Id near 11 /V) with {PSECTIONS} times the gate, for match
 emit("* short, so the unit gate line biases them too and still leaves the units about")
 emit("* 0.2 V of drain-source voltage.")
 unit_string("xref", "xref", REF_UNITS, "  $ 8.3 nA a unit")
-emit(f"xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 {CASC} {units(REF_CASC)}  $ sets the units' drain voltage, sized for matching")
+emit(f"xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 {CASC} {units(REF_CASC)}")
 emit("")
 
 emit("* base units, always on")
@@ -111,7 +111,7 @@ emit("xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.6
 emit("")
 
 emit("* ramp capacitor, four sections of 0.98 pF")
-emit("* Sized for about 0.23 V/us at sig_hold at word 16 and tt, with 1.5 pF c_sig and the")
+emit("* Sized for 0.24 V/us at sig_hold at word 16 and tt, with 1.95 pF c_sig and the")
 emit("* comparator's input on sig_hold. The bottom plate is on vss, so its parasitic is not added.")
 for index in range(4):
     emit(f"xcr{index} ramp vss sky130_fd_pr__cap_mim_m3_1 w={C_SIDE} l={C_SIDE}")

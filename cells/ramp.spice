@@ -29,7 +29,7 @@ xtr4p trim_b4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xref_0 xref_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242  $ 8.3 nA a unit
 xref_1 xref_2 ibias xref_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
 xref_2 xref ibias xref_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
-xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40  $ sets the units' drain voltage, sized for matching
+xrefc ibias ibias xref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
 
 * base units, always on
 xbase_0 xdac_1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=117 mult=117
@@ -59,7 +59,7 @@ xtrim4_2 xt4 ibias xt4_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd
 xsel4 xdac trim_b4 xt4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dac cascode, scaled to 133 units
-xdacc idac ibias xdac vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 mult=22
+xdacc idac ibias xdac vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
 
 * nmos turnaround, 1:1
 * Each mirror device is a string of 8 sections (160 um long), because in strong
@@ -96,7 +96,7 @@ xdump vdd run_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low resistance, c_sig is the OTA load through it
 
 * ramp capacitor, four sections of 0.98 pF
-* Sized for about 0.23 V/us at sig_hold at word 16 and tt, with 1.5 pF c_sig and the
+* Sized for 0.24 V/us at sig_hold at word 16 and tt, with 1.95 pF c_sig and the
 * comparator's input on sig_hold. The bottom plate is on vss, so its parasitic is not added.
 xcr0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
 xcr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
