@@ -111,7 +111,7 @@ emit("xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.6
 emit("")
 
 emit("* ramp capacitor, four sections of 0.98 pF")
-emit("* Sized for 0.24 V/us at sig_hold at word 16 and tt, with 1.95 pF c_sig and the")
+emit("* Sized for about 0.23 V/us at sig_hold at word 16 and tt, with 1.5 pF c_sig and the")
 emit("* comparator's input on sig_hold. The bottom plate is on vss, so its parasitic is not added.")
 for index in range(4):
     emit(f"xcr{index} ramp vss sky130_fd_pr__cap_mim_m3_1 w={C_SIDE} l={C_SIDE}")

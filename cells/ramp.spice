@@ -96,7 +96,7 @@ xdump vdd run_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low resistance, c_sig is the OTA load through it
 
 * ramp capacitor, four sections of 0.98 pF
-* Sized for 0.24 V/us at sig_hold at word 16 and tt, with 1.95 pF c_sig and the
+* Sized for about 0.23 V/us at sig_hold at word 16 and tt, with 1.5 pF c_sig and the
 * comparator's input on sig_hold. The bottom plate is on vss, so its parasitic is not added.
 xcr0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
 xcr1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=20.9 l=20.9
