@@ -33,17 +33,21 @@ output NMOS cascode near 0.1 V, so the OTA keeps its gain with the output at 0.2
 must pass levels between 0.2 and 0.95 V at 1.62 V and -30 C is a bootstrapped NMOS. The main reset
 and connect switches carry a half-size dummy. The fine reset and connect switches, which open two
 cycles after the main ones, carry none and are used as a pair, so that the charge that reset_fine
-leaves on `in` and the charge that connect_fine leaves on the bottom plate of cf cancel.
+leaves on `in` and the charge that connect_fine leaves on the bottom plate of cf cancel. Their gates
+fall over a few nanoseconds, so that the loop takes most of their channel charge through the output.
 
 Between windows the feedback capacitor is disconnected and holds its charge while the OTA sits in
 unity-gain reset. c_sig holds through each shutter and reconnects together with cf, so the loop never
-has to pull it back from vcm, and a 1 pF load joins the output with reset_fine to keep the reset loop
-stable while both hold capacitors are off. At the end of the last window c_sig holds, and the ramp
+has to pull it back from vcm. In a shutter c_sig opens one step after connect_fine, with reset. A
+1 pF load joins the output with reset_fine to keep the reset loop stable while both hold capacitors
+are off, and a latch keeps it on until connect_fine closes again, so its opening never reaches `in`. At the end of the last window c_sig holds, and the ramp
 block discharges the bottom plate of c_sig with a constant current, so sig_hold falls onto rst_hold
 and the comparator always decides near 0.2 V. A capacitor in the sample stage lowers rst_hold by
-about 10 mV when the ramp starts, so that zero charge reads a few codes above 0. The ramp current
-comes from a 5-bit binary-weighted PMOS DAC (steps of about 0.75%), which is the trim. At power-up a
-follower drives vcm for about 2 us while its filter is bypassed, then fades out.
+about 10 mV when c_sig opens for the hold, so that zero charge reads a few codes above 0 and the
+comparator has the hold to settle on it. The ramp current comes from a 5-bit binary-weighted PMOS
+DAC (steps of about 0.75%), which is the trim. At power-up a detector waits until vdd stops rising,
+then a switch bypasses the vcm filter and a clamp holds the ramp's gate line at the level of a sense
+copy of the ramp's diode, both for about 12 us.
 
 | Step | Cycles at 100 MHz | Integrator | Sample stage | Ramp |
 |---|---|---|---|---|
@@ -52,21 +56,22 @@ follower drives vcm for about 2 us while its filter is bypassed, then fades out.
 | connect | 40 | reset off in two steps, clear off, then connect on | both track | precharged |
 | reset sample | 5 | integrating | c_rst holds at the end | precharged |
 | window | 15 or more, while `gate` is high | reset off in two steps, then connect on | c_sig reconnects with cf | precharged |
-| shutter | 10 or more, between windows | connect off in two steps, then reset on | c_sig holds once connect_fine opens | precharged |
-| hold | 6, when `gate` falls with `convert` high | connect off, then reset and clear on | c_sig holds | precharge opens |
+| shutter | 10 or more, between windows | connect off in two steps, then reset on | c_sig holds from the step after connect_fine opens | precharged |
+| hold | 10, when `gate` falls with `convert` high | connect off, then reset and clear on | c_sig holds, and the pedestal lowers rst_hold | precharge opens |
 | conversion | up to 257 | reset and clear on | both hold | runs down until the crossing |
 
 A gate that is low when the reset sample ends puts the channel into a shutter, so charge that
 arrives before the first gate is discarded. The code counts clock periods from the ramp start to the
-comparator edge, less the two cycles of the synchroniser. The comparator is ignored for the first
-four cycles of the ramp, while it settles on the pedestal, and a comparator already high at the end
-of that time returns code 0 with the underflow flag.
+comparator edge, less the two cycles of the synchroniser. A comparator already high on the first
+synchronised sample after the ramp starts returns code 0 with the underflow flag.
 
 | Operating limit | Value | Basis |
 |---|---|---|
 | earliest packet after `gate` rises | 60 ns | cf connects 50 to 60 ns after the rise, depending on the clock phase (`settle` runs at 60 ns) |
 | shortest window | 15 cycles | sequencer minimum, `short_windows` |
 | shortest shutter | 10 cycles | sequencer minimum, `short_windows` |
+| supply ramp | 20 us at most | the start waits until vdd stops rising (`startup --at ramp_us=20`, schematic bias) |
+| first frame after the supply ramp | 20 us | the ramp's units settle 12.8 to 16.6 us after a 1 us ramp (`startup`, schematic bias) |
 | longest window or shutter | 2 us | the bootstrap gates droop, and beyond 2 us the fine pair's balance moves by more than 0.04 fC per window at ff_hot (`droop`, schematic) |
 
 ## Ports
@@ -83,7 +88,7 @@ of that time returns code 0 with the underflow flag.
 | convert | input | convert when the next gate falls |
 | trim_load, trim_data[4:0] | input | load the trim word (reset value 16) |
 | code[7:0] | output | conversion result |
-| underflow | output | the comparator had switched before the ramp left the pedestal |
+| underflow | output | the comparator was already high when the ramp started |
 | ready | output | code is valid |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
