@@ -1,6 +1,8 @@
 bootstrapped switch droop while held on
 * Each switch turns on at 50 ns after a full recharge and stays on for 100 us, with both ends at the
 * highest level that it passes in a frame. The gate droops as the bootstrap capacitor leaks.
+* The switch variants come from their own file, since no listed block brings the bare one
+.include $ROOT/cells/bootswitch.spice
 
 * supply and switch drive through 1 kOhm
 vsupply vdd 0 {vdd}

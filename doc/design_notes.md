@@ -262,21 +262,42 @@ fixes. This is open.
 
 ## Gain and offset between channels
 
-The code of 235 fC depends on the ramp current, the capacitor ratios and the comparator's trip
-point. Each contributor below was read at tt from 30 fixed-seed mismatch samples of the schematic
-(the bias and ramp alone for the currents, a DC deck of the comparator for its offset). Before the
-reference moved into strong inversion, the reference diode alone gave 1.42% and the old ramp bias
-device 3.6%. One
-code is 0.5% of gain or 2.35 mV of offset at the comparator.
+The code of 235 fC depends on the integrator's charge, the ramp current, the capacitor ratios and the
+comparator's trip point. The first table was read at tt from 30 fixed-seed mismatch samples of each
+block alone (the bias and ramp for the currents, a DC deck of the comparator for its offset, both
+schematic). Before the reference moved into strong inversion, the reference diode alone gave 1.42%
+and the old ramp bias device 3.6%. One code is 0.5% of gain or 2.35 mV of offset at the comparator.
 
 | Contributor | Sigma | Codes at 235 fC |
 |---|---|---|
-| reference and ramp bias branch, strings of 6/20 um sections | 0.14% | 0.28 |
-| ramp PMOS DAC at word 16 against its reference | 0.12% | 0.24 |
-| ramp NMOS turnaround | 0.06% | 0.12 |
-| comparator offset | 0.88 mV | 0.37 |
+| ramp bias branch, a string of 6/20 um sections at 2 uA on 576 um2 | 0.11% | 0.21 |
+| ramp current at word 16 with the bias block (`ramp_current`) | 0.19% | 0.38 |
+| ramp NMOS turnaround, read in the channel's draw order | 0.09% | 0.18 |
+| comparator offset (`comparator_offset`, under sign-off's settings) | 1.14 mV | 0.49 |
 | MIM ratios (0.47%/sqrt(um2)) | 0.04% | 0.08 |
 | pedestal capacitor, 9 fF | 0.02 mV | 0.01 |
+
+**The gain spread exceeded the contributor table.** The eight samples of `gain_mismatch` read 0.756
+codes against a table sum of 0.54. Split from the waveforms of the same eight samples (extracted
+integrator, schematic elsewhere), the integrator's charge between the reset sample and the packet
+gave 0.48 codes, which the table lacked, the comparator's trip 0.53 codes, the ramp slope 0.36
+codes, and rounding to whole codes about 0.29. The ramp bias branch now runs at 2 uA on twice the
+gate, against a ramp diode of 242 units, which took the ramp current's spread from 0.224% to 0.190%
+and the eight samples to 0.707 codes.
+
+**A larger comparator pair bent the ramp.** Lengthening the inp half to 0.75 or 1 um lowered the
+offset to 0.67 to 0.75 mV, but its gate capacitance on sig_hold bowed the ramp over the whole swing,
+and no mix of the two compensation capacitors kept ss_cold under 0.68 LSB against 0.5 (`ramp_line`).
+The pair stays at 45 um2, and `comparator_offset_mismatch` stays open.
+
+**Unequal pair lengths gave a large offset.** With inp at 0.75 um and inn at 1 um, the 3:1 current
+split no longer balanced and the comparator tripped 25 mV early. Both halves keep one length.
+
+**Hand runs drew other samples.** A sign-off deck run by hand with `ngspice -b` gave codes up to one
+code away from the sign-off run, because it lacked the start-up file that sets `ngbehavior=hsa`.
+Point `SPICE_USERINIT_DIR` at the run's `spice` folder to reproduce a sample. The draws also follow
+the order of the devices, so adding devices to a block that comes first moves every later block's
+draw.
 
 ## Channel and logic
 
