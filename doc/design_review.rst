@@ -278,3 +278,60 @@ reviewer who had no part in them and got only the requirements, the architecture
      - A switch variant with the estimates serves the undrawn sample stage; the integrator is
        simulated extracted.
      - Fixed.
+
+Second reading of the repairs
+-----------------------------
+
+The later repairs that changed the switching sequence or a block's topology (the shutter load's
+latch, the slow fine switches and the wider connect_fine, c_sig opening after connect_fine, the
+pedestal with the hold, the bias start-up clamp and filter bypass) were read by a second reviewer
+who had no part in them and got only the requirements, the architecture and the change. The
+reviewer drove the schematic integrator, bias and sample stage with the sequencer's own switch
+pattern over three shortest windows and two shortest shutters at tt, ss (-30 C, 1.62 V) and
+ff (85 C, 1.98 V), and ran the fine switch and the bias block alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Result
+   * - D1
+     - On the schematic integrator each shutter-window cycle leaves -1.00 fC at tt, -1.67 fC at ss and
+       -0.53 fC at ff on cf, because connect_fine's opening moves cf by -5.77 mV at ss and
+       reset_fine's opening moves it back by only +3.65 mV; fifteen extra windows then miss the 2%
+       of ``accumulation``. With zero charge, three windows at ss leave 2.87 mV against the 9.66 mV
+       pedestal.
+     - serious
+     - Not changed. The extracted integrator, which the sign-off simulates, reads -0.39 to 0.23 fC
+       per window (``dark_frame``); the schematic has no wiring on the fine gates (D4).
+     - Open. ``accumulation``, ``dark_frame`` and ``short_windows`` hold the case on the extracted
+       integrator and stand in the pending list with their figures.
+   * - D2
+     - connect_fine at 1.2 um and at 1.68 um moves every corner together, and the spread between
+       ss and ff stays near 1.15 fC per window, about twice what ``accumulation`` allows, because a
+       switch that opens at the output level cannot balance one that opens at the input level over
+       the corners.
+     - serious
+     - Not changed. The proposed fix cancels connect_fine's charge where it lands, with a
+       bootstrapped half-width dummy on cf_out switched opposite to it, or reorders the steps so
+       that the opening that carries the charge is on a node the loop holds.
+     - Open; the next repair of the fine pair.
+   * - D3
+     - The change's own worst case, -0.39 fC per window, is 2.5% of 235 fC over fifteen extra
+       windows, above the 2% of ``accumulation``.
+     - moderate
+     - The figure is reported as missed, not as met: ``dark_frame`` keeps its 0.1 fC limit, and
+       ``accumulation`` is read directly.
+     - Open with D1.
+   * - D4
+     - The fine switch's gate falls in 0.64 ns at ss without wiring and in 2.85 ns with the 110 fF
+       of the drawing, so the slow opening rests on the drawing's wiring, and the schematic and the
+       extracted integrator disagree by 0.58 fC per window at ss.
+     - moderate
+     - Not changed. The fall time should be set by a drawn element, such as a capacitor on the gate
+       or a current-limited discharge sized against a known load, not by the wiring.
+     - Open. The sign-off simulates the extracted integrator in every bench.
