@@ -288,7 +288,10 @@ pedestal with the hold, the bias start-up clamp and filter bypass) were read by 
 who had no part in them and got only the requirements, the architecture and the change. The
 reviewer drove the schematic integrator, bias and sample stage with the sequencer's own switch
 pattern over three shortest windows and two shortest shutters at tt, ss (-30 C, 1.62 V) and
-ff (85 C, 1.98 V), and ran the fine switch and the bias block alone.
+ff (85 C, 1.98 V), and ran the fine switch and the bias block alone. The reviewer found the load
+latch defined in every state of the sequencer, the last sample taken while the loop holds, the
+pedestal applied and removed in every path, and the start-up proof against a 100 mV dip, and did not
+read the comparator, the ramp, the clamp on the real gate line or the extracted drawing.
 
 .. list-table::
    :header-rows: 1
