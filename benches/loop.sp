@@ -20,6 +20,9 @@ rsample_sig sample_sig_src sample_sig 1k
 efix fix 0 vol='v(out) - {vout} + v(vcm_pin)'
 lfix fix in 1e15
 
+* The shutter load's latch is held cleared by connect_fine; start the solver there
+.nodeset v(xint.load_on)=0 v(xint.load_off)={vdd}
+
 .control
 set num_threads=1
 op

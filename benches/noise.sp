@@ -37,6 +37,9 @@ rhold_sig hold_sig_level hold_sig_mid {hold_fixture} noisy=0
 lhold_sig hold_sig_mid sig_hold 1e15
 
 * Write every device's own spectrum, which the last argument of the noise command turns on.
+* The shutter load's latch is held cleared by connect_fine; start the solver there
+.nodeset v(xint.load_on)=0 v(xint.load_off)={vdd}
+
 .control
 set num_threads=1
 set filetype=ascii

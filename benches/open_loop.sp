@@ -23,6 +23,9 @@ efix fix 0 vol='v(out) - {vout} + v(vcm_pin)'
 lfix fix in 1e15
 cground in 0 1
 
+* The shutter load's latch is held cleared by connect_fine; start the solver there
+.nodeset v(xint.load_on)=0 v(xint.load_off)={vdd}
+
 .control
 set num_threads=1
 let failed = 0
@@ -37,7 +40,10 @@ while index < length(levels)
   alterparam vout=$&level
   reset
 
-* check the operating point, then read the gain in the analysis's own plot
+* check the operating point, then read the gain in the analysis's own plot; a failed analysis
+* leaves the texts at values that fail the level
+  set error_text = "1"
+  set gain_text = "-1000"
   op
   let error = abs(v(out) - const.level)
   set error_text = "$&error"

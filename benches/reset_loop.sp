@@ -18,6 +18,9 @@ rconnect_fine connect_fine_src connect_fine 1k
 rsample_rst sample_rst_src sample_rst 1k
 rsample_sig sample_sig_src sample_sig 1k
 
+* The shutter load's latch is held set by reset_fine; start the solver there
+.nodeset v(xint.load_on)={vdd} v(xint.load_off)=0
+
 .control
 set num_threads=1
 let worst = 1e3
