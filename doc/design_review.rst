@@ -70,10 +70,10 @@ Findings
      - A dark channel with -1 mV comparator offset has already switched when the ramp starts, and a
        stop on the edge never comes.
      - moderate
-     - Pedestal of about 10 mV at the ramp start, and an underflow flag when the comparator is
-       already high.
+     - Pedestal of about 10 mV, applied when c_sig opens for the hold, and an underflow flag when
+       the comparator is already high on the first sample after the ramp starts.
      - zero-charge channel conversion; logic bench case (not built yet)
-     - Holds on the transistors: zero charge reads codes 6 to 9 over the corners and 6 to 7 over five mismatch samples (``dark_code``, ``dark_code_mismatch``). The logic bench case is not built yet.
+     - Holds on the transistors: zero charge reads codes 5 to 6 over the corners and 5 to 6 over five mismatch samples (``dark_code``, ``dark_code_mismatch``). With the pedestal stepped by the ramp start, the comparator had not fallen at 85 C when the blanked cycles ended, and zero charge underflowed at ss_hot and ff_hot. The logic bench case is not built yet.
    * - F8
      - Gates of 60 ns with 2-cycle gaps at ss_hot leave 4 to 6% of the charge behind.
      - serious
@@ -166,15 +166,16 @@ sign-off run that the README's results table names.
        boost-control pull-up lengthened against leakage at ff_hot.
      - ``open_loop`` (``ota_gain_low``, ``ota_gain``), ``dark_frame``, ``accumulation``,
        ``accumulation_mismatch``
-     - Gain holds: 68.2 to 91.8 dB at 0.2 V and 76.3 to 94.4 dB from 0.3 to 0.8 V (``ota_gain_low``, ``ota_gain``). On the schematic each empty window adds 0.05 to 0.27 fC and sixteen windows land 0.78 to 1.16% from one. On the extracted integrator ``dark_frame`` reads 0.13 to 1.24 fC and ``accumulation`` 1.91 to 10.69% (``accumulation_mismatch`` 0.28 to 6.92%), open (L1, C1).
+     - Gain holds (``ota_gain_low``, ``ota_gain``). On the extracted integrator ``dark_frame`` reads -0.42 to 0.26 fC per window and ``accumulation`` 0.25, 1.85, 2.12 and 1.06% at tt, ss_cold, ss_hot and ff_hot (``accumulation_mismatch`` 0.16 to 3.17%), open (L1, C1, D1, D2).
    * - P3
      - Bias outputs took 6.9 to 13.2 us to settle after the supply ramp, against 5 us, because the
        vcm filter charged slowly.
      - moderate
      - A follower drives vcm with the filter bypassed for about 2 us after the reference flows, then
-       fades out. The start-up bench now also watches the ramp's gate line.
+       fades out. The start-up bench now also watches the ramp's gate line, which a clamp from a
+       sense copy of the ramp's diode holds for about 12 us.
      - ``startup`` at every corner; ``settle`` for the filter's purpose
-     - vcm, vrst and the bias currents settle within 2.1 to 3.4 us (schematic, ``startup`` before the ramp's gate line was watched). The ramp's gate line, now 100 pF of DAC gate, needs 38.5 to 39.3 us, so ``startup`` is open.
+     - Open. The gate line, vcm and vrst settle within 4.8 us, but the ramp's units take about 10 us to fill, and ``startup`` reads 12.9 to 16.7 us over the corners (38.5 to 39.3 us without the clamp).
    * - P4
      - The comparator's input capacitance rose from 195 to 394 fF over the swing and bent the ramp
        at sig_hold by 3.4 to 4.3 LSB.
@@ -190,7 +191,7 @@ sign-off run that the README's results table names.
      - Reference and every ratio-setting branch as strings of long sections in strong inversion;
        larger ramp PMOS units and NMOS turnaround.
      - ``gain_mismatch`` (sigma over eight samples at tt), ``trim_mismatch``
-     - Open. 0.76 codes (``gain_mismatch``, 0.64 with c_sig at 1.95 pF, which cost settling); ``trim_mismatch`` 4 to 6 codes at word 16 untrimmed.
+     - Open. 0.76 codes (``gain_mismatch``); the extracted integrator's charge gives 0.48 codes and the comparator 0.53 in these draws. The ramp branch now runs at 2 uA on twice the gate (``ramp_current_mismatch`` 0.17%); ``comparator_offset_mismatch`` reads 1.1 mV against 1 mV; ``trim_mismatch`` 4 to 5 codes at word 16 untrimmed.
    * - P6
      - Sixteen 15-cycle windows with 10-cycle gaps landed 15.1% from one window at ss_hot, because
        the loop had to pull c_sig back from vcm after every shutter.
@@ -198,7 +199,7 @@ sign-off run that the README's results table names.
      - c_sig holds through shutters and reconnects with cf; a 1 pF shutter load keeps the reset
        loop stable; the longest window and shutter are stated from a droop run.
      - ``short_windows`` at every corner; ``droop`` at ff_hot
-     - Holds on the schematic, 0.66 to 1.33%. On the extracted integrator 1.82 to 10.40% (``short_windows``), open with L1. The longest window and shutter are 2 us (``droop``, schematic).
+     - Holds. 0.23, 1.89, 1.93 and 1.79% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator (``short_windows``). The longest window and shutter are 2 us (``droop``, schematic).
    * - P7
      - In the channel's own frame the output was 2 mV from its final value 120 ns after the packet
        at tt, while the settle bench, with a kinder sequence and stand-in loads, read 0.14 mV.
@@ -207,7 +208,7 @@ sign-off run that the README's results table names.
        through shutters; ramp precharge switch widened from 2/0.5 to 16/0.15 um, which removed a
        slow pole-zero pair in the OTA's load.
      - ``settle`` in both configurations
-     - Holds. 0.18, 0.84, 0.99 and 0.45 mV at tt, ss_cold, ss_hot and ff_hot on the extracted integrator with the packet 60 ns after the gate (``settling``, in both configurations); the stretch row reads 243 to 3070 uV.
+     - Holds. 0.22, 0.62, 0.73 and 0.44 mV at tt, ss_cold, ss_hot and ff_hot on the extracted integrator with the packet 60 ns after the gate (``settling``, in both configurations); the stretch row reads 269 to 2419 uV.
    * - P8
      - At word 16 the packet read 7% from code 200 at ss_cold, and 193 to 215 over supply and
        temperature at each process, because the ramp bias device sat at the edge of saturation.
@@ -232,7 +233,7 @@ sign-off run that the README's results table names.
        nodes on shielded top tracks, the output from the channel below, the drives on their own
        spine, bootstrap capacitors of 290 fF.
      - ``accumulation`` and ``dark_frame`` on the extracted integrator
-     - Open. 36% with the first drawing, 19% with each switch in one row, 11.8% with the quiet nodes shielded and the drives on their own spine, and 1.91 to 10.69% over the corners with the pass devices beside cf and larger bootstrap capacitors (``accumulation`` at tt, then every corner).
+     - Open. 36% with the first drawing, 19% with each switch in one row, 11.8% with the quiet nodes shielded and the drives on their own spine, and 1.91 to 10.69% over the corners with the pass devices beside cf and larger bootstrap capacitors (``accumulation`` at tt, then every corner). The fine gates then moved to the channel below the top row (0.66 to 0.06 fF onto cf_out) and the output to the left spine, off reset_on (53 fF to none); with the switch repairs of C1, ``accumulation`` reads 0.25 to 2.12% over the corners.
 
 Reading of the repairs
 ----------------------
@@ -254,8 +255,10 @@ reviewer who had no part in them and got only the requirements, the architecture
        +2.23% at ss_cold, because connect_fine opens at the window level with the OTA open loop
        while reset_fine opens at vcm in closed loop, so the pair does not cancel at every level.
      - serious
-     - Not changed yet. The accumulation row holds the case at every corner.
-     - Open. ``accumulation`` reads 1.91 to 10.69% on the extracted integrator; the pair is the next repair.
+     - The shutter load stays on until connect_fine closes, through a latch; c_sig opens one step
+       after connect_fine in a shutter; the fine switches open over a few nanoseconds; connect_fine
+       is 1.68 um against reset_fine's 0.84 um.
+     - Open. ``accumulation`` reads 0.25, 1.85, 2.12 and 1.06% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator; the second reading (D1, D2) shows why one width cannot balance the pair at every corner.
    * - C2
      - In shutter steps 1 and 2 connect_fine alone held the loop with c_sig off and the shutter load
        off, and the loop rang near 87 MHz with about 30 degrees of margin, leaving up to 1.1 mV on
@@ -268,9 +271,11 @@ reviewer who had no part in them and got only the requirements, the architecture
        leaves vcm 116 mV low, and with a 1 us ramp its offset leaves vcm 3.65 mV low for about
        17 us at -30 C.
      - moderate
-     - Not changed yet. The proposed fix drives the filter device's gate to vdd instead of running a
-       follower and starts the delay from a supply-good condition.
-     - Open; listed on the pending list.
+     - A detector holds the power-up delay while vdd still rises, and a bootstrapped switch
+       bypasses the filter from then until the end of the start. Driving the filter device's gate to
+       vdd cannot work: at ss_cold it already sits at 1.596 V with vdd at 1.620 V.
+     - Fixed. With a 20 us supply ramp vcm is within 1% 0.6 us after vdd is final, and the step
+       when the bypass opens is 0.9 to 2.3 mV (``startup --at ramp_us=20``, schematic bias).
    * - C4
      - The shared switch cell lost its wire estimates with the drawing, so the sample stage's
        schematic switches ran with none.

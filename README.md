@@ -103,29 +103,31 @@ reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| settling, 235 fC, error at 120 ns (extracted) | 1 mV max | 0.18 | 0.84 | 0.99 | 0.45 | met |
-| settling stretch, error at 100 ns (extracted) | 250 uV max | 436 | 2570 | 3070 | 243 | stretch, missed |
-| phase margin while integrating, 0.2 / 0.7 V (extracted) | 55 deg min | 83.4 / 83.6 | 85.0 / 85.4 | 85.8 / 86.0 | 82.7 / 82.0 | met |
-| reset-loop phase margin, worst state (extracted) | 45 deg min | 67.0 | 70.9 | 70.3 | 64.0 | met |
+| settling, 235 fC, error at 120 ns (extracted) | 1 mV max | 0.22 | 0.62 | 0.73 | 0.44 | met |
+| settling stretch, error at 100 ns (extracted) | 250 uV max | 269 | 1993 | 2419 | 292 | stretch, missed |
+| phase margin while integrating, 0.2 / 0.7 V (extracted) | 55 deg min | 82.9 / 83.2 | 84.7 / 85.1 | 85.5 / 85.8 | 82.2 / 81.5 | met |
+| reset-loop phase margin, worst state (extracted) | 45 deg min | 65.7 | 69.8 | 69.2 | 62.6 | met |
 | OTA gain at 0.2 V (extracted) | 66 dB min | 85.0 | 91.8 | 77.3 | 68.2 | met |
 | lowest OTA gain, 0.3 to 0.8 V (extracted) | 75 dB min | 93.3 | 94.4 | 89.2 | 76.3 | met |
-| accumulation, 16 x 14.7 fC against 235 fC (extracted) | 2% max | 1.91 | 10.69 | 3.08 | 3.64 | open |
-| accumulation over 8 mismatch samples (extracted) | 2% max | 0.28 to 6.92 | | | | open |
-| charge of one empty window (extracted) | 0.1 fC max | 0.13 | 1.03 | 0.76 | 1.24 | open |
-| sixteen shortest windows against one (extracted) | 2% max | 1.82 | 10.40 | 3.15 | 2.93 | open |
-| noise of one window (estimate from .noise, extracted) | 600 e- max | 738 | | | | open |
-| start-up of the bias outputs and the ramp's gate line | 5 us max | 38.6 | 39.3 | 39.0 | 38.5 | open |
+| accumulation, 16 x 14.7 fC against 235 fC (extracted) | 2% max | 0.25 | 1.85 | 2.12 | 1.06 | open |
+| accumulation over 8 mismatch samples (extracted) | 2% max | 0.16 to 3.17 | | | | open |
+| charge of one empty window (extracted) | 0.1 fC max | -0.20 | 0.26 | -0.42 | 0.23 | open |
+| sixteen shortest windows against one (extracted) | 2% max | 0.23 | 1.89 | 1.93 | 1.79 | met |
+| noise of one window (estimate from .noise, extracted) | 600 e- max | 746 | | | | open |
+| start-up of the bias outputs and the ramp's gate line | 5 us max | 13.1 | 12.9 | 16.7 | 13.1 | open |
 | ramp straightness at sig_hold | 0.5 LSB max | 0.31 | 0.46 | 0.40 | 0.15 | met |
-| test step at word 16 | 5% max | 2.0 | | | | met |
-| 235 fC at word 16 (error before trim) | 10% max | 2.5 | 3.5 | 3.5 | 0.5 | met |
-| 235 fC at 27 C and 1.8 V | 3 codes max | 5 | | 7 | 2 | open, untrimmed |
-| 235 fC over supply and temperature | 4% max | 2.5 | 3.5 | 3.5 | 0.5 | met at word 16 |
-| 235 fC over 5 mismatch samples | 3 codes max | 4 to 6 | | | | open, untrimmed |
+| test step at word 16 | 5% max | 2.5 | | | | met |
+| 235 fC at word 16 (error before trim) | 10% max | 2.5 | 3.5 | 3.0 | 1.0 | met |
+| 235 fC at 27 C and 1.8 V | 3 codes max | 5 | | 7 | 1 | open, untrimmed |
+| 235 fC over supply and temperature | 4% max | 2.5 | 3.5 | 3.0 | 1.0 | met at word 16 |
+| 235 fC over 5 mismatch samples | 3 codes max | 4 to 5 | | | | open, untrimmed |
 | code sigma over 8 mismatch samples at word 16 | 0.7 codes max | 0.76 | | | | open |
-| power over one frame | 160 uW max | 154.0 | | | | met |
-| zero charge reads above code 0 | 1 code min | 5 | 7 | 0 | 0 | open |
-| zero charge over 5 mismatch samples | 1 code min | 0 to 7 | | | | open |
-| packet before the first gate is dropped | 5% max | 3.0 | | | | met |
+| power over one frame | 160 uW max | 157.9 | | | | met |
+| zero charge reads above code 0 | 1 code min | 5 | 6 | 6 | 6 | met |
+| zero charge over 5 mismatch samples | 1 code min | 5 to 6 | | | | met |
+| packet before the first gate is dropped | 5% max | 2.5 | | | | met |
+| ramp current over 30 mismatch samples | 0.5% max | 0.17 | | | | met |
+| comparator offset over 30 mismatch samples | 1 mV max | 1.1 | | | | open |
 
 The noise figure is an estimate from .noise: the hold-node spectra of the reset and signal samples
 are weighted by double sampling over 300 ns, and the ramp precharge opening after the signal sample
