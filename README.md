@@ -137,7 +137,7 @@ included.
 
 The drawn integrator (`layout/integrator.py`, picture in `doc/integrator_layout.png`) passes Magic's
 and KLayout's DRC and netgen's LVS in `signoff run signoff/integrator.toml`, which ends in SIGNOFF
-PASS. It takes 66,400 um2, because every net runs on its own track of a routing channel. The shortest
+PASS. It takes 71,000 um2, because every net runs on its own track of a routing channel. The shortest
 bench of each block ran once at four crossings of the specification's ranges (slow and cold at
 1.98 V, fast and hot at 1.62 V, and slow and fast devices against fast and slow passives); the
 results, with one open finding on the comparator's lowest common mode, are in
