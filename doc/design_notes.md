@@ -177,6 +177,14 @@ sense passed about 1.5 pF of its gate current to its drain, so at loop gains of 
 undershot by 72 to 90 mV, and at a gain of 8 the clamp was too soft. A sense of 1/8.4 um sections,
 in the same model bin, balances within 1.3 mV of the ramp diode and allows a gain of 40.
 
+**Three clamps on the ramp's gate line.** In a scratch deck at tt (schematic): a 20 um sense at a
+loop gain of 100, let go at about 4.4 us, undershot to -90 mV and the line settled at 11 us; a gain
+of 30 undershot by 72 mV, and a gain of 8 to 12 with a short coarse sense hunted, 17 mV off at 5 us;
+the kept 8.4 um sense at a gain of 40 brings the line within 1% in 2.9 to 4.4 us at every corner, but
+letting go at 5 us would leave about 2 uA of unit settling current, so it holds until about 12 us
+and `startup` reads 12.9 to 16.7 us. Meeting 5 us needs shorter ramp units, which trades against
+the ramp's matching.
+
 **Cutting the clamp disturbed iref.** When the clamp's reference string was disconnected, its drain
 collapsed and pulled iref down, and ib_int moved 3% at ss_cold. The string is now steered to vdd
 through a weak PMOS and 100 fF on buffered edges, and the disturbance is under 1%.
