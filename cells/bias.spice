@@ -104,7 +104,7 @@ xmbuf_diode buf_mirror buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.5
 xmbuf_load vcm buf_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp gate power-up clamp
-* The ramp's gate line carries about 190 pF with the 242-unit diode, and its 60 um units take about 10 us to settle after the
+* The ramp's gate line carries about 190 pF, and its 60 um units take about 10 us to settle after the
 * line moves. While starting, a sense copy of the ramp diode compares the line with a copy of the ramp
 * current, and the clamp pulls the line down forty times harder than the diode can until the units
 * have settled. The sense is 8.4 um long, in the model bin of the ramp's 20 um sections, and balances
