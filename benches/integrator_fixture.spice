@@ -49,3 +49,10 @@ vboot_sw_rst boot_sw_rst xsample.xsw_rst.bot {vdd}
 lboot_sw_rst boot_sw_rst xsample.xsw_rst.top 1e15
 vboot_sw_sig boot_sw_sig xsample.xsw_sig.bot {vdd}
 lboot_sw_sig boot_sw_sig xsample.xsw_sig.top 1e15
+
+* power-up state
+* Once the start has ended, the bias block's delay capacitor sits at vdd. The operating point is
+* held there through an inductor that is open at AC, because at ff_hot the start-up nodes, defined
+* only by leakage, otherwise defeat it.
+vhold_delay hold_delay 0 {vdd}
+lhold_delay hold_delay xbias.delay 1e15

@@ -94,12 +94,13 @@ synchronised sample after the ramp starts returns code 0 with the underflow flag
 
 ## Results
 
-The figures below come from `signoff run signoff/mislope.toml` in the CI run of commit 7b6190b on a
-clean clone (2026-12-21, 1717 s for the whole of CI on 8 cores), in which the integrator is its extracted drawing and every other block its
-schematic, and from `signoff run signoff/integrator.toml`, which signs off the drawn integrator with
-the schematic sample stage as its load and reads the same settling figures. Trim rows ran at word 16,
-because no recorded trim word exists yet. Rows marked open are listed in `signoff/pending` with their
-reasons.
+The figures below come from `signoff run signoff/mislope.toml` on commit 31e392c (2026-12-21,
+2069 s on 8 cores), in which the integrator is its extracted drawing and every other block its
+schematic, with the OTA gain rows from a rerun of the small-signal benches after their operating
+point was fixed, and from `signoff run signoff/integrator.toml`, which signs off the drawn integrator
+with the schematic sample stage as its load. Trim rows ran at word 16, because no recorded trim word
+exists yet. Rows marked open are listed in `signoff/pending` with their reasons. CI repeats both runs
+on every landing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|

@@ -199,6 +199,13 @@ the filter device's gate to vdd cannot help, because at ss_cold that gate alread
 with vdd at 1.620 V. A supply-steady detector now holds the delay capacitor at vss while vdd rises,
 and a bootstrapped switch shorts the filter from then until the end of the start.
 
+**The small-signal benches lost their operating point.** The shutter load's latch and, at ff_hot,
+the bias block's start-up nodes, which only leakage defines once the start has ended, defeated
+ngspice's operating point: it fell back to a transient operating point that took minutes or failed,
+and the open-loop bench still printed its figures. The benches now start the solver at the latch's
+state with `.nodeset`, the fixture holds the power-up delay capacitor at vdd through an inductor that
+is open at AC, as it holds the bootstrap capacitors, and a failed analysis fails the open-loop bench.
+
 **Trapezoidal integration rang on the supply.** After the start ended, vdd alternated by 10 uV at
 every step and the bias current readings swung by 0.5 uA without decaying. The start-up bench uses
 Gear integration.
