@@ -100,7 +100,8 @@ schematic, with the OTA gain rows from a rerun of the small-signal benches after
 point was fixed, and from `signoff run signoff/integrator.toml`, which signs off the drawn integrator
 with the schematic sample stage as its load. Trim rows ran at word 16, because no recorded trim word
 exists yet. Rows marked open are listed in `signoff/pending` with their reasons. CI repeats both runs
-on every landing.
+on every landing: on a clean clone of commit f99a730 with an empty HOME it read the same figures and
+took 2168 s on 8 cores, above the 30 minutes that CI aims at.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
