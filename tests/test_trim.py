@@ -39,6 +39,14 @@ def test_search_finds_known_word(known_word):
     assert abs(result.residual) <= 0.6
 
 
+@pytest.mark.parametrize("known_word", range(32))
+@pytest.mark.parametrize("offset", [-0.8, 0.8])
+def test_search_between_codes(known_word, offset):
+    # Two codes per word, with the target 0.8 codes to either side of the known word's code
+    result = trim.search(lambda word: 232 - 2 * word, 232 - 2 * known_word + offset)
+    assert result.word == known_word
+
+
 def test_search_on_linear_channel():
     # Two codes per word, so a reversed search or a doubled step lands several codes off
     assert trim.search(lambda word: 232 - 2 * word, 200).word == 16
