@@ -8,7 +8,7 @@ VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 LAYOUT_GDS  := $(BUILD)/layout/integrator.gds
 
-.PHONY: all logic layout plots cells test signoff check convert review clean
+.PHONY: all logic layout plots cells test signoff check convert review trim clean
 
 all: logic layout
 
@@ -41,15 +41,36 @@ doc/integrator_layout.png: $(LAYOUT_GDS) layout/plot.py
 clean:
 	rm -rf $(BUILD)
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/trim_words.toml,$(wildcard signoff/*.toml))
 
 # Unit tests of the measurement code
 test:
 	@echo "running pytest"
 	python3 -m pytest -q tests
 
+# Trim search at each process corner, 27 C and 1.8 V, on the model
+TRIM_CORNERS := tt ss_hot ff_hot
+TRIM_DIR     := $(BUILD)/trim
+
+trim: layout
+	rm -rf $(TRIM_DIR)
+	mkdir -p $(TRIM_DIR)
+	@echo "trim search at $(TRIM_CORNERS), 27 C and 1.8 V"
+	@pids=""; \
+	for corner in $(TRIM_CORNERS); do \
+	    signoff sim signoff/mislope.toml trim --corner $$corner --at temp=27 --at vdd=1.8 \
+	        -j 1 --samples 0 --out $(TRIM_DIR)/$$corner > $(TRIM_DIR)/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(TRIM_CORNERS); do echo "== $$corner"; cat $(TRIM_DIR)/$$corner.log; done; \
+	test $$status -eq 0 || { echo "trim search failed"; exit 1; }
+	python3 -m mislope.trim table $(TRIM_DIR)/trim_words.toml $(addprefix $(TRIM_DIR)/,$(TRIM_CORNERS))
+
 # Sign-off of every configuration; OPEN is accepted only for listed rows
-signoff: logic layout
+# The trim runs first, so that the rebuilt check compares the committed table with a fresh one
+signoff: logic layout trim
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -59,7 +59,7 @@ def test_search_reads_each_word_once():
     read, calls = counting(dac_channel(13, 220.9))
     records = []
     trim.search(read, 220.9, report=records.append)
-    assert len(calls) == len(set(calls)) <= 7
+    assert len(calls) == len(set(calls)) <= 6
     assert len(records) == len(calls)
     assert all(trim.RECORD.match(line) for line in records)
 

@@ -143,8 +143,52 @@ PASS. It takes 71,000 um2, because every net runs on its own track of a routing 
 bench of each block ran once at four crossings of the specification's ranges (slow and cold at
 1.98 V, fast and hot at 1.62 V, and slow and fast devices against fast and slow passives); the
 results, with one open finding on the comparator's lowest common mode, are in
-`doc/review_results.md`. The model's rows, the trim procedure, the logic bench and the logic flow
-are not built yet and are listed as open.
+`doc/review_results.md`. The model's rows, the logic bench and the logic flow are not built yet
+and are listed as open. The trim search is written and tested on synthetic channels, but it runs on
+the model, so `make trim` has not run end to end and no trim table is recorded yet.
+
+## Trim
+
+The ramp current comes from a DAC of 117 base units and five binary-weighted units of 1 to 16,
+selected by the trim word. Every unit that the word adds raises the ramp current by about 0.75%, so
+the ramp runs down faster and a given charge reads a lower code. Word 16 is the middle of the range.
+
+The channel is trimmed once for each process corner, on the model, at 27 C and 1.8 V. The trim
+injects the test charge, which is the 1.0 V step on `inj` through cinj, and reads its code. This
+charge is that corner's cinj times 1.0 V, not 235 fC, so the search aims at the code that it should
+read on the scale of code 200 for 235 fC:
+
+target = 200 x Q_test / 235 fC
+
+The search is a successive approximation from the most significant bit. Each bit is kept while the
+code still reads at or above the target, and the word whose code lies nearest the target is then
+taken (the smaller word on a tie). It reads at most six words. The search fails when the code rises
+with the word, or when the target lies more than half a step beyond word 0 or word 31. Each read is
+printed as a code record (`search: word 16 reads code 203 for target 200.4`).
+
+`make trim` runs the search at tt, ss_hot and ff_hot with `--at temp=27 --at vdd=1.8`, reads the code
+records back from the three logs and writes `build/trim/trim_words.toml`. The table fails to build
+if a log is truncated, a record is garbled, a run was not at 27 C and 1.8 V, or the recorded word is
+not the nearest of its records. The committed copy is `signoff/trim_words.toml`, which the channel
+bench reads for its trim rows. `make check` runs `make trim` before `signoff run`, and the rebuilt
+check fails when the committed table differs from the fresh one, so after a change that moves a word
+you must copy the new table into `signoff/` and commit it.
+
+| Table | Contents, one entry for each process (tt, ss, ff) |
+|---|---|
+| corner | the corner that the search ran at |
+| word | trim word |
+| test_charge_fc | test charge from the model (fC) |
+| test_code | code that the test charge reads at the word |
+| target_code | code that the test charge should read |
+| residual_codes | test code less target code |
+| worst | process with the largest residual in magnitude, and that residual |
+
+The test step carries the absolute error of cinj, about 11% over the MIM corners, while the code of a
+detector charge depends on the ratio of c_ramp to cf, in which the MIM error cancels. If you trim a
+wafer against a target computed from the nominal 235 fF, the error of cinj goes straight into every
+channel's gain. In production you must therefore take cinj from the wafer itself, for example from
+a monitor capacitor drawn like cinj and measured at probe, and compute the target from that charge.
 
 ## Using the project
 
@@ -155,7 +199,8 @@ that every failing item is listed in `signoff/pending`, with its reason.
 | Command | What it does |
 |---|---|
 | `make convert` | builds the logic and converts one 235 fC frame at tt, printing the code, its error and the power |
-| `make check` | builds the logic library and the integrator's drawing, runs `signoff run` on every configuration in `signoff/` and the unit tests. This is the test command of CI. |
+| `make check` | builds the logic library and the integrator's drawing, runs the trim search, then `signoff run` on every configuration in `signoff/` and the unit tests. This is the test command of CI. |
+| `make trim` | runs the trim search on the model at the three process corners and writes `build/trim/trim_words.toml` |
 | `make layout` | draws the integrator into `build/layout/integrator.gds` with `layout/integrator.py` |
 | `make plots` | writes the picture of the drawing, `doc/integrator_layout.png`, with `layout/plot.py` |
 | `make review` | runs the review benches of `doc/design_review.rst` at the corners their findings name, and the shortest bench of each block at the crossings of the specification's ranges, and writes `doc/review_results.md` |
