@@ -1,6 +1,8 @@
 """Production trim search and its word table."""
 
+import importlib
 import math
+import numbers
 import os
 import pathlib
 import re
@@ -83,9 +85,9 @@ def search(read_code, target, report=None):
     def read(word):
         if word not in reads:
             code = read_code(word)
-            if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= TOP_CODE:
+            if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= TOP_CODE:
                 raise TrimError(f"word {word} read {code!r}, which is not a code from 0 to {TOP_CODE}")
-            reads[word] = code
+            reads[word] = int(code)
             if report:
                 report(record_line(word, code, target))
         return reads[word]
@@ -246,7 +248,12 @@ def bench():
     print(f"conditions: corner {corner}, process {process}, {temp:g} C, {vdd:g} V", flush=True)
 
     # Import here so that the table writer runs without the model
-    from mislope import model
+    try:
+        model = importlib.import_module("mislope.model")
+    except ModuleNotFoundError as error:
+        if error.name != "mislope.model":
+            raise
+        raise TrimError("the trim search runs on mislope/model.py, which is missing") from error
 
     run = model.Run(header, netlist, workdir, vdd)
     front = model.measure_front_end(run)

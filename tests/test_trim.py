@@ -269,3 +269,10 @@ def test_bench_away_from_trim_conditions_fails(monkeypatch, tmp_path, temp, vdd)
     monkeypatch.setitem(sys.modules, "mislope.model", stand_in_model(235e-15, 16))
     with pytest.raises(trim.TrimError, match="27 C and 1.8 V"):
         trim.main([])
+
+
+def test_bench_without_model_fails(monkeypatch, tmp_path):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setitem(sys.modules, "mislope.model", None)
+    with pytest.raises(trim.TrimError, match="model.py, which is missing"):
+        trim.main([])
