@@ -67,9 +67,18 @@ module mislope_sequencer (
     } switches_t;
 
     // Switch pattern after reset and between frames
+    // The pattern is positional, in field order, because Icarus 13 reads no member names in it.
     localparam switches_t IDLE_SWITCHES = '{
-        clear: 1'b1, reset: 1'b1, reset_fine: 1'b1, connect: 1'b0, connect_fine: 1'b0,
-        sample_rst: 1'b1, sample_sig: 1'b1, precharge: 1'b1, ramp_run: 1'b0};
+        1'b1,   // clear
+        1'b1,   // reset
+        1'b1,   // reset_fine
+        1'b0,   // connect
+        1'b0,   // connect_fine
+        1'b1,   // sample_rst
+        1'b1,   // sample_sig
+        1'b1,   // precharge
+        1'b0    // ramp_run
+    };
 
     switches_t switches, switches_next;
 
@@ -113,12 +122,20 @@ module mislope_sequencer (
             RESET_SAMPLE:
                 if (step == 8'(SAMPLE_CYCLES - 1)) begin
                     // Charge before the first gate is dropped by a shutter
-                    state_next = gate ? WINDOW : SHUTTER;
-                    step_next  = gate ? 8'(SWITCHED) : '0;
+                    if (gate) begin
+                        state_next = WINDOW;
+                        step_next  = 8'(SWITCHED);
+                    end else begin
+                        state_next = SHUTTER;
+                        step_next  = '0;
+                    end
                 end
             WINDOW:
                 if (!gate && step >= 8'(MIN_WINDOW - 1)) begin
-                    state_next = convert ? HOLD : SHUTTER;
+                    if (convert)
+                        state_next = HOLD;
+                    else
+                        state_next = SHUTTER;
                     step_next  = '0;
                 end
             SHUTTER:
