@@ -77,26 +77,17 @@ logic-bench:
 	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/logic/bench python3 -m mislope.logic
 
 # Stock OpenROAD flow of the logic on sky130hd, from a clean work folder
-FLOW_WORK    ?= $(BUILD)/flow
-FLOW_CONFIG  := $(CURDIR)/logic/flow/config.mk
-FLOW_CORES   ?= 2
-FLOW_DESIGN  = sky130hd/mislope_logic/base
-LIBERTY_DIR  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+FLOW_WORK   ?= $(BUILD)/flow
+FLOW_CONFIG := $(CURDIR)/logic/flow/config.mk
+FLOW_CORES  ?= 2
 
 flow:
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD flow scripts"; exit 1; }
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT must name the PDK"; exit 1; }
-	rm -rf $(FLOW_WORK)
-	mkdir -p $(FLOW_WORK)
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
 	@echo "running the OpenROAD flow, log in $(FLOW_WORK)/flow.log"
-	env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	@env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(FLOW_CONFIG) WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) \
 	    > $(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
-	@echo "timing the routed logic at the slow and fast corners"
-	RESULTS_DIR=$(FLOW_WORK)/results/$(FLOW_DESIGN) REPORTS_DIR=$(FLOW_WORK)/reports/$(FLOW_DESIGN) \
-	    SDC_PATH=logic/flow/constraint.sdc \
-	    SLOW_LIB_FILES=$(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib \
-	    FAST_LIB_FILES=$(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib \
-	    openroad -exit -no_init -no_splash -threads 1 logic/flow/report_timing.tcl \
-	    > $(FLOW_WORK)/timing.log 2>&1 || { tail -30 $(FLOW_WORK)/timing.log; exit 1; }
 	@echo "flow results in $(FLOW_WORK)"

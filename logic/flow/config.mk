@@ -15,7 +15,7 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 export SDC_FILE = $(LOGIC_DIR)/flow/constraint.sdc
 
-# Time setup at the slow corner and hold at the fast one, over the supply range
+# Repair and time at the kit's slow and fast corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -29,3 +29,6 @@ export IO_CONSTRAINTS = $(LOGIC_DIR)/flow/pins.tcl
 export PLACE_DENSITY = 0.55
 
 export OR_SEED = 1
+
+# Time the final database at each corner after the stock report
+export POST_FINAL_REPORT_TCL = $(LOGIC_DIR)/flow/report_timing.tcl

@@ -143,8 +143,63 @@ PASS. It takes 71,000 um2, because every net runs on its own track of a routing 
 bench of each block ran once at four crossings of the specification's ranges (slow and cold at
 1.98 V, fast and hot at 1.62 V, and slow and fast devices against fast and slow passives); the
 results, with one open finding on the comparator's lowest common mode, are in
-`doc/review_results.md`. The model's rows, the trim procedure, the logic bench and the logic flow
-are not built yet and are listed as open.
+`doc/review_results.md`. The model's rows and the trim procedure are not built yet and are listed as
+open.
+
+## Logic verification
+
+The logic has its own testbench, `logic/tb/mislope_logic_tb.sv`, which runs in Verilator around a
+behavioural model of the analog side. The model integrates a packet only while cf is connected and
+out of reset, holds the reset and signal levels when their sample switches open, and raises `comp`
+at the ramp start plus (pedestal + gain x charge) / slope plus the comparator delay. The slope scales
+with the trim word as the DAC's 117 base units plus the word. The typical values are parameters of
+the testbench: 10 mV pedestal, 2 mV/fC, 0.235 mV/ns at word 16 and 9 ns of comparator delay. For each
+conversion the testbench expects the number of whole clock periods from the ramp start to the
+comparator edge, up to 255. A crossing within the first period reads code 0 with the underflow flag,
+because the first synchronised sample cannot tell it from a comparator that was high before the
+ramp started.
+
+The testbench converts one charge for each code from 0 to 255, with the crossing in the middle of
+the code's clock period, and checks saturation, underflow, the trim register and its reset value,
+one-cycle gates and gaps, windows and shutters either side of their minimum lengths (15 and 10
+cycles) and at 2 and 3 us, the earliest packet at five clock phases, charge before the first gate and
+in a shutter, a gate held high through the reset sample, sixteen windows in one frame, and a frame
+request or a reset during a conversion. It prints `failures` and `checks`, the number of conversions
+that it compared. The reset test, `logic/tb/mislope_reset_tb.sv`, runs in Icarus Verilog. It asserts
+reset with unknown inputs and no clock, runs two frames and resets once during a conversion, and
+prints `unknown_outputs`, the number of output bits that were x or z at any clock. Icarus 13 reads no
+member names in a struct assignment pattern and wants a cast for an enumeration from a conditional
+operator, so the sequencer is written without either.
+
+`make logic-bench` runs both through `mislope/logic.py`, which is also the `logic` bench of the
+sign-off. The planted fault `tests/faults/code_one_late.patch` makes every code below full scale one
+too high, and the sign-off's fault check expects the `logic_bench` row to catch it.
+
+## Logic layout
+
+`make flow` runs the stock OpenROAD flow scripts (`$FLOW_HOME`) on `mislope_logic` with
+sky130_fd_sc_hd, from `logic/flow/config.mk`, and keeps its work and results under `build/flow/`. The
+block is a strip along the pixel's edge. The switch controls, the trim word and `comp` are placed on
+the top edge, facing the channel, and the clock, the frame controls, the trim load and the results on
+the bottom edge. The clock is 100 MHz (`logic/flow/constraint.sdc`), with 20% of the period as input
+and output delay and every delay derated by 5%. The flow repairs and times the block at the kit's
+slow corner (ss, 100 C, 1.60 V) and fast corner (ff, -40 C, 1.95 V), with 0.1 ns setup and hold
+margins. These are the kit's nearest Liberty corners to the channel's range. Note that the fast one
+is 30 mV below the highest supply. After the stock report, `logic/flow/report_timing.tcl` writes the
+worst slack at each corner from the final database with its extracted parasitics.
+
+The `flow` bench of the sign-off runs `make flow` in its own run folder through `mislope/flow.py`
+and refuses a report that is missing, unreadable or older than its run. The figures below come from
+`signoff sim signoff/mislope.toml logic flow -j 1` on commit COMMIT, where the flow took WALL s on 2
+cores.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| worst setup slack | SETUP_SLOW ns | SETUP_FAST ns | 0 ns min |
+| worst hold slack | HOLD_SLOW ns | HOLD_FAST ns | 0 ns min |
+| violations after detailed routing | ROUTE | | 0 max |
+| die | 240 x 40 um (9600 um2) | | |
+| standard cells | CELLS um2, 57% of the core | | |
 
 ## Using the project
 
@@ -161,8 +216,11 @@ that every failing item is listed in `signoff/pending`, with its reason.
 | `make review` | runs the review benches of `doc/design_review.rst` at the corners their findings name, and the shortest bench of each block at the crossings of the specification's ranges, and writes `doc/review_results.md` |
 | `signoff sim signoff/mislope.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make cells` | regenerates the ramp cell from `cells/make_ramp.py` |
+| `make logic-bench` | runs the logic testbench in Verilator and the reset test in Icarus, in `build/logic/bench/` |
+| `make flow` | runs the OpenROAD flow on the logic into `build/flow/`, about 4 minutes on 2 cores |
 
-You need ngspice 45 with d_cosim, Verilator, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the
+You need ngspice 45 with d_cosim, Verilator 5, Icarus Verilog 13, OpenROAD with Yosys and the
+OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the
 packages in `requirements.txt`, and Python's klayout module, found through `$PYTHON_EXE` (the kit's
 own Python) or installed from the package registry. `.ci/run` installs what is missing and runs
 `make check`.
@@ -172,9 +230,9 @@ own Python) or installed from the package registry. `.ci/run` installs what is m
 | `cells/` | one SPICE subcircuit per block: integrator, sample_stage, ramp, comparator, bias, and the bootstrapped switch (bootswitch, with its bare and wire-estimated variants) that the integrator and the sample stage share, which the sign-off configuration lists as a cell of its own |
 | `layout/` | the klayout.db script that draws the integrator with cf and cinj, and the picture script |
 | `channel/` | the channel top level, with the logic in d_cosim |
-| `logic/` | SystemVerilog sequencer, counter and synchronisers |
+| `logic/` | SystemVerilog sequencer, counter and synchronisers, with the testbenches in `logic/tb/` and the flow settings in `logic/flow/` |
 | `benches/` | ngspice testbenches, one per row group, and the review runs in `benches/review/` |
-| `mislope/` | the channel bench driver and the measurement code behind the benches |
+| `mislope/` | the bench drivers of the channel, the logic and the flow, and the measurement code behind the benches |
 | `signoff/` | sign-off configurations of the channel (kind models) and of the drawn integrator (kind analog), the locked limits and the pending list |
 | `doc/` | design review and design notes |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
