@@ -77,7 +77,7 @@ module mislope_logic_tb;
         return connect && connect_fine && !reset && !reset_fine && !clear;
     endfunction
 
-    // Give a packet to the integrator; outside a window the reset loop takes it
+    // Give a packet to cf, or to the reset loop outside a window
     function automatic void deliver(input real charge_fc);
         if (integrating())
             cf_charge_fc += charge_fc;
@@ -106,7 +106,7 @@ module mislope_logic_tb;
 
     always @(posedge sample_sig) comp <= #(COMPARATOR_DELAY_NS) 1'b0;
 
-    // Schedule the crossing; a ramp stopped before it never crosses
+    // Schedule the crossing, which a ramp stopped before it never reaches
     always @(posedge ramp_run) begin
         conversion_id++;
         ramp_start_ns = $realtime;
@@ -125,7 +125,7 @@ module mislope_logic_tb;
         comp <= #(COMPARATOR_DELAY_NS) 1'b0;
     end
 
-    // Expected result: whole clock periods from the ramp start to the comparator edge
+    // Count whole clock periods from the ramp start to the comparator edge
     function automatic int expected_code(input real charge_fc, input logic [4:0] word,
                                          output bit expected_underflow);
         real crossing_ns;
@@ -147,7 +147,9 @@ module mislope_logic_tb;
         return (ramp_ns * ramp_slope(MIDDLE_WORD) - PEDESTAL_MV) / GAIN_MV_PER_FC;
     endfunction
 
-    // Window and shutter lengths, in clock periods, from connect_fine
+    // Measure windows and shutters in clock periods
+    // connect_fine closes three steps into a window and opens three steps into a shutter or the
+    // hold, so its pulses and gaps last exactly as long as the windows and shutters.
     int  window_lengths[$];
     int  shutter_lengths[$];
     real connect_fine_edge_ns = 0.0;
