@@ -190,16 +190,16 @@ worst slack at each corner from the final database with its extracted parasitics
 
 The `flow` bench of the sign-off runs `make flow` in its own run folder through `mislope/flow.py`
 and refuses a report that is missing, unreadable or older than its run. The figures below come from
-`signoff sim signoff/mislope.toml logic flow -j 1` on commit COMMIT, where the flow took WALL s on 2
+`signoff sim signoff/mislope.toml logic flow -j 1` on commit 10697c3, where the flow took 293 s on 2
 cores.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| worst setup slack | SETUP_SLOW ns | SETUP_FAST ns | 0 ns min |
-| worst hold slack | HOLD_SLOW ns | HOLD_FAST ns | 0 ns min |
-| violations after detailed routing | ROUTE | | 0 max |
+| worst setup slack | 3.13 ns | 7.14 ns | 0 ns min |
+| worst hold slack | 0.56 ns | 0.10 ns | 0 ns min |
+| violations after detailed routing | 0 | | 0 max |
 | die | 240 x 40 um (9600 um2) | | |
-| standard cells | CELLS um2, 57% of the core | | |
+| standard cells | 3914 um2, 57% of the core | | |
 
 ## Using the project
 
@@ -217,7 +217,7 @@ that every failing item is listed in `signoff/pending`, with its reason.
 | `signoff sim signoff/mislope.toml BENCH --corner tt` | runs one bench at one corner while designing |
 | `make cells` | regenerates the ramp cell from `cells/make_ramp.py` |
 | `make logic-bench` | runs the logic testbench in Verilator and the reset test in Icarus, in `build/logic/bench/` |
-| `make flow` | runs the OpenROAD flow on the logic into `build/flow/`, about 4 minutes on 2 cores |
+| `make flow` | runs the OpenROAD flow on the logic into `build/flow/`, about 5 minutes on 2 cores |
 
 You need ngspice 45 with d_cosim, Verilator 5, Icarus Verilog 13, OpenROAD with Yosys and the
 OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with the
