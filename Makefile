@@ -8,7 +8,7 @@ VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 LAYOUT_GDS  := $(BUILD)/layout/integrator.gds
 
-.PHONY: all logic layout plots cells test signoff check convert review trim clean
+.PHONY: all logic layout plots cells test signoff check convert review trim clean logic-bench flow
 
 all: logic layout
 
@@ -91,3 +91,24 @@ cells/ramp.spice: cells/make_ramp.py
 # Review runs of the design review, recorded in doc/review_results.md
 review: logic
 	python3 -m mislope.review
+
+# Logic testbench in Verilator and reset test in Icarus
+logic-bench:
+	mkdir -p $(BUILD)/logic/bench
+	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/logic/bench python3 -m mislope.logic
+
+# Stock OpenROAD flow of the logic on sky130hd, from a clean work folder
+FLOW_WORK   ?= $(BUILD)/flow
+FLOW_CONFIG := $(CURDIR)/logic/flow/config.mk
+FLOW_CORES  ?= 2
+
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD flow scripts"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT must name the PDK"; exit 1; }
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@echo "running the OpenROAD flow, log in $(FLOW_WORK)/flow.log"
+	@env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(FLOW_CONFIG) WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) \
+	    > $(FLOW_WORK)/flow.log 2>&1 || { tail -30 $(FLOW_WORK)/flow.log; exit 1; }
+	@echo "flow results in $(FLOW_WORK)"
