@@ -42,5 +42,9 @@ if (reset_one > -1e29) & (reset_sixteen > -1e29) & (signal_one > -1e29) & (signa
 else
   echo "accumulation: a measurement failed"
 end
+
+* write the output on a 1 ns grid for the datasheet's plot
+linearize v(xchannel.out)
+wrdata accumulation_out.txt v(xchannel.out)
 .endc
 .end

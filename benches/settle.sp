@@ -48,5 +48,8 @@ if (at100 > -1e29) & (at120 > -1e29) & (final > -1e29)
 else
   echo "settle: a measurement failed"
 end
+
+* write the output for the datasheet's plot
+wrdata settle_out.txt v(xchannel.out)
 .endc
 .end

@@ -69,7 +69,7 @@ def trim_word(process):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.7g} {value:.6g}" for time, value in points) + ")"
 
 
 def level(start, stop, vdd, edge=100e-12):

@@ -125,3 +125,12 @@ def test_unloaded_logic_names_make_logic():
 
 def test_loaded_logic_passes():
     channel.check_logic_loaded("Initial Transient Solution\nNo. of Data Rows : 59\n")
+
+
+@pytest.mark.parametrize("early", [False, True])
+def test_control_edges_keep_their_rise_time(early):
+    text = channel.stimulus(1.8, 16, False, timing=channel.Timing(early_packet=early))
+    for name in ("vgate", "vframe", "vconvert", "vtrim_load", "vrst"):
+        times = [time for time, _ in source_points(text, name)]
+        steps = [later - earlier for earlier, later in zip(times, times[1:])]
+        assert min(steps) == pytest.approx(100e-12, rel=1e-3), name

@@ -356,3 +356,14 @@ A now has its own gate after the reset sample.
 devices, and every run saved every node. The matched units are now grouped with `m` and `mult`
 together (the kit scales mismatch by 1/sqrt(mult), so each group draws once with the sigma of its
 sum), and the benches save only what they measure. A channel run now takes about 45 s at tt.
+
+**The channel bench's gate fell in no time.** Its piecewise-linear sources printed times with four
+significant digits, so the 100 ps falling edge of `gate` at 1.2 us was written as 1.2 us twice and
+ngspice warned of non-increasing time points. Times are now printed with seven digits, and a unit test
+checks every control edge for its 100 ps.
+
+**Stopping the channel transient at `ready` raised the power figure.** A trial stopped each run 20 ns
+after `ready` to save the idle tail, which moved the average of the power row from 157.9 to 160.5 uW
+at tt. The frame's slot runs to the end of the longest conversion, so the power row keeps averaging
+over the whole slot, and the trial was dropped. ngspice also reported "too many iterations without
+convergence" when the breakpoint paused the mixed-mode transient.
