@@ -8,7 +8,7 @@ VLNGGEN     ?= /usr/local/share/ngspice/scripts/vlnggen
 COSIM_LIB   := $(BUILD)/logic/mislope_cosim.so
 LAYOUT_GDS  := $(BUILD)/layout/integrator.gds
 
-.PHONY: all logic layout plots cells test signoff check convert review trim clean logic-bench flow
+.PHONY: all logic layout plots cells test signoff check convert review trim clean logic-bench flow other-signoff
 
 all: logic layout
 
@@ -69,9 +69,18 @@ trim: layout
 	python3 -m mislope.trim table $(TRIM_DIR)/trim_words.toml $(addprefix $(TRIM_DIR)/,$(TRIM_CORNERS))
 
 # Sign-off of every configuration; OPEN is accepted only for listed rows
-# The trim runs first, so that the rebuilt check compares the committed table with a fresh one
-signoff: logic layout trim
-	@for config in $(CONFIGS); do \
+# The channel's configuration runs last, so that its rebuilt check compares the committed trim table
+# with a fresh one. The other configurations run while the trim search runs.
+CHANNEL_CONFIG := signoff/mislope.toml
+OTHER_CONFIGS  := $(filter-out $(CHANNEL_CONFIG),$(CONFIGS))
+
+signoff: logic layout
+	@$(MAKE) --no-print-directory -j 2 trim other-signoff
+	@echo "signoff run $(CHANNEL_CONFIG)"
+	signoff run $(CHANNEL_CONFIG)
+
+other-signoff: logic layout
+	@for config in $(OTHER_CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
