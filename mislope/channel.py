@@ -25,6 +25,7 @@ PULSE_EDGE = 1e-9
 CONVERSION_TIME = 2.8e-6
 
 PACKET = 235e-15
+MODEL_TOP_CODE = 235
 STEP_VOLTS = 1.0
 
 
@@ -166,6 +167,24 @@ meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={stop:.4g}
 """
 
 
+def model_applies(test_step, charge, timing, seed):
+    """Compare with the model only on a nominal 235 fC detector frame, never on a mismatch sample."""
+    return (not test_step and timing.early_pulse is None and abs(charge - PACKET) < 1e-18
+            and not seed)
+
+
+def model_gap(header, netlist, workdir, vdd, word, transistor_code):
+    """Distance of the model's unquantised code for 235 fC from the transistor code."""
+    from mislope import model
+
+    run = model.Run(header, netlist, workdir / "model", vdd)
+    params = model.measure(run, word, with_noise=False, top_code=MODEL_TOP_CODE)
+    model_code = model.code(params, PACKET)
+    print(f"channel: model code {model_code:.2f} for 235 fC from block simulations, "
+          f"{run.cpu_seconds:.0f} s of CPU", flush=True)
+    return model_code, abs(model_code - transistor_code)
+
+
 def check_logic_loaded(log):
     """Fail when d_cosim could not load the logic, which otherwise shows as a missing ready."""
     if COSIM_FAILURE in log:
@@ -217,6 +236,11 @@ def main():
     print(f"code_error_codes = {measure.code_error_codes(code)}")
     print(f"code_error_pct = {measure.code_error_pct(code):.4g}")
     print(f"power_uw = {power:.4g}")
+
+    if model_applies(test_step, charge, timing, os.environ.get("SIGNOFF_SEED")):
+        model_code, gap = model_gap(header, netlist, workdir, vdd, word, code)
+        print(f"model_code = {model_code:.4g}")
+        print(f"model_gap_codes = {gap:.4g}")
     return 0
 
 

@@ -1,0 +1,904 @@
+"""Channel model with parameters from block simulations."""
+
+import bisect
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import time
+
+from mislope import channel, noise
+from mislope import measure as reading
+
+ROOT = channel.ROOT
+CLOCK_PERIOD = channel.CLOCK_PERIOD
+MIDDLE_WORD = channel.MIDDLE_WORD
+PACKET = channel.PACKET
+STEP_VOLTS = channel.STEP_VOLTS
+FULL_SCALE_CODE = reading.FULL_SCALE_CODE
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = noise.ELECTRON
+
+# Logic as read in logic/mislope_sequencer.sv and the channel's bridges
+SYNC_LATENCY = 2
+LAST_CODE = 255
+BRIDGE_DELAY = 100e-12
+BRIDGE_EDGE = 100e-12
+CLOCK_EDGE = 5.15e-9      # first logic clock edge: 5 ns delay, half of the 100 ps edge, bridge delay
+
+# Front-end frame: an empty window, a window with a packet, a window with the test step
+FRONT_GATES = ((900e-9, 1100e-9), (1250e-9, 1550e-9), (1700e-9, 2000e-9))
+FRONT_CONVERT = 1650e-9
+FRONT_PACKET = 280e-15
+FRONT_PACKET_DELAY = 100e-9
+FRONT_STOP = 2180e-9
+DETECTOR_CAP = 200e-15
+
+# Converter sequence, in logic clock edges
+CONVERTER_RESET_SAMPLE = 30
+CONVERTER_HOLD = 70
+HOLD_CYCLES = 10
+RESET_LEVEL = 0.2
+TOP_LIMIT = 0.95
+LSB_CEILING = 2.35e-3 * 1.25   # widest code that the top level must still cover, 25% above nominal
+TOP_MARGIN_CODES = 10
+START_SETTLE = 60e-9       # the ramp's start is read as a line beyond this time
+SLOPE_SPAN = 100e-9
+STOP_AFTER_DECISION = 20e-9
+
+# Noise estimate
+NOISE_INTERVAL = 390e-9    # reset sample to signal sample in the channel's frame
+NOISE_PROBE = 1e6
+
+
+class Run:
+    """Where and how the block simulations run."""
+
+    def __init__(self, header, netlist, workdir, vdd, temp=None):
+        self.header = str(header)
+        self.netlist = str(netlist)
+        self.workdir = pathlib.Path(workdir)
+        self.vdd = float(vdd)
+        self.temp = float(temp if temp is not None else os.environ.get("SIGNOFF_TEMP", 27))
+        self.cpu_seconds = 0.0
+
+    @classmethod
+    def from_environment(cls):
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_VDD"])
+
+    def simulate(self, name, text):
+        """Run one deck in batch mode and return its output; a failed run raises."""
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        deck = self.workdir / f"{name}.sp"
+        log = self.workdir / f"{name}.log"
+        deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
+                                capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        output = result.stdout + result.stderr
+        log.write_text(output)
+        if result.returncode != 0:
+            raise reading.MeasureError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+        channel.check_logic_loaded(output)
+        if re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
+            raise reading.MeasureError(f"ngspice reported an error on {deck.name}, see {log}")
+        return output
+
+    def read_waveforms(self, name, names):
+        path = self.workdir / name
+        if not path.exists():
+            raise reading.MeasureError(f"{path} was not written")
+        times, columns = reading.read_columns(path.read_text(), len(names))
+        return times, dict(zip(names, columns))
+
+
+# Waveform reading
+
+def value_at(times, values, at):
+    """Linear interpolation of a waveform at one time inside it."""
+    if not times[0] <= at <= times[-1]:
+        raise reading.MeasureError(f"time {at:.4g} s is outside the waveform")
+    index = bisect.bisect_left(times, at)
+    if times[index] == at:
+        return values[index]
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
+
+
+def edges(times, values, level, after=0.0, rising=True):
+    """Every crossing of a level in the given direction after a time."""
+    found = []
+    for index in range(max(bisect.bisect_left(times, after), 1), len(times)):
+        v0, v1 = values[index - 1], values[index]
+        if (rising and v0 < level <= v1) or (not rising and v0 > level >= v1):
+            t0, t1 = times[index - 1], times[index]
+            at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if at > after:
+                found.append(at)
+    return found
+
+
+def crossing(times, values, level, after=0.0, rising=True):
+    """First time after `after` at which a waveform crosses a level in the given direction."""
+    found = edges(times, values, level, after, rising)
+    if not found:
+        edge = "rising" if rising else "falling"
+        raise reading.MeasureError(f"no {edge} crossing of {level:.4g} after {after:.4g} s")
+    return found[0]
+
+
+def line_fit(times, values, start, stop):
+    """Least-squares slope and intercept of a waveform between two times."""
+    points = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(points) < 3:
+        raise reading.MeasureError(f"fewer than three samples between {start:.4g} and {stop:.4g} s")
+    count = len(points)
+    t_mean = sum(t for t, _ in points) / count
+    v_mean = sum(v for _, v in points) / count
+    spread = sum((t - t_mean) ** 2 for t, _ in points)
+    slope = sum((t - t_mean) * (v - v_mean) for t, v in points) / spread
+    return slope, v_mean - slope * t_mean
+
+
+# Front end: integrator and sample stage
+
+class FrontEnd:
+    """Integrator and sample stage figures, independent of the trim word."""
+
+    def __init__(self, reset_level, window_error_v, packet_step_v, test_step_v, packet_charge,
+                 ota_gain, input_jump_v, hold_offset_sig, hold_offset_rst, pedestal,
+                 noise_ota_v2=None, hold_caps=None, temp=27.0):
+        if packet_step_v - window_error_v <= 0:
+            raise reading.MeasureError("the packet did not raise the integrator output")
+        if ota_gain <= 0 or input_jump_v <= 0:
+            raise reading.MeasureError("the OTA gain or the input jump is not positive")
+        self.reset_level = reset_level
+        self.effective_cap = packet_charge / (packet_step_v - window_error_v)
+        self.window_error = self.effective_cap * window_error_v
+        self.test_charge = self.effective_cap * (-test_step_v) + self.window_error
+        self.ota_gain = ota_gain
+        self.injection_cap = self.test_charge / STEP_VOLTS
+        loop_cap = self.injection_cap / input_jump_v          # cf plus everything else on in
+        self.feedback_cap = self.effective_cap - loop_cap / ota_gain
+        self.input_cap = loop_cap - self.feedback_cap
+        self.hold_offset = hold_offset_sig - hold_offset_rst
+        self.pedestal = pedestal
+        self.noise_ota_v2 = noise_ota_v2
+        self.hold_caps = hold_caps
+        self.temp = temp
+
+    def output_step(self, charge, windows=1):
+        """Integrator output step for a charge collected over a number of windows."""
+        finite_gain = 1 + (self.feedback_cap + self.input_cap) / (self.ota_gain * self.feedback_cap)
+        return (charge + windows * self.window_error) / (self.feedback_cap * finite_gain)
+
+    def held_difference(self, charge, windows=1):
+        """sig_hold less rst_hold at the ramp start."""
+        return self.output_step(charge, windows) + self.hold_offset + self.pedestal
+
+    def charge_for(self, difference, windows=1):
+        """Inverse of held_difference."""
+        finite_gain = 1 + (self.feedback_cap + self.input_cap) / (self.ota_gain * self.feedback_cap)
+        step = difference - self.hold_offset - self.pedestal
+        return step * self.feedback_cap * finite_gain - windows * self.window_error
+
+    def noise_electrons(self):
+        """Input-referred noise: OTA noise through double sampling plus sampled kT/C."""
+        if self.noise_ota_v2 is None or self.hold_caps is None:
+            return None, None, None
+        ktc = BOLTZMANN * (self.temp + 273.15) * sum(1 / cap for cap in self.hold_caps)
+        ota = math.sqrt(self.noise_ota_v2) * self.effective_cap / ELECTRON
+        sampled = math.sqrt(ktc) * self.effective_cap / ELECTRON
+        return math.hypot(ota, sampled), ota, sampled
+
+
+def front_stimulus(vdd):
+    """Channel sources with three gates: empty, detector packet, rising test step."""
+    half = CLOCK_PERIOD / 2
+    gate_points = [(0, 0.0)]
+    for start, stop in FRONT_GATES:
+        gate_points += [(start, 0.0), (start + 100e-12, vdd), (stop, vdd), (stop + 100e-12, 0.0)]
+    packet_time = FRONT_GATES[1][0] + FRONT_PACKET_DELAY
+    step_time = FRONT_GATES[2][0] + FRONT_PACKET_DELAY
+    lines = [
+        "* supply and reference",
+        f"vsupply vdd_source 0 {vdd}",
+        "rsupply vdd_source vdd 0.5",
+        "vground vss 0 0",
+        f"vreference ref_source 0 {vdd}",
+        "ireference ref_source iref 5u",
+        "rreference iref vss 10meg",
+        "creference iref vss 1p",
+        "",
+        "* clock and control through 50 ohm with 100 ps edges",
+        f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} {CLOCK_PERIOD:.4g})",
+        "rclock clk_source clk 50",
+        f"vrst rst_source 0 {channel.level(channel.RESET_END, None, vdd)}",
+        "rrst rst_source rst_n 50",
+        f"vframe frame_source 0 {channel.level(channel.FRAME_START, channel.FRAME_START + 40e-9, vdd)}",
+        "rframe frame_source frame 50",
+        f"vgate gate_source 0 {channel.pwl(gate_points)}",
+        "rgate gate_source gate 50",
+        f"vconvert convert_source 0 {channel.level(FRONT_CONVERT, None, vdd)}",
+        "rconvert convert_source convert 50",
+        f"vtrim_load trim_load_source 0 {channel.level(*channel.TRIM_LOAD, vdd)}",
+        "rtrim_load trim_load_source trim_load 50",
+    ]
+    for bit in range(5):
+        value = vdd if (MIDDLE_WORD >> bit) & 1 else 0.0
+        lines.append(f"vtrim{bit} trim_source{bit} 0 {value}")
+        lines.append(f"rtrim{bit} trim_source{bit} trim_data{bit} 50")
+    lines += [
+        "",
+        "* detector and test step",
+        "cdetector in vss 200f",
+        channel.packet_source("idetector", packet_time, FRONT_PACKET),
+        # Raise the step instead of dropping it, so the output returns near the reset level before the hold
+        "vstep step_source 0 " + channel.pwl(
+            [(0, 0.0), (step_time, 0.0), (step_time + channel.PULSE_EDGE, STEP_VOLTS)]),
+        "rstep step_source inj 50",
+    ]
+    return "\n".join(lines), packet_time, step_time
+
+
+FRONT_VECTORS = ["in", "xchannel.out", "xchannel.rst_hold", "xchannel.sig_hold",
+                 "xchannel.sample_rst_l", "xchannel.sample_sig_l", "xchannel.connect_l",
+                 "xchannel.ramp_run_l"]
+
+
+def front_deck(run):
+    top = channel.TOP.read_text().replace("$ROOT", str(ROOT))
+    sources, _, _ = front_stimulus(run.vdd)
+    code_ports = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    saved = " ".join(f"v({name})" for name in FRONT_VECTORS)
+    return f"""model front end: integrator and sample stage through the channel's frame
+.include {run.header}
+.include {run.netlist}
+{top}
+xchannel in inj iref clk rst_n frame gate convert trim_load
++ trim_data4 trim_data3 trim_data2 trim_data1 trim_data0
++ {code_ports} underflow ready vdd vss mislope
+{sources}
+.control
+set num_threads=1
+option klu
+save {saved}
+tran 1n {FRONT_STOP:.4g}
+wrdata front.txt {saved}
+.endc
+.end
+"""
+
+
+def read_front(times, waves, vdd, packet_time, step_time):
+    """Levels of the front-end run at the edges that the logic made."""
+    half = vdd / 2
+    sample_rst = waves["xchannel.sample_rst_l"]
+    sample_sig = waves["xchannel.sample_sig_l"]
+    connect = waves["xchannel.connect_l"]
+    out = waves["xchannel.out"]
+    rst_hold = waves["xchannel.rst_hold"]
+    sig_hold = waves["xchannel.sig_hold"]
+    inp = waves["in"]
+
+    samples = [at for at in edges(times, sample_rst, half, channel.FRAME_START, rising=False)
+               if at < FRONT_GATES[0][0]]
+    if not samples:
+        raise reading.MeasureError("the reset sample did not end before the first gate")
+    reset_sample = samples[-1]
+    closings = edges(times, connect, half, reset_sample, rising=False)
+    window_ends = [at for at in closings if at > FRONT_GATES[0][0]]
+    if len(window_ends) < 3:
+        raise reading.MeasureError(f"expected three window ends, found {len(window_ends)}")
+    hold = crossing(times, sample_sig, half, FRONT_GATES[2][1], rising=False)
+    ramp_start = crossing(times, waves["xchannel.ramp_run_l"], half, hold, rising=True)
+    if not window_ends[2] > hold:
+        raise reading.MeasureError("the last window did not end in the hold")
+    before = 1e-9
+
+    reset_level = value_at(times, out, reset_sample - before)
+    empty = value_at(times, out, window_ends[0] - before)
+    packet = value_at(times, out, window_ends[1] - before)
+    last = value_at(times, out, hold - before)
+    if not window_ends[0] < packet_time < window_ends[1] < step_time < hold:
+        raise reading.MeasureError("the packet or the test step fell outside its window")
+
+    in_empty = value_at(times, inp, window_ends[0] - before)
+    in_packet = value_at(times, inp, window_ends[1] - before)
+    ota_gain = -(packet - empty) / (in_packet - in_empty)
+    jump = (value_at(times, inp, step_time + channel.PULSE_EDGE)
+            - value_at(times, inp, step_time))
+
+    rst_before_hold = value_at(times, rst_hold, hold - before)
+    rst_start = value_at(times, rst_hold, ramp_start - 0.5e-9)
+    sig_start = value_at(times, sig_hold, ramp_start - 0.5e-9)
+    return {
+        "reset_level": reset_level,
+        "window_error_v": empty - reset_level,
+        "packet_step_v": packet - reset_level,
+        "test_step_v": last - packet,
+        "ota_gain": ota_gain,
+        "input_jump_v": jump,
+        "hold_offset_sig": sig_start - last,
+        "hold_offset_rst": rst_before_hold - reset_level,
+        "pedestal": rst_before_hold - rst_start,
+        "held_difference": sig_start - rst_start,
+    }
+
+
+# Noise and hold capacitance
+
+def boot_node(netlist_text, switch, plate):
+    """A bootstrap plate inside the integrator, named as the extracted or the schematic netlist has it."""
+    body = netlist_text.split(".subckt integrator", 1)
+    flat = f"{switch}_{plate}"
+    if len(body) == 2 and re.search(rf"\b{flat}\b", body[1].split(".ends", 1)[0]):
+        return f"xint.{flat}"
+    return f"xint.{switch}.{plate}"
+
+
+def noise_deck(run):
+    netlist_text = pathlib.Path(run.netlist).read_text()
+    fixtures = []
+    for switch in ("xreset", "xreset_fine", "xconnect", "xconnect_fine", "xload_switch"):
+        name = switch[1:]
+        fixtures.append(f"vboot_{name} boot_{name} {boot_node(netlist_text, switch, 'bot')} {run.vdd}")
+        fixtures.append(f"lboot_{name} boot_{name} {boot_node(netlist_text, switch, 'top')} 1e15")
+    for switch in ("xsw_rst", "xsw_sig"):
+        fixtures.append(f"vboot_{switch} boot_{switch} xsample.{switch}.bot {run.vdd}")
+        fixtures.append(f"lboot_{switch} boot_{switch} xsample.{switch}.top 1e15")
+    fixture_text = "\n".join(fixtures)
+    vdd = run.vdd
+    return f"""model noise: integrator in its window with the sample stage tracking
+.include {run.header}
+.include {run.netlist}
+.option sparse
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd iref 5u
+rref vdd iref 10meg
+cref vdd iref 1p
+
+* blocks
+xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd 0 bias
+xint in inj out vcm vrst ib_int reset reset_fine connect connect_fine clear vdd 0 integrator
+xsample out ramp rst_hold sig_hold sample_rst sample_sig ramp_run vdd 0 sample_stage
+xramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ib_ramp vdd 0 ramp
+xcmp sig_hold rst_hold comp ib_cmp vdd 0 comparator
+ccomp comp 0 5f
+cw_out out 0 20f
+cw_ramp ramp 0 15f
+
+* detector and idle test input
+cdet in 0 200f
+vinj inj_src 0 1.0
+rinj inj_src inj 50
+idet in 0 dc 0 ac 1
+
+* window state, sample switches on, ramp precharged at the middle word
+vreset reset 0 0
+vreset_fine reset_fine 0 0
+vclear clear 0 0
+vconnect connect_src 0 {vdd}
+rconnect connect_src connect 1k
+vconnect_fine connect_fine_src 0 {vdd}
+rconnect_fine connect_fine_src connect_fine 1k
+vsample_rst sample_rst_src 0 {vdd}
+rsample_rst sample_rst_src sample_rst 1k
+vsample_sig sample_sig_src 0 {vdd}
+rsample_sig sample_sig_src sample_sig 1k
+vprecharge precharge_src 0 {vdd}
+rprecharge precharge_src precharge 1k
+vramp_run ramp_run 0 0
+vtrim_high trim4 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim3 trim_low trim3 1k
+rtrim2 trim_low trim2 1k
+rtrim1 trim_low trim1 1k
+rtrim0 trim_low trim0 1k
+
+* bootstrap capacitors and start-up state held through inductors that are open above DC
+* A DC operating point cannot charge a bootstrap capacitor, and the bias block's delay capacitor
+* sits at vdd once the start has ended.
+{fixture_text}
+vhold_delay hold_delay 0 {vdd}
+lhold_delay hold_delay xbias.delay 1e15
+efix fix 0 vol='v(vcm)'
+lfix fix in 1e15
+.nodeset v(xint.load_on)=0 v(xint.load_off)={vdd}
+
+* hold capacitance probes, off in the noise run
+irst_probe 0 rst_hold dc 0 ac 0
+isig_probe 0 sig_hold dc 0 ac 0
+
+.control
+set num_threads=1
+noise v(out) idet dec 20 1e3 2e9
+setplot noise1
+wrdata noise_out.txt onoise_spectrum
+setplot const
+alter vsample_rst dc=0
+alter vsample_sig dc=0
+alter idet acmag=0
+alter irst_probe acmag=1
+ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}
+let rst_cap = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(rst_hold)))
+print rst_cap
+alter irst_probe acmag=0
+alter isig_probe acmag=1
+ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}
+let sig_cap = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(sig_hold)))
+print sig_cap
+.endc
+.end
+"""
+
+
+def double_sampled_variance(frequencies, density, interval=NOISE_INTERVAL):
+    """Variance of the difference of two samples an interval apart, from a one-sided density.
+
+    The weight 4 sin^2(pi f T) = 2 - 2 cos(2 pi f T) is integrated exactly against a power density
+    taken as linear between the points, because a logarithmic grid is far coarser than the
+    weight's period at high frequencies.
+    """
+    if len(frequencies) != len(density) or len(frequencies) < 2:
+        raise reading.MeasureError("the noise spectrum is empty or ragged")
+    omega = 2 * math.pi * interval
+    total = 0.0
+    for index in range(1, len(frequencies)):
+        f0, f1 = frequencies[index - 1], frequencies[index]
+        if f1 <= f0:
+            raise reading.MeasureError("frequency does not increase")
+        p0, p1 = density[index - 1] ** 2, density[index] ** 2
+        rise = (p1 - p0) / (f1 - f0)
+
+        def cosine_part(frequency, power):
+            return (power * math.sin(omega * frequency) / omega
+                    + rise * math.cos(omega * frequency) / omega ** 2)
+
+        total += (p0 + p1) * (f1 - f0) - 2 * (cosine_part(f1, p1) - cosine_part(f0, p0))
+    return total
+
+
+def measure_noise(run):
+    output = run.simulate("noise", noise_deck(run))
+    figures = reading.read_figures(output, ["rst_cap", "sig_cap"])
+    times, columns = reading.read_columns((run.workdir / "noise_out.txt").read_text(), 1)
+    variance = double_sampled_variance(times, columns[0])
+    caps = (figures["rst_cap"], figures["sig_cap"])
+    if min(caps) <= 0:
+        raise reading.MeasureError("a hold capacitance is not positive")
+    return variance, caps
+
+
+def measure_front_end(run, with_noise=True):
+    """Integrator and sample stage through the channel's frame, and optionally the noise estimate."""
+    output = run.simulate("front", front_deck(run))
+    del output
+    _, packet_time, step_time = front_stimulus(run.vdd)
+    times, waves = run.read_waveforms("front.txt", FRONT_VECTORS)
+    levels = read_front(times, waves, run.vdd, packet_time, step_time)
+    noise_v2, caps = measure_noise(run) if with_noise else (None, None)
+    front = FrontEnd(levels["reset_level"], levels["window_error_v"], levels["packet_step_v"],
+                     levels["test_step_v"], FRONT_PACKET, levels["ota_gain"], levels["input_jump_v"],
+                     levels["hold_offset_sig"], levels["hold_offset_rst"], levels["pedestal"],
+                     noise_v2, caps, run.temp)
+    front.levels = levels
+    return front
+
+
+# Converter: ramp and comparator
+
+class Converter:
+    """Ramp and comparator figures at one trim word."""
+
+    def __init__(self, word, times, difference, ramp, comparator_edge, start_difference, offset):
+        self.word = word
+        self.offset = offset
+        self.start_difference = start_difference
+        # Keep the falling part of the run, from the ramp start to the decision
+        points = [(t, d) for t, d in zip(times, difference) if 0 <= t <= comparator_edge]
+        if len(points) < 10:
+            raise reading.MeasureError("the ramp run holds too few samples")
+        self.times = [t for t, _ in points]
+        self.difference = [d for _, d in points]
+        if self.difference[-1] >= offset:
+            raise reading.MeasureError("sig_hold did not fall through the comparator's trip level")
+
+        # line beyond the start transient
+        self.settle_time = START_SETTLE
+        slope, intercept = line_fit(self.times, self.difference, START_SETTLE, START_SETTLE + SLOPE_SPAN)
+        if slope >= 0:
+            raise reading.MeasureError("the ramp does not fall at sig_hold")
+        self.start_slope = -slope
+        self.settle_difference = value_at(self.times, self.difference, START_SETTLE)
+        self.start_delay = START_SETTLE - (start_difference - self.settle_difference) / self.start_slope
+
+        # monotone level-to-time table after the start transient
+        self.levels = []
+        self.level_times = []
+        lowest = math.inf
+        for t, d in zip(self.times, self.difference):
+            if t >= START_SETTLE and d < lowest:
+                lowest = d
+                self.levels.append(d)
+                self.level_times.append(t)
+        self.levels.reverse()
+        self.level_times.reverse()
+        self.bottom_slope = self._bottom_slope()
+
+        self.trip_time = crossing(self.times, self.difference, offset, START_SETTLE, rising=False)
+        self.delay = comparator_edge - self.trip_time
+        self.slope = (self.settle_difference - offset) / (self.trip_time - START_SETTLE)
+        self.lsb = self.slope * CLOCK_PERIOD
+
+        # divider from the ramp node to sig_hold
+        ramp_times = [t for t, _ in ramp]
+        ramp_values = [v for _, v in ramp]
+        hold_slope, _ = line_fit(self.times, self.difference, START_SETTLE, self.trip_time)
+        ramp_slope, _ = line_fit(ramp_times, ramp_values, START_SETTLE, self.trip_time)
+        if ramp_slope >= 0:
+            raise reading.MeasureError("the ramp node does not fall")
+        self.divider = hold_slope / ramp_slope
+        self.line_error_lsb = self._line_error()
+
+    def _bottom_slope(self):
+        count = min(len(self.levels), 20)
+        if count < 2:
+            raise reading.MeasureError("too few levels below the start transient")
+        return (self.levels[count - 1] - self.levels[0]) / (self.level_times[0] - self.level_times[count - 1])
+
+    def time_at(self, level):
+        """Time from the ramp start at which sig_hold less rst_hold passes a level."""
+        if level >= self.settle_difference:
+            return START_SETTLE - (level - self.settle_difference) / self.start_slope
+        if level <= self.levels[0]:
+            return self.level_times[0] + (self.levels[0] - level) / self.bottom_slope
+        index = bisect.bisect_left(self.levels, level)
+        d0, d1 = self.levels[index - 1], self.levels[index]
+        t0, t1 = self.level_times[index - 1], self.level_times[index]
+        return t0 + (level - d0) * (t1 - t0) / (d1 - d0)
+
+    def level_at(self, elapsed):
+        """Inverse of time_at."""
+        if elapsed <= START_SETTLE:
+            return self.settle_difference + (START_SETTLE - elapsed) * self.start_slope
+        if elapsed >= self.level_times[0]:
+            return self.levels[0] - (elapsed - self.level_times[0]) * self.bottom_slope
+        index = bisect.bisect_left(self.level_times[::-1], elapsed)
+        reverse_times = self.level_times[::-1]
+        reverse_levels = self.levels[::-1]
+        t0, t1 = reverse_times[index - 1], reverse_times[index]
+        d0, d1 = reverse_levels[index - 1], reverse_levels[index]
+        return d0 + (elapsed - t0) * (d1 - d0) / (t1 - t0)
+
+    def _line_error(self):
+        """Largest distance of the ramp from its straight line between the start and the decision, in codes."""
+        inside = [(t, d) for t, d in zip(self.times, self.difference)
+                  if START_SETTLE <= t <= self.trip_time]
+        slope, intercept = line_fit([t for t, _ in inside], [d for _, d in inside],
+                                    START_SETTLE, self.trip_time)
+        worst = max(abs(d - (slope * t + intercept)) for t, d in inside)
+        return worst / (abs(slope) * CLOCK_PERIOD)
+
+
+def top_level(top_code):
+    return min(TOP_LIMIT, RESET_LEVEL + (top_code + TOP_MARGIN_CODES) * LSB_CEILING)
+
+
+def edge_time(count):
+    return CLOCK_EDGE + count * CLOCK_PERIOD
+
+
+def control_source(name, vdd, rises, falls, start_high=False):
+    """A logic pin as the channel's bridge drives it, through 1 kOhm and its wire."""
+    points = [(0, vdd if start_high else 0.0)]
+    changes = sorted([(at, vdd) for at in rises] + [(at, 0.0) for at in falls])
+    level = points[0][1]
+    for at, value in changes:
+        points += [(at, level), (at + BRIDGE_EDGE, value)]
+        level = value
+    return (f"v{name} {name}_l 0 {channel.pwl(points)}\n"
+            f"rd_{name} {name}_l {name}_a 1k\n"
+            f"cw_{name} {name}_a vss 5f")
+
+
+def converter_deck(run, word, top_code):
+    vdd = run.vdd
+    reset_sample = edge_time(CONVERTER_RESET_SAMPLE)
+    hold = edge_time(CONVERTER_HOLD)
+    precharge_end = edge_time(CONVERTER_HOLD + HOLD_CYCLES - 1)
+    ramp_start = edge_time(CONVERTER_HOLD + HOLD_CYCLES)
+    top = top_level(top_code)
+    longest = ramp_start + 1.6 * (top - RESET_LEVEL) / (LSB_CEILING / 1.25 / 1.3 / CLOCK_PERIOD)
+    trims = []
+    for bit in range(5):
+        value = vdd if (word >> bit) & 1 else 0.0
+        trims.append(f"vtrim{bit} trim{bit}_a 0 {value}")
+    trim_text = "\n".join(trims)
+    out_points = [(0, RESET_LEVEL), (reset_sample + 20e-9, RESET_LEVEL), (reset_sample + 70e-9, top),
+                  (hold + 4 * CLOCK_PERIOD, top), (hold + 6 * CLOCK_PERIOD, RESET_LEVEL)]
+    return f"""model converter: ramp and comparator at trim word {word}, sample stage as load
+.include {run.header}
+.include {run.netlist}
+
+* supply and reference
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+vground vss 0 0
+vreference ref_source 0 {vdd}
+ireference ref_source iref 5u
+rreference iref vss 10meg
+creference iref vss 1p
+
+* blocks with the channel's wire estimates
+xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
+xsample out ramp rst_hold sig_hold sample_rst_a sample_sig_a ramp_run_a vdd vss sample_stage
+xramp ramp precharge_a ramp_run_a trim0_a trim1_a trim2_a trim3_a trim4_a ib_ramp vdd vss ramp
+xcomparator sig_hold rst_hold comp ib_cmp vdd vss comparator
+xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_out out vss 20f
+cw_ramp ramp vss 15f
+cw_vcm vcm vss 15f
+cw_vrst vrst vss 20f
+cw_comp comp vss 5f
+
+* integrator output: reset level, the top of the swing while c_sig tracks, reset again in the hold
+vout out_source 0 {channel.pwl(out_points)}
+rout out_source out 1k
+
+* logic pins on the channel's clock edges
+{control_source("sample_rst", vdd, [CLOCK_EDGE + CLOCK_PERIOD], [reset_sample])}
+{control_source("sample_sig", vdd, [CLOCK_EDGE + CLOCK_PERIOD], [hold])}
+{control_source("precharge", vdd, [], [precharge_end], start_high=True)}
+{control_source("ramp_run", vdd, [ramp_start], [])}
+{trim_text}
+
+.control
+set num_threads=1
+option klu
+save v(sig_hold) v(rst_hold) v(ramp) v(comp)
+stop when v(comp) > {vdd / 2} after {ramp_start + 20e-9:.6g}
+tran 1n {longest:.6g}
+wrdata converter.txt v(sig_hold) v(rst_hold) v(ramp) v(comp)
+.endc
+.end
+"""
+
+
+def offset_deck(run):
+    vdd = run.vdd
+    return f"""model comparator offset: trip point against rst_hold at the reset level
+.include {run.header}
+.include {run.netlist}
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference ref_source 0 {vdd}
+ireference ref_source iref 5u
+rreference iref vss 10meg
+xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
+xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ib_ramp vdd vss ramp
+vprecharge precharge 0 {vdd}
+vramp_run ramp_run 0 0
+vtrim_high trim4 0 {vdd}
+vtrim_low trim_low 0 0
+rtrim3 trim_low trim3 1k
+rtrim2 trim_low trim2 1k
+rtrim1 trim_low trim1 1k
+rtrim0 trim_low trim0 1k
+
+* hold nodes from their capacitors
+vinn inn_source 0 {RESET_LEVEL}
+rinn inn_source inn 10k
+cinn inn vss 1.5p
+vinp inp_source 0 {RESET_LEVEL + 0.02}
+rinp inp_source inp 10k
+cinp inp vss 1.5p
+xcomparator inp inn comp ib_cmp vdd vss comparator
+cw_comp comp vss 5f
+
+.control
+set num_threads=1
+dc vinp {RESET_LEVEL + 0.01} {RESET_LEVEL - 0.01} -0.00005
+let half = v(vdd) / 2
+let trip = -1
+meas dc trip when v(comp)=half cross=1
+let offset_v = trip - {RESET_LEVEL}
+print offset_v
+.endc
+.end
+"""
+
+
+def measure_offset(run):
+    output = run.simulate("offset", offset_deck(run))
+    if "trip" in output and re.search(r"trip\s*=\s*failed", output):
+        raise reading.MeasureError("the comparator did not trip in the offset sweep")
+    return reading.read_figures(output, ["offset_v"])["offset_v"]
+
+
+def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):
+    """Ramp and comparator at a trim word, from one ramp run that covers codes up to top_code."""
+    if not 0 <= word <= 31:
+        raise reading.MeasureError(f"trim word {word} is out of range")
+    if offset is None:
+        offset = measure_offset(run)
+    run.simulate(f"converter_{word}", converter_deck(run, word, top_code))
+    names = ["sig_hold", "rst_hold", "ramp", "comp"]
+    times, waves = run.read_waveforms("converter.txt", names)
+    ramp_start = edge_time(CONVERTER_HOLD + HOLD_CYCLES)
+    edge = crossing(times, waves["comp"], run.vdd / 2, ramp_start + 20e-9, rising=True)
+    difference = [s - r for s, r in zip(waves["sig_hold"], waves["rst_hold"])]
+    start_difference = value_at(times, difference, ramp_start - 0.5e-9)
+    shifted = [t - ramp_start for t in times]
+    ramp = [(t, v) for t, v in zip(shifted, waves["ramp"])]
+    converter = Converter(word, shifted, difference, ramp, edge - ramp_start, start_difference, offset)
+    converter.top_code = top_code
+    return converter
+
+
+# Code
+
+class Parameters:
+    """Front end and converter figures of one corner."""
+
+    def __init__(self, front, converter):
+        self.front = front
+        self.converter = converter
+
+    def table(self):
+        front, converter = self.front, self.converter
+        rows = [
+            ("feedback_cap", front.feedback_cap * 1e15, "fF"),
+            ("input_cap", front.input_cap * 1e15, "fF"),
+            ("ota_gain", front.ota_gain, "V/V"),
+            ("effective_cap", front.effective_cap * 1e15, "fF"),
+            ("window_error", front.window_error * 1e15, "fC"),
+            ("test_charge", front.test_charge * 1e15, "fC"),
+            ("reset_level", front.reset_level, "V"),
+            ("hold_offset", front.hold_offset * 1e3, "mV"),
+            ("pedestal", front.pedestal * 1e3, "mV"),
+            ("trim_word", converter.word, "word"),
+            ("ramp_slope", converter.slope * 1e-6, "V/us"),
+            ("ramp_start_slope", converter.start_slope * 1e-6, "V/us"),
+            ("lsb", converter.lsb * 1e3, "mV"),
+            ("hold_divider", converter.divider, "V/V"),
+            ("ramp_start_delay", converter.start_delay * 1e9, "ns"),
+            ("ramp_line_error", converter.line_error_lsb, "LSB"),
+            ("comparator_offset", converter.offset * 1e3, "mV"),
+            ("comparator_delay", converter.delay * 1e9, "ns"),
+        ]
+        total, ota, sampled = front.noise_electrons()
+        if total is not None:
+            rows += [("noise_ota", ota, "e"), ("noise_ktc", sampled, "e"), ("noise", total, "e"),
+                     ("rst_hold_cap", front.hold_caps[0] * 1e15, "fF"),
+                     ("sig_hold_cap", front.hold_caps[1] * 1e15, "fF")]
+        return rows
+
+
+def ramp_elapsed(params, charge, windows=1):
+    """Time from the ramp start to the comparator edge as the logic sees it."""
+    converter = params.converter
+    start = params.front.held_difference(charge, windows)
+    travel = converter.time_at(converter.offset) - converter.time_at(start)
+    return converter.start_delay + travel + converter.delay + BRIDGE_DELAY
+
+
+def code(params, charge, windows=1):
+    """Unquantised code, the straight transfer through the centres of the code bins."""
+    return ramp_elapsed(params, charge, windows) / CLOCK_PERIOD - 0.5
+
+
+def read_code(params, charge, windows=1):
+    """Code as the logic reads it."""
+    return quantise(ramp_elapsed(params, charge, windows))
+
+
+def quantise(elapsed):
+    """Code as the logic reads it from the time between the ramp start and the comparator edge.
+
+    The counter reaches n on the n-th clock edge after the ramp start, the synchroniser sees the
+    comparator two edges after the edge that samples it, and SYNC_LATENCY is taken off, so a
+    decision between edges m-1 and m reads m-1. A decision at or before the first edge is an
+    underflow (0), and the count saturates at 255.
+    """
+    edge = math.ceil(elapsed / CLOCK_PERIOD)
+    if edge <= 1:
+        return 0
+    return min(LAST_CODE, edge + 1 - SYNC_LATENCY)
+
+
+def measure(run, word=MIDDLE_WORD, with_noise=True, top_code=LAST_CODE):
+    """Front end and converter at one trim word."""
+    front = measure_front_end(run, with_noise)
+    converter = measure_converter(run, word, top_code)
+    return Parameters(front, converter)
+
+
+# Linearity
+
+def transition_levels(params, first=1, last=LAST_CODE):
+    """Detector charge at each code transition, where the read code steps from k-1 to k."""
+    converter = params.converter
+    trip = converter.time_at(converter.offset)
+    fixed = converter.start_delay + converter.delay + BRIDGE_DELAY
+    levels = []
+    for step in range(first, last + 1):
+        start = converter.level_at(trip + fixed - step * CLOCK_PERIOD)
+        levels.append(params.front.charge_for(start))
+    return levels
+
+
+def linearity(transitions):
+    """DNL of each code and INL of each transition in LSB, against the end-point line.
+
+    transitions holds T[1] .. T[n]; code k (1 <= k < n) spans T[k] to T[k+1].
+    """
+    if len(transitions) < 3:
+        raise reading.MeasureError("at least three transition levels are needed")
+    if any(not math.isfinite(level) for level in transitions):
+        raise reading.MeasureError("a transition level is not finite")
+    span = transitions[-1] - transitions[0]
+    if span == 0:
+        raise reading.MeasureError("the transition levels do not move")
+    lsb = span / (len(transitions) - 1)
+    widths = [upper - lower for lower, upper in zip(transitions, transitions[1:])]
+    dnl = [width / lsb - 1 for width in widths]
+    inl = [(level - transitions[0]) / lsb - index for index, level in enumerate(transitions)]
+    return dnl, inl
+
+
+def worst(values):
+    """Largest magnitude of a list of errors."""
+    if not values:
+        raise reading.MeasureError("no values to take the worst of")
+    return max(abs(value) for value in values)
+
+
+# Bench
+
+UNIT_NAMES = {"fF": "ff", "fC": "fc", "V/V": "v_per_v", "V": "v", "mV": "mv", "V/us": "v_per_us",
+              "ns": "ns", "LSB": "lsb", "e": "electrons", "word": ""}
+
+
+def figure_name(name, unit):
+    suffix = UNIT_NAMES[unit]
+    return f"param_{name}_{suffix}" if suffix else f"param_{name}"
+
+
+def main():
+    run = Run.from_environment()
+    started = time.time()
+    print(f"model: block simulations at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, "
+          f"trim word {MIDDLE_WORD}, vdd {run.vdd} V", flush=True)
+
+    front = measure_front_end(run)
+    print(f"model: front end and noise done, {run.cpu_seconds:.1f} s of CPU", flush=True)
+    converter = measure_converter(run, MIDDLE_WORD)
+    print(f"model: converter done, {run.cpu_seconds:.1f} s of CPU", flush=True)
+    params = Parameters(front, converter)
+
+    dnl, inl = linearity(transition_levels(params))
+    packet_code = code(params, PACKET)
+    print(f"dnl_lsb = {worst(dnl):.4g}")
+    print(f"inl_lsb = {worst(inl):.4g}")
+    print(f"code_235fc = {packet_code:.4g}")
+    print(f"pretrim_error_pct = {100 * abs(packet_code - FULL_SCALE_CODE) / FULL_SCALE_CODE:.4g}")
+    print(f"test_code = {code(params, front.test_charge):.4g}")
+    print("model: parameters (noise is an estimate from .noise)")
+    for name, value, unit in params.table():
+        print(f"{figure_name(name, unit)} = {value:.6g}")
+    print(f"model: {run.cpu_seconds:.1f} s of simulator CPU, {time.time() - started:.0f} s wall", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    reading.run_command(main, "model", (KeyError,))

@@ -1,0 +1,351 @@
+"""Channel model and its readings of block simulations."""
+
+import math
+import pathlib
+
+import pytest
+
+from mislope import channel, measure, model
+
+CASES = pathlib.Path(__file__).parent / "cases"
+T = model.CLOCK_PERIOD
+
+
+def ramp_wave(start=0.5, slope=0.25e6, stop=3e-6, step=1e-9):
+    times = [index * step for index in range(int(stop / step) + 1)]
+    return times, [start - slope * time for time in times]
+
+
+# Waveform helpers
+
+def test_value_at_interpolates():
+    assert model.value_at([0, 1, 2], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
+
+
+def test_value_at_outside_fails():
+    with pytest.raises(measure.MeasureError):
+        model.value_at([0, 1, 2], [0.0, 1.0, 2.0], 2.5)
+
+
+def test_crossing_direction_and_time():
+    times = [0, 1, 2, 3, 4]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert model.crossing(times, values, 0.5, rising=True) == pytest.approx(0.5)
+    assert model.crossing(times, values, 0.5, rising=False) == pytest.approx(1.5)
+    assert model.crossing(times, values, 0.5, after=1.0, rising=True) == pytest.approx(2.5)
+    assert model.edges(times, values, 0.5, rising=False) == pytest.approx([1.5, 3.5])
+
+
+def test_crossing_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        model.crossing([0, 1, 2], [0.0, 0.2, 0.3], 0.5)
+
+
+def test_line_fit_of_known_line():
+    times, values = ramp_wave(start=0.8, slope=0.2e6)
+    slope, intercept = model.line_fit(times, values, 0, 1e-6)
+    assert slope == pytest.approx(-0.2e6)
+    assert intercept == pytest.approx(0.8)
+
+
+def test_read_waveforms_garbled_and_truncated_fail(tmp_path):
+    run = model.Run("header", "netlist", CASES, 1.8)
+    with pytest.raises(measure.MeasureError):
+        run.read_waveforms("model_wrdata_garbled.txt", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        run.read_waveforms("model_wrdata_truncated.txt", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        model.Run("header", "netlist", tmp_path, 1.8).read_waveforms("missing.txt", ["a"])
+
+
+# Logic's reading of the comparator edge
+
+def test_quantise_counts_clock_periods():
+    # A decision between the 200th and the 201st edge after the ramp start reads 200
+    assert model.quantise(200.3 * T) == 200
+    assert model.quantise(200.9 * T) == 200
+    assert model.quantise(201.1 * T) == 201
+
+
+def test_quantise_underflow_and_saturation():
+    assert model.quantise(0.5 * T) == 0
+    assert model.quantise(1.5 * T) == 1
+    assert model.quantise(255.5 * T) == 255
+    assert model.quantise(400 * T) == 255
+
+
+# Front end
+
+def front(**changes):
+    levels = dict(reset_level=0.2, window_error_v=0.5e-3, packet_step_v=0.5605, test_step_v=-0.4705,
+                  packet_charge=280e-15, ota_gain=5000.0, input_jump_v=0.2, hold_offset_sig=3e-3,
+                  hold_offset_rst=1e-3, pedestal=10e-3)
+    levels.update(changes)
+    return model.FrontEnd(**levels)
+
+
+def test_front_end_charge_gain_and_window_error():
+    # 280 fC on 500 fF after one empty window of 0.25 fC: 0.5605 - 0.0005 V = 0.56 V
+    result = front()
+    assert result.effective_cap == pytest.approx(500e-15)
+    assert result.window_error == pytest.approx(0.25e-15)
+    assert result.test_charge == pytest.approx(235.5e-15)
+
+
+def test_front_end_finite_gain_splits_the_capacitors():
+    result = front()
+    loop = result.injection_cap / 0.2
+    assert result.feedback_cap + result.input_cap == pytest.approx(loop)
+    assert result.feedback_cap == pytest.approx(500e-15 - loop / 5000)
+    assert result.output_step(235e-15) == pytest.approx((235e-15 + 0.25e-15) / 500e-15)
+
+
+def test_front_end_held_difference_and_inverse():
+    result = front()
+    held = result.held_difference(235e-15)
+    assert held == pytest.approx(0.4705 + 0.002 + 0.010)
+    assert result.charge_for(held) == pytest.approx(235e-15)
+    # a pedestal of the wrong sign would lower the dark level
+    assert result.held_difference(0) > result.output_step(0)
+
+
+def test_front_end_rejects_a_falling_output():
+    with pytest.raises(measure.MeasureError):
+        front(packet_step_v=-0.5)
+
+
+def test_front_levels_from_a_known_frame():
+    vdd = 1.8
+    step = 1e-9
+    times = [index * step for index in range(2300)]
+    _, packet_time, step_time = model.front_stimulus(vdd)
+
+    def pulse(edges_high):
+        return [vdd if any(start <= t < stop for start, stop in edges_high) else 0.0 for t in times]
+
+    reset_sample_end = 815e-9
+    hold = 2025e-9
+    ramp_start = 2125e-9
+    window_ends = (1125e-9, 1575e-9, 2035e-9)
+    out = []
+    inp = []
+    for t in times:
+        level = 0.2
+        if t > 1000e-9:
+            level += 0.4e-3
+        if t > packet_time + 50e-9:
+            level += 0.56
+        if t > step_time + 50e-9:
+            level -= 0.47
+        out.append(level)
+        inp.append(0.9 - (level - 0.2) / 4000 + (0.25 if step_time <= t < step_time + 20e-9 else 0.0))
+    rst = [0.201 if t < hold else 0.191 for t in times]
+    sig = [out[i] if t < hold else 0.2904 + 0.002 for i, t in enumerate(times)]
+    waves = {
+        "in": inp,
+        "xchannel.out": out,
+        "xchannel.rst_hold": rst,
+        "xchannel.sig_hold": sig,
+        "xchannel.sample_rst_l": pulse([(10e-9, 140e-9), (350e-9, reset_sample_end)]),
+        "xchannel.sample_sig_l": pulse([(350e-9, 820e-9), (950e-9, hold)]),
+        "xchannel.connect_l": pulse([(500e-9, 820e-9), (940e-9, window_ends[0]),
+                                     (1290e-9, window_ends[1]), (1740e-9, window_ends[2])]),
+        "xchannel.ramp_run_l": pulse([(ramp_start, 3e-6)]),
+    }
+    levels = model.read_front(times, waves, vdd, packet_time, step_time)
+    assert levels["reset_level"] == pytest.approx(0.2)
+    assert levels["window_error_v"] == pytest.approx(0.4e-3)
+    assert levels["packet_step_v"] == pytest.approx(0.5604)
+    assert levels["test_step_v"] == pytest.approx(-0.47)
+    assert levels["ota_gain"] == pytest.approx(4000, rel=1e-6)
+    assert levels["pedestal"] == pytest.approx(0.010)
+    assert levels["hold_offset_rst"] == pytest.approx(0.001)
+    assert levels["hold_offset_sig"] == pytest.approx(0.002, abs=1e-9)
+
+
+def test_front_levels_without_the_windows_fail():
+    vdd = 1.8
+    times = [index * 1e-9 for index in range(2300)]
+    flat = [0.0] * len(times)
+    waves = {name: flat for name in model.FRONT_VECTORS}
+    _, packet_time, step_time = model.front_stimulus(vdd)
+    with pytest.raises(measure.MeasureError):
+        model.read_front(times, waves, vdd, packet_time, step_time)
+
+
+# Converter
+
+def converter(slope=0.25e6, start=0.5, delay=10e-9, offset=1e-3, lag=5e-9, step=1e-9):
+    """A ramp at sig_hold less rst_hold that starts `lag` late and a comparator `delay` behind."""
+    times = [index * step for index in range(int(3e-6 / step))]
+    difference = [start if t < lag else start - slope * (t - lag) for t in times]
+    ramp = [(t, 1.8 - (start - d) / 0.85) for t, d in zip(times, difference)]
+    edge = lag + (start - offset) / slope + delay
+    return model.Converter(16, times, difference, ramp, edge, start, offset)
+
+
+def test_converter_slope_delay_and_start():
+    result = converter()
+    assert result.slope == pytest.approx(0.25e6, rel=1e-6)
+    assert result.lsb == pytest.approx(2.5e-3, rel=1e-6)
+    assert result.delay == pytest.approx(10e-9, abs=1e-12)
+    assert result.start_delay == pytest.approx(5e-9, abs=1e-12)
+    assert result.divider == pytest.approx(0.85, rel=1e-6)
+    assert result.line_error_lsb == pytest.approx(0, abs=1e-6)
+
+
+def test_converter_time_and_level_are_inverse():
+    result = converter()
+    for level in (0.45, 0.2, 0.0005, -0.002, 0.6):
+        assert result.level_at(result.time_at(level)) == pytest.approx(level, abs=1e-9)
+    assert result.time_at(0.25) == pytest.approx(5e-9 + 0.25 / 0.25e6)
+
+
+def test_converter_sees_a_bent_ramp():
+    times = [index * 1e-9 for index in range(3000)]
+    difference = [0.5 - 0.25e6 * t - 4e-3 * math.sin(math.pi * t / 2e-6) for t in times]
+    ramp = [(t, 1.8 - (0.5 - d)) for t, d in zip(times, difference)]
+    edge = model.crossing(times, difference, 1e-3, rising=False) + 10e-9
+    result = model.Converter(16, times, difference, ramp, edge, 0.5, 1e-3)
+    assert 0.5 < result.line_error_lsb < 2.0
+
+
+def test_converter_without_a_crossing_fails():
+    times = [index * 1e-9 for index in range(3000)]
+    difference = [0.5 - 0.1e6 * t for t in times]
+    ramp = [(t, 1.8) for t in times]
+    with pytest.raises(measure.MeasureError):
+        model.Converter(16, times, difference, ramp, 3e-6, 0.5, 1e-3)
+
+
+# Code
+
+def parameters(**changes):
+    return model.Parameters(front(**changes), converter())
+
+
+def test_code_of_a_known_channel():
+    params = parameters()
+    held = params.front.held_difference(235e-15)
+    elapsed = 5e-9 + (held - 1e-3) / 0.25e6 + 10e-9 + model.BRIDGE_DELAY
+    assert model.code(params, 235e-15) == pytest.approx(elapsed / T - 0.5, abs=1e-3)
+    assert model.read_code(params, 235e-15) == model.quantise(elapsed)
+    assert model.code(params, 235e-15) > model.code(params, 100e-15)
+
+
+def test_code_scales_with_charge():
+    params = parameters()
+    lsb_charge = 2.5e-3 * 500e-15
+    assert model.code(params, 235e-15) - model.code(params, 235e-15 - 10 * lsb_charge) == \
+        pytest.approx(10, rel=1e-3)
+
+
+def test_transition_levels_of_a_straight_channel():
+    params = parameters()
+    levels = model.transition_levels(params)
+    assert len(levels) == 255
+    for step, level in ((1, levels[0]), (200, levels[199])):
+        assert model.read_code(params, level + 1e-19) == step
+        assert model.read_code(params, level - 1e-19) == step - 1
+    dnl, inl = model.linearity(levels)
+    assert model.worst(dnl) < 1e-6
+    assert model.worst(inl) < 1e-6
+
+
+# Linearity
+
+def test_linearity_of_one_wide_code():
+    transitions = [float(k) for k in range(11)]
+    for k in range(6, 11):
+        transitions[k] += 0.5
+    dnl, inl = model.linearity(transitions)
+    lsb = 10.5 / 10
+    assert dnl[5] == pytest.approx(1.5 / lsb - 1)
+    assert dnl[0] == pytest.approx(1 / lsb - 1)
+    assert inl[0] == 0 and inl[-1] == pytest.approx(0)
+    assert inl[5] == pytest.approx(5 / lsb - 5)
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert model.worst([0.1, -0.4, 0.3]) == pytest.approx(0.4)
+    assert model.worst([0.3, -0.4, 0.1]) == pytest.approx(0.4)
+    assert model.worst([-0.2, 0.35]) == pytest.approx(0.35)
+    assert model.worst([0.35, -0.2]) == pytest.approx(0.35)
+
+
+def test_linearity_rejects_short_or_broken_input():
+    with pytest.raises(measure.MeasureError):
+        model.linearity([0.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        model.linearity([0.0, math.nan, 2.0])
+    with pytest.raises(measure.MeasureError):
+        model.worst([])
+
+
+# Noise
+
+def test_double_sampled_white_noise():
+    # White noise far above 1/interval: the difference of two samples has twice the band's variance
+    frequencies = [1e3 * 10 ** (k / 20) for k in range(127)]
+    density = [1e-8] * len(frequencies)
+    band = (frequencies[-1] - frequencies[0]) * 1e-16
+    assert model.double_sampled_variance(frequencies, density, 300e-9) == pytest.approx(2 * band, rel=1e-3)
+
+
+def test_double_sampled_sine_weight_at_one_frequency():
+    # A narrow band at f = 1/(2T) sees the full weight of 4, and one at f = 1/T sees none
+    interval = 300e-9
+    for centre, weight in ((1 / (2 * interval), 4.0), (1 / interval, 0.0)):
+        frequencies = [centre - 1e3, centre + 1e3]
+        variance = model.double_sampled_variance(frequencies, [1e-8, 1e-8], interval)
+        assert variance == pytest.approx(weight * 2e3 * 1e-16, abs=1e-3 * 2e3 * 1e-16)
+
+
+def test_double_sampling_removes_slow_noise():
+    frequencies = [1.0 + k for k in range(1000)]
+    density = [1e-6] * len(frequencies)
+    whole = 1e-12 * 999
+    assert model.double_sampled_variance(frequencies, density, 300e-9) < 1e-3 * whole
+
+
+def test_noise_electrons_from_known_terms():
+    result = front(noise_ota_v2=(1e-4) ** 2, hold_caps=(1.5e-12, 1.5e-12), temp=27.0)
+    total, ota, sampled = result.noise_electrons()
+    assert ota == pytest.approx(1e-4 * 500e-15 / model.ELECTRON)
+    ktc = model.BOLTZMANN * 300.15 * (2 / 1.5e-12)
+    assert sampled == pytest.approx(math.sqrt(ktc) * 500e-15 / model.ELECTRON)
+    assert total == pytest.approx(math.hypot(ota, sampled))
+
+
+# Bench output
+
+def test_offset_reading_needs_its_line():
+    assert measure.read_figures("offset_v = 1.05e-03\n", ["offset_v"])["offset_v"] == pytest.approx(1.05e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures((CASES / "model_offset_failed.log").read_text(), ["offset_v"])
+
+
+def test_figure_names_are_identifiers():
+    for name, _, unit in parameters(noise_ota_v2=1e-8, hold_caps=(1.5e-12, 1.5e-12)).table():
+        assert model.figure_name(name, unit).isidentifier()
+    assert model.figure_name("ramp_slope", "V/us") == "param_ramp_slope_v_per_us"
+
+
+def test_boot_node_follows_the_netlist():
+    extracted = ".subckt integrator in out\nX7 xreset_top xreset_bot sky130_fd_pr__cap_mim_m3_1\n.ends\n"
+    schematic = ".subckt integrator in out\nxreset in out reset vdd vss bootswitch\n.ends\n"
+    assert model.boot_node(extracted, "xreset", "bot") == "xint.xreset_bot"
+    assert model.boot_node(schematic, "xreset", "bot") == "xint.xreset.bot"
+
+
+# Channel comparison
+
+def test_model_runs_only_on_a_nominal_235_fc_frame():
+    plain = channel.Timing()
+    early = channel.Timing(early_packet=True)
+    assert channel.model_applies(False, 235e-15, plain, "")
+    assert channel.model_applies(False, 235e-15, plain, None)
+    assert not channel.model_applies(True, 235e-15, plain, "")
+    assert not channel.model_applies(False, 0.0, plain, "")
+    assert not channel.model_applies(False, 235e-15, early, "")
+    assert not channel.model_applies(False, 235e-15, plain, "3")
