@@ -25,9 +25,10 @@ ELECTRON = noise.ELECTRON
 # Logic as read in logic/mislope_sequencer.sv and the channel's bridges
 SYNC_LATENCY = 2
 LAST_CODE = 255
-BRIDGE_DELAY = 100e-12
+BRIDGE_DELAY = 100e-12    # adc_bridge on the comparator and on the clock
 BRIDGE_EDGE = 100e-12
-CLOCK_EDGE = 5.15e-9      # first logic clock edge: 5 ns delay, half of the 100 ps edge, bridge delay
+OUTPUT_DELAY = 1e-9       # d_cosim sets its outputs 1 ns after the clock edge that it sees
+OUTPUT_EDGE = 5.05e-9 + BRIDGE_DELAY + OUTPUT_DELAY
 
 # Front-end frame: an empty window, a window with a packet, a window with the test step
 FRONT_GATES = ((900e-9, 1100e-9), (1250e-9, 1550e-9), (1700e-9, 2000e-9))
@@ -37,14 +38,22 @@ FRONT_PACKET_DELAY = 100e-9
 FRONT_STOP = 2180e-9
 DETECTOR_CAP = 200e-15
 
-# Converter sequence, in logic clock edges
-CONVERTER_RESET_SAMPLE = 30
-CONVERTER_HOLD = 70
+# Converter sequence on the channel's clock edges for the 235 fC frame
+# The logic's outputs are all low in the operating point and take their reset values on the first
+# edge, and the trim word follows at the trim load. The ramp's gate line then settles for about
+# 10 us, so the ramp current still drifts during the frame. The converter run repeats these edges
+# to see the same current at the same time as the channel.
+TRIM_LOAD_EDGE = 7
+SAMPLE_RST_EDGES = ((0, 14), (16, 80))
+SAMPLE_SIG_EDGES = ((0, 14), (16, 85), (95, 122))
+PRECHARGE_OPEN = 131
+RAMP_START = 132
 HOLD_CYCLES = 10
 RESET_LEVEL = 0.2
 TOP_LIMIT = 0.95
 LSB_CEILING = 2.35e-3 * 1.25   # widest code that the top level must still cover, 25% above nominal
 TOP_MARGIN_CODES = 10
+SLOWEST_RAMP = 0.12e6      # V/s, only bounds the run, which stops at the decision
 START_SETTLE = 60e-9       # the ramp's start is read as a line beyond this time
 SLOPE_SPAN = 100e-9
 STOP_AFTER_DECISION = 20e-9
@@ -496,91 +505,111 @@ def measure_front_end(run, with_noise=True):
 
 # Converter: ramp and comparator
 
+class Table:
+    """Monotone table y(x) with x increasing, read by interpolation and extended by its end slopes."""
+
+    def __init__(self, xs, ys, end_span=20):
+        if len(xs) != len(ys) or len(xs) < 2 * end_span:
+            raise reading.MeasureError("a table holds too few points")
+        if any(later <= earlier for earlier, later in zip(xs, xs[1:])):
+            raise reading.MeasureError("a table's abscissa does not increase")
+        self.xs = list(xs)
+        self.ys = list(ys)
+        self.low_slope = (ys[end_span] - ys[0]) / (xs[end_span] - xs[0])
+        self.high_slope = (ys[-1] - ys[-1 - end_span]) / (xs[-1] - xs[-1 - end_span])
+
+    def __call__(self, x):
+        if x <= self.xs[0]:
+            return self.ys[0] + (x - self.xs[0]) * self.low_slope
+        if x >= self.xs[-1]:
+            return self.ys[-1] + (x - self.xs[-1]) * self.high_slope
+        index = bisect.bisect_left(self.xs, x)
+        x0, x1 = self.xs[index - 1], self.xs[index]
+        y0, y1 = self.ys[index - 1], self.ys[index]
+        return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
+
+    def inverse(self):
+        return Table(self.ys, self.xs)
+
+
+def running_extreme(times, values, start, rising):
+    """Samples from a start time on at which a waveform passes its previous extreme."""
+    kept_times, kept_values = [], []
+    extreme = -math.inf if rising else math.inf
+    for t, v in zip(times, values):
+        if t >= start and ((rising and v > extreme) or (not rising and v < extreme)):
+            extreme = v
+            kept_times.append(t)
+            kept_values.append(v)
+    return kept_times, kept_values
+
+
 class Converter:
-    """Ramp and comparator figures at one trim word."""
+    """Ramp and comparator figures at one trim word.
+
+    The ramp node falls as a function of time, because its current depends on how long the ramp has
+    run (start, settling of the gate line) and hardly on the signal. sig_hold follows it through the
+    divider of c_sig against the comparator's input, which depends on the level of sig_hold. The run
+    therefore gives the ramp node's travel against time and the travel that sig_hold needs from each
+    level down to the comparator's trip level.
+    """
 
     def __init__(self, word, times, difference, ramp, comparator_edge, start_difference, offset):
         self.word = word
         self.offset = offset
         self.start_difference = start_difference
-        # Keep the falling part of the run, from the ramp start to the decision
-        points = [(t, d) for t, d in zip(times, difference) if 0 <= t <= comparator_edge]
-        if len(points) < 10:
+        inside = [index for index, t in enumerate(times) if 0 <= t <= comparator_edge]
+        if len(inside) < 50:
             raise reading.MeasureError("the ramp run holds too few samples")
-        self.times = [t for t, _ in points]
-        self.difference = [d for _, d in points]
+        self.times = [times[index] for index in inside]
+        self.difference = [difference[index] for index in inside]
+        ramp_values = [ramp[index] for index in inside]
         if self.difference[-1] >= offset:
             raise reading.MeasureError("sig_hold did not fall through the comparator's trip level")
 
-        # line beyond the start transient
-        self.settle_time = START_SETTLE
-        slope, intercept = line_fit(self.times, self.difference, START_SETTLE, START_SETTLE + SLOPE_SPAN)
-        if slope >= 0:
-            raise reading.MeasureError("the ramp does not fall at sig_hold")
-        self.start_slope = -slope
-        self.settle_difference = value_at(self.times, self.difference, START_SETTLE)
-        self.start_delay = START_SETTLE - (start_difference - self.settle_difference) / self.start_slope
-
-        # monotone level-to-time table after the start transient
-        self.levels = []
-        self.level_times = []
-        lowest = math.inf
-        for t, d in zip(self.times, self.difference):
-            if t >= START_SETTLE and d < lowest:
-                lowest = d
-                self.levels.append(d)
-                self.level_times.append(t)
-        self.levels.reverse()
-        self.level_times.reverse()
-        self.bottom_slope = self._bottom_slope()
-
-        self.trip_time = crossing(self.times, self.difference, offset, START_SETTLE, rising=False)
-        self.delay = comparator_edge - self.trip_time
-        self.slope = (self.settle_difference - offset) / (self.trip_time - START_SETTLE)
-        self.lsb = self.slope * CLOCK_PERIOD
-
-        # divider from the ramp node to sig_hold
-        ramp_times = [t for t, _ in ramp]
-        ramp_values = [v for _, v in ramp]
-        hold_slope, _ = line_fit(self.times, self.difference, START_SETTLE, self.trip_time)
-        ramp_slope, _ = line_fit(ramp_times, ramp_values, START_SETTLE, self.trip_time)
-        if ramp_slope >= 0:
+        # ramp node travel against time
+        # The start is read as the line through the travel after START_SETTLE, which puts the start
+        # transient into ramp_start_delay and keeps the table monotone.
+        ramp_start = ramp_values[0]
+        travel_times, travel = running_extreme(self.times, [ramp_start - v for v in ramp_values],
+                                               START_SETTLE, rising=True)
+        if len(travel) < 50:
             raise reading.MeasureError("the ramp node does not fall")
+        self.travel = Table(travel_times, travel)
+        self.travel_time = self.travel.inverse()
+
+        # travel that sig_hold needs from each level down to the trip level
+        self.trip_time = crossing(self.times, self.difference, offset, START_SETTLE, rising=False)
+        level_times, levels = running_extreme(self.times, self.difference, START_SETTLE, rising=False)
+        trip_travel = self.travel(self.trip_time)
+        needed = [trip_travel - self.travel(t) for t in level_times]
+        self.needed = Table(levels[::-1], needed[::-1])
+        self.level_for = self.needed.inverse()
+
+        # divider and slopes
+        hold_slope, _ = line_fit(self.times, self.difference, START_SETTLE, self.trip_time)
+        ramp_slope, _ = line_fit(self.times, ramp_values, START_SETTLE, self.trip_time)
+        if hold_slope >= 0 or ramp_slope >= 0:
+            raise reading.MeasureError("the ramp does not fall")
         self.divider = hold_slope / ramp_slope
+        self.ramp_slope = -ramp_slope
+        settle_level = value_at(self.times, self.difference, START_SETTLE)
+        self.slope = (settle_level - offset) / (self.trip_time - START_SETTLE)
+        self.lsb = self.slope * CLOCK_PERIOD
+        self.start_delay = START_SETTLE - self.travel(START_SETTLE) / self.travel.low_slope
+        self.delay = comparator_edge - self.trip_time
         self.line_error_lsb = self._line_error()
 
-    def _bottom_slope(self):
-        count = min(len(self.levels), 20)
-        if count < 2:
-            raise reading.MeasureError("too few levels below the start transient")
-        return (self.levels[count - 1] - self.levels[0]) / (self.level_times[0] - self.level_times[count - 1])
+    def crossing_time(self, level):
+        """Time from the ramp start at which sig_hold falls from a held level to the trip level."""
+        return self.travel_time(self.needed(level) - self.needed(self.offset))
 
-    def time_at(self, level):
-        """Time from the ramp start at which sig_hold less rst_hold passes a level."""
-        if level >= self.settle_difference:
-            return START_SETTLE - (level - self.settle_difference) / self.start_slope
-        if level <= self.levels[0]:
-            return self.level_times[0] + (self.levels[0] - level) / self.bottom_slope
-        index = bisect.bisect_left(self.levels, level)
-        d0, d1 = self.levels[index - 1], self.levels[index]
-        t0, t1 = self.level_times[index - 1], self.level_times[index]
-        return t0 + (level - d0) * (t1 - t0) / (d1 - d0)
-
-    def level_at(self, elapsed):
-        """Inverse of time_at."""
-        if elapsed <= START_SETTLE:
-            return self.settle_difference + (START_SETTLE - elapsed) * self.start_slope
-        if elapsed >= self.level_times[0]:
-            return self.levels[0] - (elapsed - self.level_times[0]) * self.bottom_slope
-        index = bisect.bisect_left(self.level_times[::-1], elapsed)
-        reverse_times = self.level_times[::-1]
-        reverse_levels = self.levels[::-1]
-        t0, t1 = reverse_times[index - 1], reverse_times[index]
-        d0, d1 = reverse_levels[index - 1], reverse_levels[index]
-        return d0 + (elapsed - t0) * (d1 - d0) / (t1 - t0)
+    def start_level(self, elapsed):
+        """Held level whose crossing comes a given time after the ramp start."""
+        return self.level_for(self.travel(elapsed) + self.needed(self.offset))
 
     def _line_error(self):
-        """Largest distance of the ramp from its straight line between the start and the decision, in codes."""
+        """Largest distance of sig_hold from its straight line, start to decision, in codes."""
         inside = [(t, d) for t, d in zip(self.times, self.difference)
                   if START_SETTLE <= t <= self.trip_time]
         slope, intercept = line_fit([t for t, _ in inside], [d for _, d in inside],
@@ -594,37 +623,54 @@ def top_level(top_code):
 
 
 def edge_time(count):
-    return CLOCK_EDGE + count * CLOCK_PERIOD
+    """Time at which the logic's outputs change after a clock edge."""
+    return OUTPUT_EDGE + count * CLOCK_PERIOD
 
 
-def control_source(name, vdd, rises, falls, start_high=False):
+def control_source(name, vdd, high):
     """A logic pin as the channel's bridge drives it, through 1 kOhm and its wire."""
-    points = [(0, vdd if start_high else 0.0)]
-    changes = sorted([(at, vdd) for at in rises] + [(at, 0.0) for at in falls])
-    level = points[0][1]
-    for at, value in changes:
-        points += [(at, level), (at + BRIDGE_EDGE, value)]
-        level = value
-    return (f"v{name} {name}_l 0 {channel.pwl(points)}\n"
+    points = [(0, 0.0)]
+    for start, stop in high:
+        points += [(edge_time(start), 0.0), (edge_time(start) + BRIDGE_EDGE, vdd)]
+        if stop is not None:
+            points += [(edge_time(stop), vdd), (edge_time(stop) + BRIDGE_EDGE, 0.0)]
+    return (f"v{name} {name}_l 0 {pwl(points)}\n"
             f"rd_{name} {name}_l {name}_a 1k\n"
             f"cw_{name} {name}_a vss 5f")
 
 
+def trim_intervals(bit, word):
+    """High intervals of one trim bit: the register's reset word, then the loaded word."""
+    reset_value = (MIDDLE_WORD >> bit) & 1
+    loaded = (word >> bit) & 1
+    if reset_value and loaded:
+        return [(0, None)]
+    if reset_value:
+        return [(0, TRIM_LOAD_EDGE)]
+    if loaded:
+        return [(TRIM_LOAD_EDGE, None)]
+    return []
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+
+
 def converter_deck(run, word, top_code):
     vdd = run.vdd
-    reset_sample = edge_time(CONVERTER_RESET_SAMPLE)
-    hold = edge_time(CONVERTER_HOLD)
-    precharge_end = edge_time(CONVERTER_HOLD + HOLD_CYCLES - 1)
-    ramp_start = edge_time(CONVERTER_HOLD + HOLD_CYCLES)
+    reset_sample = edge_time(SAMPLE_RST_EDGES[-1][1])
+    hold = edge_time(SAMPLE_SIG_EDGES[-1][1])
+    ramp_start = edge_time(RAMP_START)
     top = top_level(top_code)
-    longest = ramp_start + 1.6 * (top - RESET_LEVEL) / (LSB_CEILING / 1.25 / 1.3 / CLOCK_PERIOD)
+    longest = ramp_start + (top - RESET_LEVEL) / SLOWEST_RAMP
     trims = []
     for bit in range(5):
-        value = vdd if (word >> bit) & 1 else 0.0
-        trims.append(f"vtrim{bit} trim{bit}_a 0 {value}")
+        trims.append(control_source(f"trim{bit}", vdd, trim_intervals(bit, word)))
     trim_text = "\n".join(trims)
-    out_points = [(0, RESET_LEVEL), (reset_sample + 20e-9, RESET_LEVEL), (reset_sample + 70e-9, top),
-                  (hold + 4 * CLOCK_PERIOD, top), (hold + 6 * CLOCK_PERIOD, RESET_LEVEL)]
+    rise = edge_time(SAMPLE_SIG_EDGES[-2][1])
+    out_points = [(0, RESET_LEVEL), (reset_sample + 20e-9, RESET_LEVEL), (rise + 20e-9, RESET_LEVEL),
+                  (rise + 70e-9, top), (hold + 4 * CLOCK_PERIOD, top),
+                  (hold + 6 * CLOCK_PERIOD, RESET_LEVEL)]
     return f"""model converter: ramp and comparator at trim word {word}, sample stage as load
 .include {run.header}
 .include {run.netlist}
@@ -650,23 +696,23 @@ cw_vcm vcm vss 15f
 cw_vrst vrst vss 20f
 cw_comp comp vss 5f
 
-* integrator output: reset level, the top of the swing while c_sig tracks, reset again in the hold
-vout out_source 0 {channel.pwl(out_points)}
+* integrator output: reset level, the top of the swing in the window, reset again in the hold
+vout out_source 0 {pwl(out_points)}
 rout out_source out 1k
 
 * logic pins on the channel's clock edges
-{control_source("sample_rst", vdd, [CLOCK_EDGE + CLOCK_PERIOD], [reset_sample])}
-{control_source("sample_sig", vdd, [CLOCK_EDGE + CLOCK_PERIOD], [hold])}
-{control_source("precharge", vdd, [], [precharge_end], start_high=True)}
-{control_source("ramp_run", vdd, [ramp_start], [])}
+{control_source("sample_rst", vdd, SAMPLE_RST_EDGES)}
+{control_source("sample_sig", vdd, SAMPLE_SIG_EDGES)}
+{control_source("precharge", vdd, [(0, PRECHARGE_OPEN)])}
+{control_source("ramp_run", vdd, [(RAMP_START, None)])}
 {trim_text}
 
 .control
 set num_threads=1
 option klu
 save v(sig_hold) v(rst_hold) v(ramp) v(comp)
-stop when v(comp) > {vdd / 2} after {ramp_start + 20e-9:.6g}
-tran 1n {longest:.6g}
+stop when v(comp) > {vdd / 2} after {ramp_start + 20e-9:.9g}
+tran 1n {longest:.9g}
 wrdata converter.txt v(sig_hold) v(rst_hold) v(ramp) v(comp)
 .endc
 .end
@@ -734,13 +780,13 @@ def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):
     run.simulate(f"converter_{word}", converter_deck(run, word, top_code))
     names = ["sig_hold", "rst_hold", "ramp", "comp"]
     times, waves = run.read_waveforms("converter.txt", names)
-    ramp_start = edge_time(CONVERTER_HOLD + HOLD_CYCLES)
+    ramp_start = edge_time(RAMP_START)
     edge = crossing(times, waves["comp"], run.vdd / 2, ramp_start + 20e-9, rising=True)
     difference = [s - r for s, r in zip(waves["sig_hold"], waves["rst_hold"])]
     start_difference = value_at(times, difference, ramp_start - 0.5e-9)
     shifted = [t - ramp_start for t in times]
-    ramp = [(t, v) for t, v in zip(shifted, waves["ramp"])]
-    converter = Converter(word, shifted, difference, ramp, edge - ramp_start, start_difference, offset)
+    converter = Converter(word, shifted, difference, waves["ramp"], edge - ramp_start,
+                          start_difference, offset)
     converter.top_code = top_code
     return converter
 
@@ -768,7 +814,7 @@ class Parameters:
             ("pedestal", front.pedestal * 1e3, "mV"),
             ("trim_word", converter.word, "word"),
             ("ramp_slope", converter.slope * 1e-6, "V/us"),
-            ("ramp_start_slope", converter.start_slope * 1e-6, "V/us"),
+            ("ramp_node_slope", converter.ramp_slope * 1e-6, "V/us"),
             ("lsb", converter.lsb * 1e3, "mV"),
             ("hold_divider", converter.divider, "V/V"),
             ("ramp_start_delay", converter.start_delay * 1e9, "ns"),
@@ -788,8 +834,7 @@ def ramp_elapsed(params, charge, windows=1):
     """Time from the ramp start to the comparator edge as the logic sees it."""
     converter = params.converter
     start = params.front.held_difference(charge, windows)
-    travel = converter.time_at(converter.offset) - converter.time_at(start)
-    return converter.start_delay + travel + converter.delay + BRIDGE_DELAY
+    return converter.crossing_time(start) + converter.delay + OUTPUT_DELAY + BRIDGE_DELAY
 
 
 def code(params, charge, windows=1):
@@ -828,11 +873,10 @@ def measure(run, word=MIDDLE_WORD, with_noise=True, top_code=LAST_CODE):
 def transition_levels(params, first=1, last=LAST_CODE):
     """Detector charge at each code transition, where the read code steps from k-1 to k."""
     converter = params.converter
-    trip = converter.time_at(converter.offset)
-    fixed = converter.start_delay + converter.delay + BRIDGE_DELAY
+    fixed = converter.delay + OUTPUT_DELAY + BRIDGE_DELAY
     levels = []
     for step in range(first, last + 1):
-        start = converter.level_at(trip + fixed - step * CLOCK_PERIOD)
+        start = converter.start_level(step * CLOCK_PERIOD - fixed)
         levels.append(params.front.charge_for(start))
     return levels
 

@@ -179,7 +179,7 @@ def converter(slope=0.25e6, start=0.5, delay=10e-9, offset=1e-3, lag=5e-9, step=
     """A ramp at sig_hold less rst_hold that starts `lag` late and a comparator `delay` behind."""
     times = [index * step for index in range(int(3e-6 / step))]
     difference = [start if t < lag else start - slope * (t - lag) for t in times]
-    ramp = [(t, 1.8 - (start - d) / 0.85) for t, d in zip(times, difference)]
+    ramp = [1.8 - (start - d) / 0.85 for d in difference]
     edge = lag + (start - offset) / slope + delay
     return model.Converter(16, times, difference, ramp, edge, start, offset)
 
@@ -188,23 +188,45 @@ def test_converter_slope_delay_and_start():
     result = converter()
     assert result.slope == pytest.approx(0.25e6, rel=1e-6)
     assert result.lsb == pytest.approx(2.5e-3, rel=1e-6)
+    assert result.ramp_slope == pytest.approx(0.25e6 / 0.85, rel=1e-6)
     assert result.delay == pytest.approx(10e-9, abs=1e-12)
     assert result.start_delay == pytest.approx(5e-9, abs=1e-12)
     assert result.divider == pytest.approx(0.85, rel=1e-6)
     assert result.line_error_lsb == pytest.approx(0, abs=1e-6)
 
 
-def test_converter_time_and_level_are_inverse():
+def test_converter_crossing_time_and_start_level_are_inverse():
     result = converter()
-    for level in (0.45, 0.2, 0.0005, -0.002, 0.6):
-        assert result.level_at(result.time_at(level)) == pytest.approx(level, abs=1e-9)
-    assert result.time_at(0.25) == pytest.approx(5e-9 + 0.25 / 0.25e6)
+    assert result.crossing_time(0.25) == pytest.approx(5e-9 + (0.25 - 1e-3) / 0.25e6)
+    assert result.crossing_time(0.45) > result.crossing_time(0.25)
+    for level in (0.45, 0.2, 0.0015, 0.6):
+        assert result.start_level(result.crossing_time(level)) == pytest.approx(level, abs=1e-9)
+
+
+def test_converter_ramp_time_and_divider_level_are_told_apart():
+    # The ramp node slows by half after 1 us, and the divider halves below 0.2 V at sig_hold
+    times = [index * 1e-9 for index in range(6000)]
+    ramp_travel = [0.3e6 * t if t < 1e-6 else 0.3 + 0.15e6 * (t - 1e-6) for t in times]
+    difference = []
+    level = 0.5
+    for index, t in enumerate(times):
+        if index:
+            step = ramp_travel[index] - ramp_travel[index - 1]
+            level -= step * (0.8 if level > 0.2 else 0.4)
+        difference.append(level)
+    ramp = [1.8 - travel for travel in ramp_travel]
+    edge = model.crossing(times, difference, 1e-3, rising=False) + 10e-9
+    result = model.Converter(16, times, difference, ramp, edge, 0.5, 1e-3)
+    # From 0.3 V: 0.1 V at 0.8 takes 0.125 V of ramp travel, then 0.199 V at 0.4 takes 0.4975 V,
+    # 0.3 V of it in the first microsecond
+    expected = 1e-6 + (0.125 + 0.4975 - 0.3) / 0.15e6
+    assert result.crossing_time(0.3) == pytest.approx(expected, rel=2e-3)
 
 
 def test_converter_sees_a_bent_ramp():
     times = [index * 1e-9 for index in range(3000)]
     difference = [0.5 - 0.25e6 * t - 4e-3 * math.sin(math.pi * t / 2e-6) for t in times]
-    ramp = [(t, 1.8 - (0.5 - d)) for t, d in zip(times, difference)]
+    ramp = [1.8 - (0.5 - d) for d in difference]
     edge = model.crossing(times, difference, 1e-3, rising=False) + 10e-9
     result = model.Converter(16, times, difference, ramp, edge, 0.5, 1e-3)
     assert 0.5 < result.line_error_lsb < 2.0
@@ -213,7 +235,7 @@ def test_converter_sees_a_bent_ramp():
 def test_converter_without_a_crossing_fails():
     times = [index * 1e-9 for index in range(3000)]
     difference = [0.5 - 0.1e6 * t for t in times]
-    ramp = [(t, 1.8) for t in times]
+    ramp = [1.8 - 0.1e6 * t for t in times]
     with pytest.raises(measure.MeasureError):
         model.Converter(16, times, difference, ramp, 3e-6, 0.5, 1e-3)
 
@@ -227,7 +249,7 @@ def parameters(**changes):
 def test_code_of_a_known_channel():
     params = parameters()
     held = params.front.held_difference(235e-15)
-    elapsed = 5e-9 + (held - 1e-3) / 0.25e6 + 10e-9 + model.BRIDGE_DELAY
+    elapsed = 5e-9 + (held - 1e-3) / 0.25e6 + 10e-9 + model.OUTPUT_DELAY + model.BRIDGE_DELAY
     assert model.code(params, 235e-15) == pytest.approx(elapsed / T - 0.5, abs=1e-3)
     assert model.read_code(params, 235e-15) == model.quantise(elapsed)
     assert model.code(params, 235e-15) > model.code(params, 100e-15)
