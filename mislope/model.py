@@ -711,7 +711,7 @@ rout out_source out 1k
 set num_threads=1
 option klu
 save v(sig_hold) v(rst_hold) v(ramp) v(comp)
-stop when v(comp) > {vdd / 2} after {ramp_start + 20e-9:.9g}
+stop when time > {ramp_start + 20e-9:.9g} when v(comp) > {vdd / 2}
 tran 1n {longest:.9g}
 wrdata converter.txt v(sig_hold) v(rst_hold) v(ramp) v(comp)
 .endc
