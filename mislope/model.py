@@ -30,12 +30,12 @@ BRIDGE_EDGE = 100e-12
 OUTPUT_DELAY = 1e-9       # d_cosim sets its outputs 1 ns after the clock edge that it sees
 OUTPUT_EDGE = 5.05e-9 + BRIDGE_DELAY + OUTPUT_DELAY
 
-# Front-end frame: an empty window, a window with a packet, a window with the test step
-FRONT_GATES = ((900e-9, 1100e-9), (1250e-9, 1550e-9), (1700e-9, 2000e-9))
-FRONT_CONVERT = 1650e-9
-FRONT_PACKET = 280e-15
+# Front-end frame: an empty window, then the channel's 235 fC window
+FRONT_GATES = ((900e-9, 1050e-9), (1170e-9, 1470e-9))
+FRONT_CONVERT = 1100e-9
+FRONT_PACKET = PACKET
 FRONT_PACKET_DELAY = 100e-9
-FRONT_STOP = 2180e-9
+FRONT_STOP = 1620e-9
 DETECTOR_CAP = 200e-15
 
 # Converter sequence on the channel's clock edges for the 235 fC frame
@@ -53,6 +53,7 @@ RESET_LEVEL = 0.2
 TOP_LIMIT = 0.95
 LSB_CEILING = 2.35e-3 * 1.25   # widest code that the top level must still cover, 25% above nominal
 TOP_MARGIN_CODES = 10
+CONVERTER_MAX_STEP = 5e-9  # moves the decision by 0.2 ns against 1 ns steps at ss_cold
 SLOWEST_RAMP = 0.12e6      # V/s, only bounds the run, which stops at the decision
 START_SETTLE = 60e-9       # the ramp's start is read as a line beyond this time
 SLOPE_SPAN = 100e-9
@@ -61,6 +62,8 @@ STOP_AFTER_DECISION = 20e-9
 # Noise estimate
 NOISE_INTERVAL = 390e-9    # reset sample to signal sample in the channel's frame
 NOISE_PROBE = 1e6
+SLOW_PROBE = 1e4           # within the loop's bandwidth, for the test charge
+FAST_PROBE = 1e9           # beyond it, where cf and the input capacitance share a packet
 
 
 class Run:
@@ -160,20 +163,18 @@ def line_fit(times, values, start, stop):
 class FrontEnd:
     """Integrator and sample stage figures, independent of the trim word."""
 
-    def __init__(self, reset_level, window_error_v, packet_step_v, test_step_v, packet_charge,
-                 ota_gain, input_jump_v, hold_offset_sig, hold_offset_rst, pedestal,
+    def __init__(self, reset_level, window_error_v, packet_step_v, packet_charge, ota_gain,
+                 test_charge, loop_cap, hold_offset_sig, hold_offset_rst, pedestal,
                  noise_ota_v2=None, hold_caps=None, temp=27.0):
         if packet_step_v - window_error_v <= 0:
             raise reading.MeasureError("the packet did not raise the integrator output")
-        if ota_gain <= 0 or input_jump_v <= 0:
-            raise reading.MeasureError("the OTA gain or the input jump is not positive")
+        if ota_gain <= 0 or loop_cap <= 0 or test_charge <= 0:
+            raise reading.MeasureError("the OTA gain, the loop capacitance or the test charge is not positive")
         self.reset_level = reset_level
         self.effective_cap = packet_charge / (packet_step_v - window_error_v)
         self.window_error = self.effective_cap * window_error_v
-        self.test_charge = self.effective_cap * (-test_step_v) + self.window_error
+        self.test_charge = test_charge
         self.ota_gain = ota_gain
-        self.injection_cap = self.test_charge / STEP_VOLTS
-        loop_cap = self.injection_cap / input_jump_v          # cf plus everything else on in
         self.feedback_cap = self.effective_cap - loop_cap / ota_gain
         self.input_cap = loop_cap - self.feedback_cap
         self.hold_offset = hold_offset_sig - hold_offset_rst
@@ -208,13 +209,12 @@ class FrontEnd:
 
 
 def front_stimulus(vdd):
-    """Channel sources with three gates: empty, detector packet, rising test step."""
+    """Channel sources with two gates: an empty window, then the detector packet."""
     half = CLOCK_PERIOD / 2
     gate_points = [(0, 0.0)]
     for start, stop in FRONT_GATES:
         gate_points += [(start, 0.0), (start + 100e-12, vdd), (stop, vdd), (stop + 100e-12, 0.0)]
     packet_time = FRONT_GATES[1][0] + FRONT_PACKET_DELAY
-    step_time = FRONT_GATES[2][0] + FRONT_PACKET_DELAY
     lines = [
         "* supply and reference",
         f"vsupply vdd_source 0 {vdd}",
@@ -232,9 +232,9 @@ def front_stimulus(vdd):
         "rrst rst_source rst_n 50",
         f"vframe frame_source 0 {channel.level(channel.FRAME_START, channel.FRAME_START + 40e-9, vdd)}",
         "rframe frame_source frame 50",
-        f"vgate gate_source 0 {channel.pwl(gate_points)}",
+        f"vgate gate_source 0 {pwl(gate_points)}",
         "rgate gate_source gate 50",
-        f"vconvert convert_source 0 {channel.level(FRONT_CONVERT, None, vdd)}",
+        f"vconvert convert_source 0 {pwl([(0, 0.0), (FRONT_CONVERT, 0.0), (FRONT_CONVERT + 100e-12, vdd)])}",
         "rconvert convert_source convert 50",
         f"vtrim_load trim_load_source 0 {channel.level(*channel.TRIM_LOAD, vdd)}",
         "rtrim_load trim_load_source trim_load 50",
@@ -245,15 +245,13 @@ def front_stimulus(vdd):
         lines.append(f"rtrim{bit} trim_source{bit} trim_data{bit} 50")
     lines += [
         "",
-        "* detector and test step",
+        "* detector and the idle test step",
         "cdetector in vss 200f",
         channel.packet_source("idetector", packet_time, FRONT_PACKET),
-        # Raise the step instead of dropping it, so the output returns near the reset level before the hold
-        "vstep step_source 0 " + channel.pwl(
-            [(0, 0.0), (step_time, 0.0), (step_time + channel.PULSE_EDGE, STEP_VOLTS)]),
+        f"vstep step_source 0 {STEP_VOLTS}",
         "rstep step_source inj 50",
     ]
-    return "\n".join(lines), packet_time, step_time
+    return "\n".join(lines), packet_time
 
 
 FRONT_VECTORS = ["in", "xchannel.out", "xchannel.rst_hold", "xchannel.sig_hold",
@@ -263,7 +261,7 @@ FRONT_VECTORS = ["in", "xchannel.out", "xchannel.rst_hold", "xchannel.sig_hold",
 
 def front_deck(run):
     top = channel.TOP.read_text().replace("$ROOT", str(ROOT))
-    sources, _, _ = front_stimulus(run.vdd)
+    sources, _ = front_stimulus(run.vdd)
     code_ports = " ".join(f"code{bit}" for bit in range(7, -1, -1))
     saved = " ".join(f"v({name})" for name in FRONT_VECTORS)
     return f"""model front end: integrator and sample stage through the channel's frame
@@ -285,7 +283,7 @@ wrdata front.txt {saved}
 """
 
 
-def read_front(times, waves, vdd, packet_time, step_time):
+def read_front(times, waves, vdd, packet_time):
     """Levels of the front-end run at the edges that the logic made."""
     half = vdd / 2
     sample_rst = waves["xchannel.sample_rst_l"]
@@ -301,28 +299,22 @@ def read_front(times, waves, vdd, packet_time, step_time):
     if not samples:
         raise reading.MeasureError("the reset sample did not end before the first gate")
     reset_sample = samples[-1]
-    closings = edges(times, connect, half, reset_sample, rising=False)
-    window_ends = [at for at in closings if at > FRONT_GATES[0][0]]
-    if len(window_ends) < 3:
-        raise reading.MeasureError(f"expected three window ends, found {len(window_ends)}")
-    hold = crossing(times, sample_sig, half, FRONT_GATES[2][1], rising=False)
+    window_ends = [at for at in edges(times, connect, half, FRONT_GATES[0][0], rising=False)]
+    if len(window_ends) < 2:
+        raise reading.MeasureError(f"expected two window ends, found {len(window_ends)}")
+    hold = crossing(times, sample_sig, half, FRONT_GATES[1][1], rising=False)
     ramp_start = crossing(times, waves["xchannel.ramp_run_l"], half, hold, rising=True)
-    if not window_ends[2] > hold:
-        raise reading.MeasureError("the last window did not end in the hold")
+    if not window_ends[0] < packet_time < hold < window_ends[1]:
+        raise reading.MeasureError("the packet fell outside its window, or the hold came late")
     before = 1e-9
 
     reset_level = value_at(times, out, reset_sample - before)
     empty = value_at(times, out, window_ends[0] - before)
-    packet = value_at(times, out, window_ends[1] - before)
-    last = value_at(times, out, hold - before)
-    if not window_ends[0] < packet_time < window_ends[1] < step_time < hold:
-        raise reading.MeasureError("the packet or the test step fell outside its window")
-
+    packet = value_at(times, out, hold - before)
     in_empty = value_at(times, inp, window_ends[0] - before)
-    in_packet = value_at(times, inp, window_ends[1] - before)
-    ota_gain = -(packet - empty) / (in_packet - in_empty)
-    jump = (value_at(times, inp, step_time + channel.PULSE_EDGE)
-            - value_at(times, inp, step_time))
+    in_packet = value_at(times, inp, hold - before)
+    if in_packet == in_empty:
+        raise reading.MeasureError("the input did not move, so the OTA gain is unknown")
 
     rst_before_hold = value_at(times, rst_hold, hold - before)
     rst_start = value_at(times, rst_hold, ramp_start - 0.5e-9)
@@ -331,10 +323,8 @@ def read_front(times, waves, vdd, packet_time, step_time):
         "reset_level": reset_level,
         "window_error_v": empty - reset_level,
         "packet_step_v": packet - reset_level,
-        "test_step_v": last - packet,
-        "ota_gain": ota_gain,
-        "input_jump_v": jump,
-        "hold_offset_sig": sig_start - last,
+        "ota_gain": -(packet - empty) / (in_packet - in_empty),
+        "hold_offset_sig": sig_start - packet,
         "hold_offset_rst": rst_before_hold - reset_level,
         "pedestal": rst_before_hold - rst_start,
         "held_difference": sig_start - rst_start,
@@ -352,7 +342,7 @@ def boot_node(netlist_text, switch, plate):
     return f"xint.{switch}.{plate}"
 
 
-def noise_deck(run):
+def small_signal_deck(run, with_noise=True):
     netlist_text = pathlib.Path(run.netlist).read_text()
     fixtures = []
     for switch in ("xreset", "xreset_fine", "xconnect", "xconnect_fine", "xload_switch"):
@@ -364,7 +354,28 @@ def noise_deck(run):
         fixtures.append(f"lboot_{switch} boot_{switch} xsample.{switch}.top 1e15")
     fixture_text = "\n".join(fixtures)
     vdd = run.vdd
-    return f"""model noise: integrator in its window with the sample stage tracking
+    noise_text = ""
+    hold_text = ""
+    if with_noise:
+        noise_text = "\n".join([
+            "noise v(out) idet dec 20 1e3 2e9",
+            "setplot noise1",
+            "wrdata noise_out.txt onoise_spectrum",
+            "setplot const"])
+        hold_text = "\n".join([
+            "alter vinj acmag=0",
+            "alter vsample_rst dc=0",
+            "alter vsample_sig dc=0",
+            "alter irst_probe acmag=1",
+            f"ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}",
+            f"let rst_cap = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(rst_hold)))",
+            "print rst_cap",
+            "alter irst_probe acmag=0",
+            "alter isig_probe acmag=1",
+            f"ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}",
+            f"let sig_cap = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(sig_hold)))",
+            "print sig_cap"])
+    return f"""model small signal: integrator in its window with the sample stage tracking
 .include {run.header}
 .include {run.netlist}
 .option sparse
@@ -387,7 +398,7 @@ cw_ramp ramp 0 15f
 
 * detector and idle test input
 cdet in 0 200f
-vinj inj_src 0 1.0
+vinj inj_src 0 dc 1.0 ac 0
 rinj inj_src inj 50
 idet in 0 dc 0 ac 1
 
@@ -429,22 +440,19 @@ isig_probe 0 sig_hold dc 0 ac 0
 
 .control
 set num_threads=1
-noise v(out) idet dec 20 1e3 2e9
-setplot noise1
-wrdata noise_out.txt onoise_spectrum
-setplot const
-alter vsample_rst dc=0
-alter vsample_sig dc=0
+{noise_text}
+ac lin 1 {SLOW_PROBE:g} {SLOW_PROBE:g}
+let detector_out = abs(v(out))
+print detector_out
+ac lin 1 {FAST_PROBE:g} {FAST_PROBE:g}
+let detector_in = abs(v(in))
+print detector_in
 alter idet acmag=0
-alter irst_probe acmag=1
-ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}
-let rst_cap = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(rst_hold)))
-print rst_cap
-alter irst_probe acmag=0
-alter isig_probe acmag=1
-ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}
-let sig_cap = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(sig_hold)))
-print sig_cap
+alter vinj acmag=1
+ac lin 1 {SLOW_PROBE:g} {SLOW_PROBE:g}
+let step_out = abs(v(out))
+print step_out
+{hold_text}
 .endc
 .end
 """
@@ -476,29 +484,47 @@ def double_sampled_variance(frequencies, density, interval=NOISE_INTERVAL):
     return total
 
 
-def measure_noise(run):
-    output = run.simulate("noise", noise_deck(run))
-    figures = reading.read_figures(output, ["rst_cap", "sig_cap"])
-    times, columns = reading.read_columns((run.workdir / "noise_out.txt").read_text(), 1)
-    variance = double_sampled_variance(times, columns[0])
-    caps = (figures["rst_cap"], figures["sig_cap"])
-    if min(caps) <= 0:
-        raise reading.MeasureError("a hold capacitance is not positive")
-    return variance, caps
+class SmallSignal:
+    """Test charge, loop capacitance and, where asked, the noise figures of the window state."""
+
+    def __init__(self, detector_out, detector_in, step_out, noise_v2=None, hold_caps=None):
+        if min(detector_out, detector_in, step_out) <= 0:
+            raise reading.MeasureError("a small-signal response is not positive")
+        # out per ampere into in is 1/(2 pi f C), and per volt on inj it is C_inj/C
+        self.test_charge = STEP_VOLTS * step_out / (2 * math.pi * SLOW_PROBE * detector_out)
+        self.loop_cap = 1 / (2 * math.pi * FAST_PROBE * detector_in)
+        self.noise_v2 = noise_v2
+        self.hold_caps = hold_caps
+        if hold_caps is not None and min(hold_caps) <= 0:
+            raise reading.MeasureError("a hold capacitance is not positive")
+
+
+def measure_small_signal(run, with_noise=True):
+    output = run.simulate("small_signal", small_signal_deck(run, with_noise))
+    names = ["detector_out", "detector_in", "step_out"]
+    if with_noise:
+        names += ["rst_cap", "sig_cap"]
+    figures = reading.read_figures(output, names)
+    noise_v2 = hold_caps = None
+    if with_noise:
+        frequencies, columns = reading.read_columns((run.workdir / "noise_out.txt").read_text(), 1)
+        noise_v2 = double_sampled_variance(frequencies, columns[0])
+        hold_caps = (figures["rst_cap"], figures["sig_cap"])
+    return SmallSignal(figures["detector_out"], figures["detector_in"], figures["step_out"],
+                       noise_v2, hold_caps)
 
 
 def measure_front_end(run, with_noise=True):
-    """Integrator and sample stage through the channel's frame, and optionally the noise estimate."""
-    output = run.simulate("front", front_deck(run))
-    del output
-    _, packet_time, step_time = front_stimulus(run.vdd)
+    """Integrator and sample stage through the channel's frame, and the window's small signal."""
+    run.simulate("front", front_deck(run))
+    _, packet_time = front_stimulus(run.vdd)
     times, waves = run.read_waveforms("front.txt", FRONT_VECTORS)
-    levels = read_front(times, waves, run.vdd, packet_time, step_time)
-    noise_v2, caps = measure_noise(run) if with_noise else (None, None)
+    levels = read_front(times, waves, run.vdd, packet_time)
+    small = measure_small_signal(run, with_noise)
     front = FrontEnd(levels["reset_level"], levels["window_error_v"], levels["packet_step_v"],
-                     levels["test_step_v"], FRONT_PACKET, levels["ota_gain"], levels["input_jump_v"],
+                     FRONT_PACKET, levels["ota_gain"], small.test_charge, small.loop_cap,
                      levels["hold_offset_sig"], levels["hold_offset_rst"], levels["pedestal"],
-                     noise_v2, caps, run.temp)
+                     small.noise_v2, small.hold_caps, run.temp)
     front.levels = levels
     return front
 
@@ -712,7 +738,7 @@ set num_threads=1
 option klu
 save v(sig_hold) v(rst_hold) v(ramp) v(comp)
 stop when time > {ramp_start + 20e-9:.9g} when v(comp) > {vdd / 2}
-tran 1n {longest:.9g}
+tran 1n {longest:.9g} 0 {CONVERTER_MAX_STEP:g}
 wrdata converter.txt v(sig_hold) v(rst_hold) v(ramp) v(comp)
 .endc
 .end
@@ -731,15 +757,8 @@ ireference ref_source iref 5u
 rreference iref vss 10meg
 xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
 xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ib_ramp vdd vss ramp
-vprecharge precharge 0 {vdd}
-vramp_run ramp_run 0 0
-vtrim_high trim4 0 {vdd}
-vtrim_low trim_low 0 0
-rtrim3 trim_low trim3 1k
-rtrim2 trim_low trim2 1k
-rtrim1 trim_low trim1 1k
-rtrim0 trim_low trim0 1k
+* The ramp's 190 pF gate line makes every point of the sweep slow, so a diode stands in for it
+xramp_diode ib_ramp ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
 
 * hold nodes from their capacitors
 vinn inn_source 0 {RESET_LEVEL}
@@ -776,7 +795,10 @@ def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):
     if not 0 <= word <= 31:
         raise reading.MeasureError(f"trim word {word} is out of range")
     if offset is None:
-        offset = measure_offset(run)
+        # The offset does not depend on the word, so a trim search measures it once a run
+        if getattr(run, "comparator_offset", None) is None:
+            run.comparator_offset = measure_offset(run)
+        offset = run.comparator_offset
     run.simulate(f"converter_{word}", converter_deck(run, word, top_code))
     names = ["sig_hold", "rst_hold", "ramp", "comp"]
     times, waves = run.read_waveforms("converter.txt", names)

@@ -77,27 +77,27 @@ def test_quantise_underflow_and_saturation():
 # Front end
 
 def front(**changes):
-    levels = dict(reset_level=0.2, window_error_v=0.5e-3, packet_step_v=0.5605, test_step_v=-0.4705,
-                  packet_charge=280e-15, ota_gain=5000.0, input_jump_v=0.2, hold_offset_sig=3e-3,
+    levels = dict(reset_level=0.2, window_error_v=0.5e-3, packet_step_v=0.4705, packet_charge=235e-15,
+                  ota_gain=5000.0, test_charge=246e-15, loop_cap=1000e-15, hold_offset_sig=3e-3,
                   hold_offset_rst=1e-3, pedestal=10e-3)
     levels.update(changes)
     return model.FrontEnd(**levels)
 
 
 def test_front_end_charge_gain_and_window_error():
-    # 280 fC on 500 fF after one empty window of 0.25 fC: 0.5605 - 0.0005 V = 0.56 V
+    # 235 fC on 500 fF after one empty window of 0.25 fC: 0.4705 - 0.0005 V = 0.47 V
     result = front()
     assert result.effective_cap == pytest.approx(500e-15)
     assert result.window_error == pytest.approx(0.25e-15)
-    assert result.test_charge == pytest.approx(235.5e-15)
+    assert result.test_charge == pytest.approx(246e-15)
 
 
 def test_front_end_finite_gain_splits_the_capacitors():
     result = front()
-    loop = result.injection_cap / 0.2
-    assert result.feedback_cap + result.input_cap == pytest.approx(loop)
-    assert result.feedback_cap == pytest.approx(500e-15 - loop / 5000)
+    assert result.feedback_cap + result.input_cap == pytest.approx(1000e-15)
+    assert result.feedback_cap == pytest.approx(500e-15 - 1000e-15 / 5000)
     assert result.output_step(235e-15) == pytest.approx((235e-15 + 0.25e-15) / 500e-15)
+    assert result.output_step(235e-15, windows=3) == pytest.approx((235e-15 + 0.75e-15) / 500e-15)
 
 
 def test_front_end_held_difference_and_inverse():
@@ -109,24 +109,20 @@ def test_front_end_held_difference_and_inverse():
     assert result.held_difference(0) > result.output_step(0)
 
 
-def test_front_end_rejects_a_falling_output():
+def test_front_end_rejects_a_falling_output_or_a_negative_test_charge():
     with pytest.raises(measure.MeasureError):
         front(packet_step_v=-0.5)
+    with pytest.raises(measure.MeasureError):
+        front(test_charge=-246e-15)
 
 
-def test_front_levels_from_a_known_frame():
-    vdd = 1.8
+def frame_waves(vdd, packet_time, hold=1495e-9, ramp_start=1595e-9):
     step = 1e-9
-    times = [index * step for index in range(2300)]
-    _, packet_time, step_time = model.front_stimulus(vdd)
+    times = [index * step for index in range(1700)]
 
     def pulse(edges_high):
         return [vdd if any(start <= t < stop for start, stop in edges_high) else 0.0 for t in times]
 
-    reset_sample_end = 815e-9
-    hold = 2025e-9
-    ramp_start = 2125e-9
-    window_ends = (1125e-9, 1575e-9, 2035e-9)
     out = []
     inp = []
     for t in times:
@@ -134,43 +130,72 @@ def test_front_levels_from_a_known_frame():
         if t > 1000e-9:
             level += 0.4e-3
         if t > packet_time + 50e-9:
-            level += 0.56
-        if t > step_time + 50e-9:
-            level -= 0.47
+            level += 0.47
         out.append(level)
-        inp.append(0.9 - (level - 0.2) / 4000 + (0.25 if step_time <= t < step_time + 20e-9 else 0.0))
+        inp.append(0.9 - (level - 0.2) / 4000)
     rst = [0.201 if t < hold else 0.191 for t in times]
-    sig = [out[i] if t < hold else 0.2904 + 0.002 for i, t in enumerate(times)]
-    waves = {
+    sig = [out[i] if t < hold else 0.6704 + 0.002 for i, t in enumerate(times)]
+    return times, {
         "in": inp,
         "xchannel.out": out,
         "xchannel.rst_hold": rst,
         "xchannel.sig_hold": sig,
-        "xchannel.sample_rst_l": pulse([(10e-9, 140e-9), (350e-9, reset_sample_end)]),
+        "xchannel.sample_rst_l": pulse([(10e-9, 140e-9), (350e-9, 815e-9)]),
         "xchannel.sample_sig_l": pulse([(350e-9, 820e-9), (950e-9, hold)]),
-        "xchannel.connect_l": pulse([(500e-9, 820e-9), (940e-9, window_ends[0]),
-                                     (1290e-9, window_ends[1]), (1740e-9, window_ends[2])]),
-        "xchannel.ramp_run_l": pulse([(ramp_start, 3e-6)]),
+        "xchannel.connect_l": pulse([(500e-9, 820e-9), (940e-9, 1075e-9), (1210e-9, hold + 10e-9)]),
+        "xchannel.ramp_run_l": pulse([(ramp_start, 2e-6)]),
     }
-    levels = model.read_front(times, waves, vdd, packet_time, step_time)
+
+
+def test_front_levels_from_a_known_frame():
+    vdd = 1.8
+    _, packet_time = model.front_stimulus(vdd)
+    times, waves = frame_waves(vdd, packet_time)
+    levels = model.read_front(times, waves, vdd, packet_time)
     assert levels["reset_level"] == pytest.approx(0.2)
     assert levels["window_error_v"] == pytest.approx(0.4e-3)
-    assert levels["packet_step_v"] == pytest.approx(0.5604)
-    assert levels["test_step_v"] == pytest.approx(-0.47)
+    assert levels["packet_step_v"] == pytest.approx(0.4704)
     assert levels["ota_gain"] == pytest.approx(4000, rel=1e-6)
     assert levels["pedestal"] == pytest.approx(0.010)
     assert levels["hold_offset_rst"] == pytest.approx(0.001)
     assert levels["hold_offset_sig"] == pytest.approx(0.002, abs=1e-9)
 
 
+def test_front_levels_with_a_late_packet_fail():
+    vdd = 1.8
+    _, packet_time = model.front_stimulus(vdd)
+    times, waves = frame_waves(vdd, packet_time)
+    with pytest.raises(measure.MeasureError):
+        model.read_front(times, waves, vdd, 1600e-9)
+
+
 def test_front_levels_without_the_windows_fail():
     vdd = 1.8
-    times = [index * 1e-9 for index in range(2300)]
+    times = [index * 1e-9 for index in range(1700)]
     flat = [0.0] * len(times)
     waves = {name: flat for name in model.FRONT_VECTORS}
-    _, packet_time, step_time = model.front_stimulus(vdd)
+    _, packet_time = model.front_stimulus(vdd)
     with pytest.raises(measure.MeasureError):
-        model.read_front(times, waves, vdd, packet_time, step_time)
+        model.read_front(times, waves, vdd, packet_time)
+
+
+def test_small_signal_test_charge_and_loop_capacitance():
+    # 500 fF: 1 A at 10 kHz gives 1/(2 pi 1e4 500f); 1 V through 235 fF gives 0.47 V
+    detector_out = 1 / (2 * math.pi * model.SLOW_PROBE * 500e-15)
+    detector_in = 1 / (2 * math.pi * model.FAST_PROBE * 1000e-15)
+    small = model.SmallSignal(detector_out, detector_in, 0.47)
+    assert small.test_charge == pytest.approx(235e-15)
+    assert small.loop_cap == pytest.approx(1000e-15)
+    with pytest.raises(measure.MeasureError):
+        model.SmallSignal(0.0, detector_in, 0.47)
+
+
+def test_small_signal_reading_needs_every_line():
+    text = (CASES / "model_small_signal.log").read_text()
+    figures = measure.read_figures(text, ["detector_out", "detector_in", "step_out"])
+    assert figures["step_out"] == pytest.approx(0.4931)
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(text, ["detector_out", "detector_in", "step_out", "rst_cap"])
 
 
 # Converter
@@ -332,6 +357,7 @@ def test_double_sampling_removes_slow_noise():
 
 def test_noise_electrons_from_known_terms():
     result = front(noise_ota_v2=(1e-4) ** 2, hold_caps=(1.5e-12, 1.5e-12), temp=27.0)
+    assert result.effective_cap == pytest.approx(500e-15)
     total, ota, sampled = result.noise_electrons()
     assert ota == pytest.approx(1e-4 * 500e-15 / model.ELECTRON)
     ktc = model.BOLTZMANN * 300.15 * (2 / 1.5e-12)
