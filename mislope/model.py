@@ -59,6 +59,11 @@ START_SETTLE = 60e-9       # the ramp's start is read as a line beyond this time
 SLOPE_SPAN = 100e-9
 STOP_AFTER_DECISION = 20e-9
 
+# Comparator offset: sig_hold falls through rst_hold at 1.5 mV/us
+OFFSET_SPAN = 3e-3
+OFFSET_START = 200e-9
+OFFSET_STOP = 4.2e-6
+
 # Noise estimate
 NOISE_INTERVAL = 390e-9    # reset sample to signal sample in the channel's frame
 NOISE_PROBE = 1e6
@@ -747,6 +752,8 @@ wrdata converter.txt v(sig_hold) v(rst_hold) v(ramp) v(comp)
 
 def offset_deck(run):
     vdd = run.vdd
+    inp_points = [(0, RESET_LEVEL + OFFSET_SPAN), (OFFSET_START, RESET_LEVEL + OFFSET_SPAN),
+                  (OFFSET_STOP, RESET_LEVEL - OFFSET_SPAN)]
     return f"""model comparator offset: trip point against rst_hold at the reset level
 .include {run.header}
 .include {run.netlist}
@@ -757,14 +764,13 @@ ireference ref_source iref 5u
 rreference iref vss 10meg
 xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
 xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The ramp's 190 pF gate line makes every point of the sweep slow, so a diode stands in for it
 xramp_diode ib_ramp ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
 
-* hold nodes from their capacitors
+* hold nodes from their capacitors, sig_hold falling through rst_hold slowly
 vinn inn_source 0 {RESET_LEVEL}
 rinn inn_source inn 10k
 cinn inn vss 1.5p
-vinp inp_source 0 {RESET_LEVEL + 0.02}
+vinp inp_source 0 {pwl(inp_points)}
 rinp inp_source inp 10k
 cinp inp vss 1.5p
 xcomparator inp inn comp ib_cmp vdd vss comparator
@@ -772,22 +778,24 @@ cw_comp comp vss 5f
 
 .control
 set num_threads=1
-dc vinp {RESET_LEVEL + 0.01} {RESET_LEVEL - 0.01} -0.00005
-let half = v(vdd) / 2
-let trip = -1
-meas dc trip when v(comp)=half cross=1
-let offset_v = trip - {RESET_LEVEL}
-print offset_v
+save v(inp) v(inn) v(comp)
+tran 1n {OFFSET_STOP:.9g} 0 5n
+wrdata offset.txt v(inp) v(inn) v(comp)
 .endc
 .end
 """
 
 
+def read_offset(times, inp, inn, comp, vdd):
+    """Held difference at which the comparator's output rises through half the supply."""
+    at = crossing(times, comp, vdd / 2, OFFSET_START, rising=True)
+    return value_at(times, inp, at) - value_at(times, inn, at)
+
+
 def measure_offset(run):
-    output = run.simulate("offset", offset_deck(run))
-    if "trip" in output and re.search(r"trip\s*=\s*failed", output):
-        raise reading.MeasureError("the comparator did not trip in the offset sweep")
-    return reading.read_figures(output, ["offset_v"])["offset_v"]
+    run.simulate("offset", offset_deck(run))
+    times, waves = run.read_waveforms("offset.txt", ["inp", "inn", "comp"])
+    return read_offset(times, waves["inp"], waves["inn"], waves["comp"], run.vdd)
 
 
 def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):

@@ -367,10 +367,24 @@ def test_noise_electrons_from_known_terms():
 
 # Bench output
 
-def test_offset_reading_needs_its_line():
-    assert measure.read_figures("offset_v = 1.05e-03\n", ["offset_v"])["offset_v"] == pytest.approx(1.05e-3)
+def offset_sweep(offset, rising=True):
+    times = [index * 1e-9 for index in range(3200)]
+    inp = [0.2075 - 5e3 * max(0.0, t - 200e-9) for t in times]
+    inn = [0.2] * len(times)
+    comp = [1.8 if (rising and p - n < offset) else 0.0 for p, n in zip(inp, inn)]
+    return times, inp, inn, comp
+
+
+def test_offset_from_a_known_trip():
+    for offset in (1.05e-3, -0.4e-3):
+        times, inp, inn, comp = offset_sweep(offset)
+        assert model.read_offset(times, inp, inn, comp, 1.8) == pytest.approx(offset, abs=6e-6)
+
+
+def test_offset_without_a_decision_fails():
+    times, inp, inn, comp = offset_sweep(1e-3, rising=False)
     with pytest.raises(measure.MeasureError):
-        measure.read_figures((CASES / "model_offset_failed.log").read_text(), ["offset_v"])
+        model.read_offset(times, inp, inn, comp, 1.8)
 
 
 def test_figure_names_are_identifiers():

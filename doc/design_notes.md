@@ -356,3 +356,32 @@ A now has its own gate after the reset sample.
 devices, and every run saved every node. The matched units are now grouped with `m` and `mult`
 together (the kit scales mismatch by 1/sqrt(mult), so each group draws once with the sigma of its
 sum), and the benches save only what they measure. A channel run now takes about 45 s at tt.
+
+## Model
+
+**The model read 2.5 codes above the channel at tt.** The first model read the ramp as a slope
+against the level of sig_hold, from one ramp run that starts at 0.95 V. The ramp node's current
+depends on how long the ramp has run, and the divider of c_sig against the comparator's input
+depends on the level, so a 235 fC ramp, which starts lower, ran faster than the model's. The model
+now reads the ramp node's travel against time and the travel that sig_hold needs from each level,
+and the two combine as in the model's equations.
+
+**The model's ramp ran 1.5% slower than the channel's.** The ramp run held its trim word from the
+operating point, while in the channel the logic's outputs are low in the operating point and the
+word reaches the ramp on the first clock edge. The ramp's gate line then settles for about 10 us, so
+in the channel the ramp current still rises during the frame. The ramp run now repeats the channel's
+edges, from the first clock edge to the ramp start at the same time. The gap for 235 fC at tt fell
+from 1.5 to 0.25 codes.
+
+**The comparator's offset sweep took 3 minutes at ss_cold.** The ramp block loaded the bias block in
+the sweep, and its 190 pF gate line slowed every point. A diode of the ramp's reference size now
+stands in for it, and the sweep takes about 4 s.
+
+**The ramp run did not stop at the decision.** `stop when v(comp) > 0.81 after 1.3e-06` is refused
+by ngspice ("Syntax error parsing breakpoint specification"), and the run went on to its full
+length. Two `when` clauses, one on time, do what was meant.
+
+**The model bench took 7 minutes of CPU at ss_cold.** The front-end frame carried a third window for
+the test step, which made it 2.2 us long. The test charge now comes from the small-signal run (out
+per volt on `inj` against out per ampere into `in`, 0.1% from the transient's figure at tt), the
+frame ends at 1.6 us, and the ramp run allows 5 ns steps, which moves the decision by 0.2 ns.

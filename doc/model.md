@@ -1,0 +1,119 @@
+# Channel model
+
+The model in `mislope/model.py` gives the code of one frame from a handful of parameters, each taken
+from transistor-level simulations of the blocks at the corner in question. It serves the records
+that are too long for the whole channel (linearity over every code, the trim search) and is held
+against the transistor channel on one figure, the code for 235 fC. Every figure on this page comes
+from the model, with its parameters from simulations of the extracted integrator and the schematics
+of the other blocks.
+
+## Equations
+
+A detector charge Q collected over N windows moves the integrator output by
+
+    dV_out = (Q + N q_w) / (C_f (1 + (C_f + C_in) / (A C_f)))
+
+where C_f is the feedback capacitance, C_in the capacitance that the detector, cinj and the OTA put
+on `in`, A the OTA's gain, and q_w the charge that each shutter and window adds with no signal. The
+sample stage holds the output twice. At the ramp start, sig_hold less rst_hold is
+
+    D_0 = dV_out + V_hold + V_ped
+
+where V_hold is the difference of the two holds' offsets (switch injection, the ramp's precharge
+opening and droop up to the ramp start) and V_ped is the pedestal, the drop of rst_hold when c_sig
+opens for the hold.
+
+The ramp node falls with a travel R(t) that depends on the time since the ramp started, because its
+current depends on how long the ramp has run and hardly on the signal. sig_hold follows it through
+the divider k of c_sig against the comparator's input, and k depends on the level of sig_hold. The
+ramp node therefore has to travel
+
+    K(D_0) = integral from V_os to D_0 of dv / k(v)
+
+before sig_hold reaches the comparator's trip level V_os, so the crossing comes at
+t_x = R^-1(K(D_0)). The comparator answers t_d later. The logic counts clock periods from the clock
+edge that starts the ramp, and the code read is the number of the last edge before the synchronised
+comparator edge, less the synchroniser's two cycles, as in logic/mislope_sequencer.sv:
+
+    x = (t_x + t_d + t_logic) / T
+    code as read = 0 if ceil(x) <= 1, else min(255, ceil(x) - 1)
+
+where T is 10 ns and t_logic (1.1 ns) is the time from the clock edge that the logic sees to the
+ramp_run edge that it drives, less the bridge delay on the comparator. `model.code()` returns
+x - 0.5, the straight line through the centres of the code bins, so that the code read is its
+nearest integer. `model.read_code()` returns the code as the logic reads it.
+
+The noise is an estimate from `.noise`. The OTA's output noise in the window state is weighted by
+double sampling over the 390 ns between the reset sample and the signal sample, the sampled kT/C of
+both hold nodes is added, and the sum is referred to the input through the effective feedback
+capacitance.
+
+## Parameters
+
+Each parameter comes from a simulation that the model bench runs at its corner, through the header
+and netlist that signoff gives it. No result is shared between benches or cached between runs.
+
+| Parameter | Simulation |
+|---|---|
+| q_w, C_f(1 + ...), A, V_hold, V_ped | the channel's top level and logic through a frame with an empty window and a 235 fC window, stopped at the ramp start; the ramp and comparator are the sample stage's load |
+| test charge, C_f + C_in | small-signal run of the window state: out per ampere into `in` at 10 kHz against out per volt on `inj`, and `in` per ampere at 1 GHz |
+| OTA noise, hold capacitances | `.noise` of the window state, then AC probes on both hold nodes with the sample switches open |
+| R(t), k(v), t_d | one ramp run from 0.95 V at the hold with the bias, the sample stage, the ramp at the given word and the comparator, driven on the channel's clock edges |
+| V_os | DC sweep of the comparator with the bias block, sig_hold through rst_hold at 0.2 V |
+
+The ramp run repeats the channel's edges, including the trim word reaching the ramp on the first
+clock edge and at the trim load, because the ramp's gate line then settles for about 10 us and the
+ramp current still drifts by about 1.5% over the frame. `measure_converter(run, word, top_code)`
+stops the ramp at the decision and starts it high enough to cover codes up to `top_code`. The ramp
+travel is read as a line before 60 ns, which puts the start transient into the start delay.
+
+The test charge is the charge that the 1.0 V step on `inj` puts through cinj at the corner. It goes
+through the same path as a detector charge, so `model.code(params, front.test_charge)` is the code
+that the test step reads.
+
+## Results
+
+Model bench at tt (`signoff sim signoff/mislope.toml model --corner tt -j 1 --samples 0`), word 16:
+
+| Parameter | Value | Unit |
+|---|---|---|
+| feedback capacitance C_f | 528.1 | fF |
+| input capacitance C_in | 325.8 | fF |
+| OTA gain A | 1480 | V/V |
+| charge per window q_w | -0.14 | fC |
+| test charge | 246.2 | fC |
+| hold offset V_hold | 2.32 | mV |
+| pedestal V_ped | 9.51 | mV |
+| ramp slope at sig_hold | 0.2339 | V/us |
+| ramp node slope | 0.2768 | V/us |
+| hold divider k | 0.847 | |
+| ramp start delay | 0.93 | ns |
+| comparator offset V_os | 1.08 | mV |
+| comparator delay t_d | 12.7 | ns |
+| OTA noise through double sampling | 659 | e- |
+| sampled kT/C | 217 | e- |
+| noise (estimate from .noise) | 694 | e- |
+
+The OTA gain is read from the movement of `in` across the 235 fC window, so it is the average gain
+over the output's swing. The feedback and input capacitances are split with the loop capacitance
+from the small-signal run, so they are estimates, but their sum with the gain sets only about 0.1%
+of the output step, and the effective capacitance that sets the code is measured directly.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DNL, codes 1 to 254 (LSB) | 0.014 | 0.027 | | |
+| INL, end-point fit (LSB) | 0.52 | 0.79 | | |
+| code for 235 fC at word 16 | 195.3 | 194.0 | | |
+| error before trim (%) | 2.4 | 3.0 | | |
+
+DNL and INL are read from the model's code transition levels. A transition whose crossing would
+come before the comparator can answer lies below the trip level, and there the ramp is extended
+along its line; the transistor channel returns code 0 with the underflow flag for a held difference
+below the trip level.
+
+## Comparison with the transistor channel
+
+The channel bench prints `model_gap_codes`, the distance of the model's code for 235 fC from the
+transistor code of the same run, at the same corner and word. It measures the model's parameters
+itself, without the noise, and only on a nominal run of a 235 fC detector packet, so mismatch
+samples, the test step and the early packet skip it.
