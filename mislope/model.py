@@ -36,6 +36,7 @@ FRONT_CONVERT = 1100e-9
 FRONT_PACKET = PACKET
 FRONT_PACKET_DELAY = 100e-9
 FRONT_STOP = 1620e-9
+FRONT_WINDOWS = 2
 DETECTOR_CAP = 200e-15
 
 # Converter sequence on the channel's clock edges for the 235 fC frame
@@ -63,6 +64,11 @@ STOP_AFTER_DECISION = 20e-9
 OFFSET_SPAN = 3e-3
 OFFSET_START = 200e-9
 OFFSET_STOP = 4.2e-6
+
+# Ramp reading
+RAMP_CAPS_LEVELS = (1.35, 0.45)   # ramp node and sig_hold in the middle of the swing
+TRAVEL_STEP = 2e-9
+DIVIDER_SPAN = 5e-3
 
 # Noise estimate
 NOISE_INTERVAL = 390e-9    # reset sample to signal sample in the channel's frame
@@ -176,7 +182,8 @@ class FrontEnd:
         if ota_gain <= 0 or loop_cap <= 0 or test_charge <= 0:
             raise reading.MeasureError("the OTA gain, the loop capacitance or the test charge is not positive")
         self.reset_level = reset_level
-        self.effective_cap = packet_charge / (packet_step_v - window_error_v)
+        # the packet's window is the second of the frame, so its step carries two window errors
+        self.effective_cap = packet_charge / (packet_step_v - FRONT_WINDOWS * window_error_v)
         self.window_error = self.effective_cap * window_error_v
         self.test_charge = test_charge
         self.ota_gain = ota_gain
@@ -585,9 +592,12 @@ class Converter:
     level down to the comparator's trip level.
     """
 
-    def __init__(self, word, times, difference, ramp, comparator_edge, start_difference, offset):
+    def __init__(self, word, times, difference, ramp, comparator_edge, start_difference, offset,
+                 coupling_cap=0.0, ramp_cap=1.0):
         self.word = word
         self.offset = offset
+        self.coupling_cap = coupling_cap
+        self.ramp_cap = ramp_cap
         self.start_difference = start_difference
         inside = [index for index, t in enumerate(times) if 0 <= t <= comparator_edge]
         if len(inside) < 50:
@@ -631,13 +641,63 @@ class Converter:
         self.delay = comparator_edge - self.trip_time
         self.line_error_lsb = self._line_error()
 
+    def divider_at(self, level):
+        """Divider from the ramp node to sig_hold at a level, from the travel that the level needs."""
+        return 2 * DIVIDER_SPAN / (self.needed(level + DIVIDER_SPAN) - self.needed(level - DIVIDER_SPAN))
+
+    def load(self, divider):
+        """Capacitance that the ramp current charges: the ramp node's own and c_sig in series."""
+        return self.ramp_cap + self.coupling_cap * (1 - divider)
+
     def crossing_time(self, level):
-        """Time from the ramp start at which sig_hold falls from a held level to the trip level."""
-        return self.travel_time(self.needed(level) - self.needed(self.offset))
+        """Time from the ramp start at which sig_hold falls from a held level to the trip level.
+
+        The ramp node of this run carried sig_hold at other levels, so its travel is scaled by the
+        load at the run's level against the load at the level that sig_hold now has.
+        """
+        if level <= self.offset:
+            # extend the ramp's line below the trip level
+            rate = self.travel.low_slope * self.divider_at(self.offset)
+            return self.start_delay - (self.offset - level) / rate
+        elapsed = self.start_delay
+        previous = self.travel(elapsed)
+        while level > self.offset:
+            if elapsed > self.times[-1] + TRAVEL_STEP * 1000:
+                raise reading.MeasureError("sig_hold does not reach the trip level within the ramp run")
+            travel = self.travel(elapsed + TRAVEL_STEP)
+            divider = self.divider_at(level)
+            step = divider * (travel - previous) * self.run_load(elapsed) / self.load(divider)
+            if level - step <= self.offset:
+                return elapsed + TRAVEL_STEP * (level - self.offset) / step
+            level -= step
+            previous = travel
+            elapsed += TRAVEL_STEP
+        return elapsed
 
     def start_level(self, elapsed):
         """Held level whose crossing comes a given time after the ramp start."""
-        return self.level_for(self.travel(elapsed) + self.needed(self.offset))
+        level = self.offset
+        if elapsed < self.start_delay:
+            # extend the ramp's line below the trip level
+            rate = self.travel.low_slope * self.divider_at(self.offset)
+            return level - (self.start_delay - elapsed) * rate
+        time = elapsed
+        while time > self.start_delay:
+            span = min(TRAVEL_STEP, time - self.start_delay)
+            travel = self.travel(time) - self.travel(time - span)
+            divider = self.divider_at(level)
+            level += divider * travel * self.run_load(time - span) / self.load(divider)
+            time -= span
+        return level
+
+    def run_load(self, elapsed):
+        """Load of the ramp node in this run at a time after its start."""
+        return self.load(self.divider_at(self.run_level(elapsed)))
+
+    def run_level(self, elapsed):
+        if elapsed <= START_SETTLE:
+            return value_at(self.times, self.difference, START_SETTLE)
+        return value_at(self.times, self.difference, min(elapsed, self.times[-1]))
 
     def _line_error(self):
         """Largest distance of sig_hold from its straight line, start to decision, in codes."""
@@ -750,6 +810,78 @@ wrdata converter.txt v(sig_hold) v(rst_hold) v(ramp) v(comp)
 """
 
 
+def ramp_caps_deck(run):
+    vdd = run.vdd
+    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (MIDDLE_WORD >> bit) & 1 else 0.0}"
+                       for bit in range(5))
+    return f"""model ramp capacitances: ramp node with c_sig and the comparator's input, ramp stopped
+.include {run.header}
+.include {run.netlist}
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vreference ref_source 0 {vdd}
+ireference ref_source iref 5u
+rreference iref vss 10meg
+xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
+xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample out ramp rst_hold sig_hold sample_rst sample_sig ramp_run vdd vss sample_stage
+xramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ib_ramp vdd vss ramp
+xcomparator sig_hold rst_hold comp ib_cmp vdd vss comparator
+cw_out out vss 20f
+cw_ramp ramp vss 15f
+cw_comp comp vss 5f
+vout out_source 0 {RESET_LEVEL}
+rout out_source out 1k
+vsample_rst sample_rst 0 0
+vsample_sig sample_sig 0 0
+vprecharge precharge 0 0
+vramp_run ramp_run 0 0
+{trims}
+
+* levels in the middle of the ramp, held through inductors that are open at AC
+vhold_ramp hold_ramp 0 {RAMP_CAPS_LEVELS[0]}
+lhold_ramp hold_ramp ramp 1e15
+vhold_sig hold_sig 0 {RAMP_CAPS_LEVELS[1]}
+lhold_sig hold_sig sig_hold 1e15
+vhold_rst hold_rst 0 {RESET_LEVEL}
+lhold_rst hold_rst rst_hold 1e15
+
+* probe on the ramp node, and a short on sig_hold for the second run
+iprobe 0 ramp dc 0 ac 1
+cshort sig_hold vss 1e-18
+
+.control
+set num_threads=1
+ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}
+let ramp_total = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(ramp)))
+let coupled = abs(v(sig_hold)) / abs(v(ramp))
+print ramp_total coupled
+alter @cshort[capacitance] = 1
+ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}
+let ramp_shorted = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(ramp)))
+print ramp_shorted
+.endc
+.end
+"""
+
+
+def ramp_capacitances(ramp_total, coupled, ramp_shorted):
+    """c_sig and the ramp node's own capacitance from the two probe runs."""
+    if not 0 < coupled < 1 or ramp_shorted <= ramp_total or ramp_total <= 0:
+        raise reading.MeasureError("the ramp capacitance probes are inconsistent")
+    coupling = (ramp_shorted - ramp_total) / coupled
+    return coupling, ramp_shorted - coupling
+
+
+def measure_ramp_caps(run):
+    if getattr(run, "ramp_caps", None) is None:
+        output = run.simulate("ramp_caps", ramp_caps_deck(run))
+        figures = reading.read_figures(output, ["ramp_total", "coupled", "ramp_shorted"])
+        run.ramp_caps = ramp_capacitances(figures["ramp_total"], figures["coupled"],
+                                          figures["ramp_shorted"])
+    return run.ramp_caps
+
+
 def offset_deck(run):
     vdd = run.vdd
     inp_points = [(0, RESET_LEVEL + OFFSET_SPAN), (OFFSET_START, RESET_LEVEL + OFFSET_SPAN),
@@ -815,8 +947,9 @@ def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):
     difference = [s - r for s, r in zip(waves["sig_hold"], waves["rst_hold"])]
     start_difference = value_at(times, difference, ramp_start - 0.5e-9)
     shifted = [t - ramp_start for t in times]
+    coupling_cap, ramp_cap = measure_ramp_caps(run)
     converter = Converter(word, shifted, difference, waves["ramp"], edge - ramp_start,
-                          start_difference, offset)
+                          start_difference, offset, coupling_cap, ramp_cap)
     converter.top_code = top_code
     return converter
 
@@ -847,6 +980,8 @@ class Parameters:
             ("ramp_node_slope", converter.ramp_slope * 1e-6, "V/us"),
             ("lsb", converter.lsb * 1e3, "mV"),
             ("hold_divider", converter.divider, "V/V"),
+            ("coupling_cap", converter.coupling_cap * 1e15, "fF"),
+            ("ramp_cap", converter.ramp_cap * 1e15, "fF"),
             ("ramp_start_delay", converter.start_delay * 1e9, "ns"),
             ("ramp_line_error", converter.line_error_lsb, "LSB"),
             ("comparator_offset", converter.offset * 1e3, "mV"),

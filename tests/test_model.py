@@ -77,7 +77,7 @@ def test_quantise_underflow_and_saturation():
 # Front end
 
 def front(**changes):
-    levels = dict(reset_level=0.2, window_error_v=0.5e-3, packet_step_v=0.4705, packet_charge=235e-15,
+    levels = dict(reset_level=0.2, window_error_v=0.5e-3, packet_step_v=0.471, packet_charge=235e-15,
                   ota_gain=5000.0, test_charge=246e-15, loop_cap=1000e-15, hold_offset_sig=3e-3,
                   hold_offset_rst=1e-3, pedestal=10e-3)
     levels.update(changes)
@@ -85,7 +85,7 @@ def front(**changes):
 
 
 def test_front_end_charge_gain_and_window_error():
-    # 235 fC on 500 fF after one empty window of 0.25 fC: 0.4705 - 0.0005 V = 0.47 V
+    # 235 fC on 500 fF in the second window, each window adding 0.25 fC: 0.471 - 2 x 0.0005 V = 0.47 V
     result = front()
     assert result.effective_cap == pytest.approx(500e-15)
     assert result.window_error == pytest.approx(0.25e-15)

@@ -143,8 +143,14 @@ PASS. It takes 71,000 um2, because every net runs on its own track of a routing 
 bench of each block ran once at four crossings of the specification's ranges (slow and cold at
 1.98 V, fast and hot at 1.62 V, and slow and fast devices against fast and slow passives); the
 results, with one open finding on the comparator's lowest common mode, are in
-`doc/review_results.md`. The model's rows, the trim procedure, the logic bench and the logic flow
-are not built yet and are listed as open.
+`doc/review_results.md`. The trim procedure, the logic bench and the logic flow are not built yet
+and are listed as open.
+
+The channel model (`mislope/model.py`) gives the code of a frame from parameters that its bench,
+`model`, measures on the blocks at each corner, and it prints the converter's DNL and INL and the
+error before trim from them. The channel bench compares the model with the transistor code for
+235 fC in the same run (`model_gap_codes`). The equations, the simulations behind each parameter
+and the figures are in the Channel model document.
 
 ## Using the project
 
@@ -174,7 +180,7 @@ own Python) or installed from the package registry. `.ci/run` installs what is m
 | `channel/` | the channel top level, with the logic in d_cosim |
 | `logic/` | SystemVerilog sequencer, counter and synchronisers |
 | `benches/` | ngspice testbenches, one per row group, and the review runs in `benches/review/` |
-| `mislope/` | the channel bench driver and the measurement code behind the benches |
+| `mislope/` | the channel bench driver, the channel model and the measurement code behind the benches |
 | `signoff/` | sign-off configurations of the channel (kind models) and of the drawn integrator (kind analog), the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the channel model |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
