@@ -538,6 +538,7 @@ def measure_front_end(run, with_noise=True):
                      levels["hold_offset_sig"], levels["hold_offset_rst"], levels["pedestal"],
                      small.noise_v2, small.hold_caps, run.temp)
     front.levels = levels
+    run.reset_level = levels["reset_level"]
     return front
 
 
@@ -709,8 +710,8 @@ class Converter:
         return worst / (abs(slope) * CLOCK_PERIOD)
 
 
-def top_level(top_code):
-    return min(TOP_LIMIT, RESET_LEVEL + (top_code + TOP_MARGIN_CODES) * LSB_CEILING)
+def top_level(top_code, reset_level=RESET_LEVEL):
+    return min(TOP_LIMIT, reset_level + (top_code + TOP_MARGIN_CODES) * LSB_CEILING)
 
 
 def edge_time(count):
@@ -747,21 +748,21 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def converter_deck(run, word, top_code):
+def converter_deck(run, word, top_code, reset_level=RESET_LEVEL):
     vdd = run.vdd
     reset_sample = edge_time(SAMPLE_RST_EDGES[-1][1])
     hold = edge_time(SAMPLE_SIG_EDGES[-1][1])
     ramp_start = edge_time(RAMP_START)
-    top = top_level(top_code)
-    longest = ramp_start + (top - RESET_LEVEL) / SLOWEST_RAMP
+    top = top_level(top_code, reset_level)
+    longest = ramp_start + (top - reset_level) / SLOWEST_RAMP
     trims = []
     for bit in range(5):
         trims.append(control_source(f"trim{bit}", vdd, trim_intervals(bit, word)))
     trim_text = "\n".join(trims)
     rise = edge_time(SAMPLE_SIG_EDGES[-2][1])
-    out_points = [(0, RESET_LEVEL), (reset_sample + 20e-9, RESET_LEVEL), (rise + 20e-9, RESET_LEVEL),
+    out_points = [(0, reset_level), (reset_sample + 20e-9, reset_level), (rise + 20e-9, reset_level),
                   (rise + 70e-9, top), (hold + 4 * CLOCK_PERIOD, top),
-                  (hold + 6 * CLOCK_PERIOD, RESET_LEVEL)]
+                  (hold + 6 * CLOCK_PERIOD, reset_level)]
     return f"""model converter: ramp and comparator at trim word {word}, sample stage as load
 .include {run.header}
 .include {run.netlist}
@@ -852,6 +853,9 @@ cshort sig_hold vss 1e-18
 
 .control
 set num_threads=1
+op
+let reset_reference = v(vrst)
+print reset_reference
 ac lin 1 {NOISE_PROBE:g} {NOISE_PROBE:g}
 let ramp_total = 1 / (2 * pi * {NOISE_PROBE:g} * abs(v(ramp)))
 let coupled = abs(v(sig_hold)) / abs(v(ramp))
@@ -874,18 +878,29 @@ def ramp_capacitances(ramp_total, coupled, ramp_shorted):
 
 
 def measure_ramp_caps(run):
+    """c_sig and the ramp node's capacitance, and vrst, once for a run."""
     if getattr(run, "ramp_caps", None) is None:
         output = run.simulate("ramp_caps", ramp_caps_deck(run))
-        figures = reading.read_figures(output, ["ramp_total", "coupled", "ramp_shorted"])
+        figures = reading.read_figures(output, ["reset_reference", "ramp_total", "coupled",
+                                                "ramp_shorted"])
         run.ramp_caps = ramp_capacitances(figures["ramp_total"], figures["coupled"],
                                           figures["ramp_shorted"])
+        run.reset_reference = figures["reset_reference"]
     return run.ramp_caps
 
 
-def offset_deck(run):
+def converter_reset_level(run):
+    """Integrator's reset level for the ramp run: the front end's where it ran, else vrst."""
+    if getattr(run, "reset_level", None) is not None:
+        return run.reset_level
+    measure_ramp_caps(run)
+    return run.reset_reference
+
+
+def offset_deck(run, level=RESET_LEVEL):
     vdd = run.vdd
-    inp_points = [(0, RESET_LEVEL + OFFSET_SPAN), (OFFSET_START, RESET_LEVEL + OFFSET_SPAN),
-                  (OFFSET_STOP, RESET_LEVEL - OFFSET_SPAN)]
+    inp_points = [(0, level + OFFSET_SPAN), (OFFSET_START, level + OFFSET_SPAN),
+                  (OFFSET_STOP, level - OFFSET_SPAN)]
     return f"""model comparator offset: trip point against rst_hold at the reset level
 .include {run.header}
 .include {run.netlist}
@@ -899,7 +914,7 @@ xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58
 xramp_diode ib_ramp ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
 
 * hold nodes from their capacitors, sig_hold falling through rst_hold slowly
-vinn inn_source 0 {RESET_LEVEL}
+vinn inn_source 0 {level}
 rinn inn_source inn 10k
 cinn inn vss 1.5p
 vinp inp_source 0 {pwl(inp_points)}
@@ -924,22 +939,29 @@ def read_offset(times, inp, inn, comp, vdd):
     return value_at(times, inp, at) - value_at(times, inn, at)
 
 
-def measure_offset(run):
-    run.simulate("offset", offset_deck(run))
+def measure_offset(run, level=RESET_LEVEL):
+    run.simulate("offset", offset_deck(run, level))
     times, waves = run.read_waveforms("offset.txt", ["inp", "inn", "comp"])
     return read_offset(times, waves["inp"], waves["inn"], waves["comp"], run.vdd)
 
 
 def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):
-    """Ramp and comparator at a trim word, from one ramp run that covers codes up to top_code."""
+    """Ramp and comparator at a trim word, from one ramp run that covers codes up to top_code.
+
+    The ramp run starts from the integrator's reset level, which sets the comparator's common mode
+    and the level of sig_hold at each code. It is the front end's, where measure_front_end ran on
+    the same run, and vrst otherwise.
+    """
     if not 0 <= word <= 31:
         raise reading.MeasureError(f"trim word {word} is out of range")
+    coupling_cap, ramp_cap = measure_ramp_caps(run)
+    reset_level = converter_reset_level(run)
     if offset is None:
         # The offset does not depend on the word, so a trim search measures it once a run
         if getattr(run, "comparator_offset", None) is None:
-            run.comparator_offset = measure_offset(run)
+            run.comparator_offset = measure_offset(run, reset_level)
         offset = run.comparator_offset
-    run.simulate(f"converter_{word}", converter_deck(run, word, top_code))
+    run.simulate(f"converter_{word}", converter_deck(run, word, top_code, reset_level))
     names = ["sig_hold", "rst_hold", "ramp", "comp"]
     times, waves = run.read_waveforms("converter.txt", names)
     ramp_start = edge_time(RAMP_START)
@@ -947,10 +969,10 @@ def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):
     difference = [s - r for s, r in zip(waves["sig_hold"], waves["rst_hold"])]
     start_difference = value_at(times, difference, ramp_start - 0.5e-9)
     shifted = [t - ramp_start for t in times]
-    coupling_cap, ramp_cap = measure_ramp_caps(run)
     converter = Converter(word, shifted, difference, waves["ramp"], edge - ramp_start,
                           start_difference, offset, coupling_cap, ramp_cap)
     converter.top_code = top_code
+    converter.reset_level = reset_level
     return converter
 
 

@@ -23,17 +23,20 @@ where V_hold is the difference of the two holds' offsets (switch injection, the 
 opening and droop up to the ramp start) and V_ped is the pedestal, the drop of rst_hold when c_sig
 opens for the hold.
 
-The ramp node falls with a travel R(t) that depends on the time since the ramp started, because its
-current depends on how long the ramp has run and hardly on the signal. sig_hold follows it through
-the divider k of c_sig against the comparator's input, and k depends on the level of sig_hold. The
-ramp node therefore has to travel
+The ramp current I(t) depends on the time since the ramp started (the start, and the ramp's gate
+line still settling from the trim load) and hardly on the signal. It charges the ramp node's own
+capacitance C_R and c_sig (C_s) in series with the comparator's input, so the ramp node falls at
 
-    K(D_0) = integral from V_os to D_0 of dv / k(v)
+    dR/dt = I(t) / (C_R + C_s (1 - k(D)))
 
-before sig_hold reaches the comparator's trip level V_os, so the crossing comes at
-t_x = R^-1(K(D_0)). The comparator answers t_d later. The logic counts clock periods from the clock
-edge that starts the ramp, and the code read is the number of the last edge before the synchronised
-comparator edge, less the synchroniser's two cycles, as in logic/mislope_sequencer.sv:
+where k(D) is the divider from the ramp node to sig_hold, which depends on the level D of sig_hold
+less rst_hold, and sig_hold falls at dD/dt = -k(D) dR/dt. One ramp run from the top of the swing
+gives R(t) and k(D). For a held difference D_0, the model steps D from D_0 down to the comparator's
+trip level V_os, with each step of the run's travel scaled by the load at the run's level against
+the load at the level that sig_hold now has. This gives the crossing time t_x. The comparator
+answers t_d later. The logic counts clock periods from the clock edge that starts the ramp, and the
+code read is the number of the last edge before the synchronised comparator edge, less the
+synchroniser's two cycles, as in logic/mislope_sequencer.sv:
 
     x = (t_x + t_d + t_logic) / T
     code as read = 0 if ceil(x) <= 1, else min(255, ceil(x) - 1)
@@ -58,8 +61,9 @@ and netlist that signoff gives it. No result is shared between benches or cached
 | q_w, C_f(1 + ...), A, V_hold, V_ped | the channel's top level and logic through a frame with an empty window and a 235 fC window, stopped at the ramp start; the ramp and comparator are the sample stage's load |
 | test charge, C_f + C_in | small-signal run of the window state: out per ampere into `in` at 10 kHz against out per volt on `inj`, and `in` per ampere at 1 GHz |
 | OTA noise, hold capacitances | `.noise` of the window state, then AC probes on both hold nodes with the sample switches open |
-| R(t), k(v), t_d | one ramp run from 0.95 V at the hold with the bias, the sample stage, the ramp at the given word and the comparator, driven on the channel's clock edges |
-| V_os | DC sweep of the comparator with the bias block, sig_hold through rst_hold at 0.2 V |
+| R(t), k(D), t_d | one ramp run from 0.95 V at the hold with the bias, the sample stage, the ramp at the given word and the comparator, driven on the channel's clock edges |
+| C_R, C_s | AC probe on the ramp node with the ramp stopped, with sig_hold free and with sig_hold shorted |
+| V_os | trip point of the comparator with the bias block, sig_hold falling through rst_hold at 0.2 V at 1.5 mV/us |
 
 The ramp run repeats the channel's edges, including the trim word reaching the ramp on the first
 clock edge and at the trim load, because the ramp's gate line then settles for about 10 us and the
