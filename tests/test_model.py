@@ -248,6 +248,54 @@ def test_converter_ramp_time_and_divider_level_are_told_apart():
     assert result.crossing_time(0.3) == pytest.approx(expected, rel=2e-3)
 
 
+def ramp_with_load(start, current=1e-6, ramp_cap=4e-12, coupling_cap=1.5e-12, stop=4e-6, step=0.1e-9):
+    """sig_hold less rst_hold and the ramp node for a constant current into a level-dependent load."""
+    times, difference, ramp = [0.0], [start], [1.8]
+    level, node = start, 1.8
+    while times[-1] < stop:
+        divider = 0.8 if level > 0.2 else 0.9
+        fall = current * step / (ramp_cap + coupling_cap * (1 - divider))
+        node -= fall
+        level -= divider * fall
+        times.append(times[-1] + step)
+        difference.append(level)
+        ramp.append(node)
+    return times, difference, ramp
+
+
+def test_converter_scales_the_ramp_by_its_load():
+    times, difference, ramp = ramp_with_load(0.5)
+    edge = model.crossing(times, difference, 1e-3, rising=False) + 10e-9
+    result = model.Converter(16, times, difference, ramp, edge, 0.5, 1e-3, 1.5e-12, 4e-12)
+    packet_times, packet, _ = ramp_with_load(0.3)
+    expected = model.crossing(packet_times, packet, 1e-3, rising=False)
+    assert result.crossing_time(0.3) == pytest.approx(expected, abs=0.5e-9)
+    # without the load the packet's ramp would be read about 1% slow in its upper part
+    plain = model.Converter(16, times, difference, ramp, edge, 0.5, 1e-3)
+    assert abs(plain.crossing_time(0.3) - expected) > 2e-9
+    assert result.start_level(result.crossing_time(0.3)) == pytest.approx(0.3, abs=1e-4)
+
+
+def test_ramp_capacitances_from_the_probes():
+    # C_R = 4 pF and c_sig = 1.5 pF with a divider of 0.85
+    coupling, ramp_cap = model.ramp_capacitances(4e-12 + 1.5e-12 * 0.15, 0.85, 5.5e-12)
+    assert coupling == pytest.approx(1.5e-12)
+    assert ramp_cap == pytest.approx(4e-12)
+    with pytest.raises(measure.MeasureError):
+        model.ramp_capacitances(5.5e-12, 0.85, 4.225e-12)
+    with pytest.raises(measure.MeasureError):
+        model.ramp_capacitances(4.225e-12, 1.2, 5.5e-12)
+
+
+def test_ramp_starts_from_the_front_end_reset_level():
+    run = model.Run("header", "netlist", CASES, 1.8)
+    run.ramp_caps = (1.5e-12, 4e-12)
+    run.reset_reference = 0.216
+    assert model.converter_reset_level(run) == pytest.approx(0.216)
+    run.reset_level = 0.227
+    assert model.converter_reset_level(run) == pytest.approx(0.227)
+
+
 def test_converter_sees_a_bent_ramp():
     times = [index * 1e-9 for index in range(3000)]
     difference = [0.5 - 0.25e6 * t - 4e-3 * math.sin(math.pi * t / 2e-6) for t in times]
