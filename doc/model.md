@@ -65,7 +65,10 @@ and netlist that signoff gives it. No result is shared between benches or cached
 | C_R, C_s | AC probe on the ramp node with the ramp stopped, with sig_hold free and with sig_hold shorted |
 | V_os | trip point of the comparator with the bias block, sig_hold falling through rst_hold at 0.2 V at 1.5 mV/us |
 
-The ramp run repeats the channel's edges, including the trim word reaching the ramp on the first
+The ramp run starts from the integrator's reset level, which sets the comparator's common mode and
+the level of sig_hold at each code. It takes the front end's reset level from the same run, or vrst
+where the front end has not run. At ss_hot the reset level is 0.25 V, and a ramp run from 0.2 V put
+the model 1.5 codes below the channel. The ramp run repeats the channel's edges, including the trim word reaching the ramp on the first
 clock edge and at the trim load, because the ramp's gate line then settles for about 10 us and the
 ramp current still drifts by about 1.5% over the frame. `measure_converter(run, word, top_code)`
 stops the ramp at the decision and starts it high enough to cover codes up to `top_code`. The ramp
