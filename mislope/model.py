@@ -37,7 +37,6 @@ FRONT_PACKET = PACKET
 FRONT_PACKET_DELAY = 100e-9
 FRONT_STOP = 1620e-9
 FRONT_WINDOWS = 2
-DETECTOR_CAP = 200e-15
 
 # Converter sequence on the channel's clock edges for the 235 fC frame
 # The logic's outputs are all low in the operating point and take their reset values on the first
@@ -49,7 +48,6 @@ SAMPLE_RST_EDGES = ((0, 14), (16, 80))
 SAMPLE_SIG_EDGES = ((0, 14), (16, 85), (95, 122))
 PRECHARGE_OPEN = 131
 RAMP_START = 132
-HOLD_CYCLES = 10
 RESET_LEVEL = 0.2
 TOP_LIMIT = 0.95
 LSB_CEILING = 2.35e-3 * 1.25   # widest code that the top level must still cover, 25% above nominal
@@ -57,8 +55,6 @@ TOP_MARGIN_CODES = 10
 CONVERTER_MAX_STEP = 5e-9  # moves the decision by 0.2 ns against 1 ns steps at ss_cold
 SLOWEST_RAMP = 0.12e6      # V/s, only bounds the run, which stops at the decision
 START_SETTLE = 60e-9       # the ramp's start is read as a line beyond this time
-SLOPE_SPAN = 100e-9
-STOP_AFTER_DECISION = 20e-9
 
 # Comparator offset: sig_hold falls through rst_hold at 1.5 mV/us
 OFFSET_SPAN = 3e-3
@@ -107,7 +103,8 @@ class Run:
         output = result.stdout + result.stderr
         log.write_text(output)
         if result.returncode != 0:
-            raise reading.MeasureError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+            raise reading.MeasureError(
+                f"ngspice exited {result.returncode} on {deck.name}, see {log}")
         channel.check_logic_loaded(output)
         if re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
             raise reading.MeasureError(f"ngspice reported an error on {deck.name}, see {log}")
@@ -180,7 +177,8 @@ class FrontEnd:
         if packet_step_v - window_error_v <= 0:
             raise reading.MeasureError("the packet did not raise the integrator output")
         if ota_gain <= 0 or loop_cap <= 0 or test_charge <= 0:
-            raise reading.MeasureError("the OTA gain, the loop capacitance or the test charge is not positive")
+            raise reading.MeasureError(
+                "the OTA gain, the loop capacitance or the test charge is not positive")
         self.reset_level = reset_level
         # the packet's window is the second of the frame, so its step carries two window errors
         self.effective_cap = packet_charge / (packet_step_v - FRONT_WINDOWS * window_error_v)
@@ -238,15 +236,18 @@ def front_stimulus(vdd):
         "creference iref vss 1p",
         "",
         "* clock and control through 50 ohm with 100 ps edges",
-        f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} {CLOCK_PERIOD:.4g})",
+        f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} "
+        f"{CLOCK_PERIOD:.4g})",
         "rclock clk_source clk 50",
         f"vrst rst_source 0 {channel.level(channel.RESET_END, None, vdd)}",
         "rrst rst_source rst_n 50",
-        f"vframe frame_source 0 {channel.level(channel.FRAME_START, channel.FRAME_START + 40e-9, vdd)}",
+        f"vframe frame_source 0 "
+        f"{channel.level(channel.FRAME_START, channel.FRAME_START + 40e-9, vdd)}",
         "rframe frame_source frame 50",
         f"vgate gate_source 0 {pwl(gate_points)}",
         "rgate gate_source gate 50",
-        f"vconvert convert_source 0 {pwl([(0, 0.0), (FRONT_CONVERT, 0.0), (FRONT_CONVERT + 100e-12, vdd)])}",
+        f"vconvert convert_source 0 "
+        f"{pwl([(0, 0.0), (FRONT_CONVERT, 0.0), (FRONT_CONVERT + 100e-12, vdd)])}",
         "rconvert convert_source convert 50",
         f"vtrim_load trim_load_source 0 {channel.level(*channel.TRIM_LOAD, vdd)}",
         "rtrim_load trim_load_source trim_load 50",
@@ -346,7 +347,7 @@ def read_front(times, waves, vdd, packet_time):
 # Noise and hold capacitance
 
 def boot_node(netlist_text, switch, plate):
-    """A bootstrap plate inside the integrator, named as the extracted or the schematic netlist has it."""
+    """A bootstrap plate in the integrator, named as the extracted or the schematic netlist has it."""
     body = netlist_text.split(".subckt integrator", 1)
     flat = f"{switch}_{plate}"
     if len(body) == 2 and re.search(rf"\b{flat}\b", body[1].split(".ends", 1)[0]):
@@ -359,7 +360,8 @@ def small_signal_deck(run, with_noise=True):
     fixtures = []
     for switch in ("xreset", "xreset_fine", "xconnect", "xconnect_fine", "xload_switch"):
         name = switch[1:]
-        fixtures.append(f"vboot_{name} boot_{name} {boot_node(netlist_text, switch, 'bot')} {run.vdd}")
+        bottom = boot_node(netlist_text, switch, "bot")
+        fixtures.append(f"vboot_{name} boot_{name} {bottom} {run.vdd}")
         fixtures.append(f"lboot_{name} boot_{name} {boot_node(netlist_text, switch, 'top')} 1e15")
     for switch in ("xsw_rst", "xsw_sig"):
         fixtures.append(f"vboot_{switch} boot_{switch} xsample.{switch}.bot {run.vdd}")
@@ -545,7 +547,7 @@ def measure_front_end(run, with_noise=True):
 # Converter: ramp and comparator
 
 class Table:
-    """Monotone table y(x) with x increasing, read by interpolation and extended by its end slopes."""
+    """Monotone table y(x), x increasing, read by interpolation and extended by its end slopes."""
 
     def __init__(self, xs, ys, end_span=20):
         if len(xs) != len(ys) or len(xs) < 2 * end_span:
@@ -566,9 +568,6 @@ class Table:
         x0, x1 = self.xs[index - 1], self.xs[index]
         y0, y1 = self.ys[index - 1], self.ys[index]
         return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
-
-    def inverse(self):
-        return Table(self.ys, self.xs)
 
 
 def running_extreme(times, values, start, rising):
@@ -618,15 +617,14 @@ class Converter:
         if len(travel) < 50:
             raise reading.MeasureError("the ramp node does not fall")
         self.travel = Table(travel_times, travel)
-        self.travel_time = self.travel.inverse()
 
         # travel that sig_hold needs from each level down to the trip level
         self.trip_time = crossing(self.times, self.difference, offset, START_SETTLE, rising=False)
-        level_times, levels = running_extreme(self.times, self.difference, START_SETTLE, rising=False)
+        level_times, levels = running_extreme(self.times, self.difference, START_SETTLE,
+                                              rising=False)
         trip_travel = self.travel(self.trip_time)
         needed = [trip_travel - self.travel(t) for t in level_times]
         self.needed = Table(levels[::-1], needed[::-1])
-        self.level_for = self.needed.inverse()
 
         # divider and slopes
         hold_slope, _ = line_fit(self.times, self.difference, START_SETTLE, self.trip_time)
@@ -643,7 +641,7 @@ class Converter:
         self.line_error_lsb = self._line_error()
 
     def divider_at(self, level):
-        """Divider from the ramp node to sig_hold at a level, from the travel that the level needs."""
+        """Divider from the ramp node to sig_hold at a level, from the travel the level needs."""
         return 2 * DIVIDER_SPAN / (self.needed(level + DIVIDER_SPAN) - self.needed(level - DIVIDER_SPAN))
 
     def load(self, divider):

@@ -80,43 +80,58 @@ that the test step reads.
 
 ## Results
 
-Model bench at tt (`signoff sim signoff/mislope.toml model --corner tt -j 1 --samples 0`), word 16:
+Model bench at tt (`signoff sim signoff/mislope.toml model -j 2 --samples 0`, all four corners,
+commit with the ramp run from the reset level), word 16, parameters from the extracted integrator
+and the schematics of the other blocks:
 
 | Parameter | Value | Unit |
 |---|---|---|
-| feedback capacitance C_f | 528.1 | fF |
-| input capacitance C_in | 325.8 | fF |
+| feedback capacitance C_f | 527.8 | fF |
+| input capacitance C_in | 326.1 | fF |
 | OTA gain A | 1480 | V/V |
+| effective feedback capacitance | 528.4 | fF |
 | charge per window q_w | -0.14 | fC |
 | test charge | 246.2 | fC |
+| reset level | 0.227 | V |
 | hold offset V_hold | 2.32 | mV |
 | pedestal V_ped | 9.51 | mV |
-| ramp slope at sig_hold | 0.2339 | V/us |
-| ramp node slope | 0.2768 | V/us |
-| hold divider k | 0.847 | |
+| ramp slope at sig_hold | 0.2333 | V/us |
+| ramp node slope | 0.2766 | V/us |
+| divider k | 0.845 | |
+| c_sig C_s | 1502 | fF |
+| ramp node capacitance C_R | 3659 | fF |
 | ramp start delay | 0.93 | ns |
-| comparator offset V_os | 1.08 | mV |
-| comparator delay t_d | 12.7 | ns |
+| comparator trip point V_os | 0.96 | mV |
+| comparator delay t_d | 12.4 | ns |
 | OTA noise through double sampling | 659 | e- |
 | sampled kT/C | 217 | e- |
 | noise (estimate from .noise) | 694 | e- |
 
 The OTA gain is read from the movement of `in` across the 235 fC window, so it is the average gain
-over the output's swing. The feedback and input capacitances are split with the loop capacitance
-from the small-signal run, so they are estimates, but their sum with the gain sets only about 0.1%
-of the output step, and the effective capacitance that sets the code is measured directly.
+over the output's swing. C_f and C_in are split with the loop capacitance from the small-signal run,
+so they are estimates, but together with the gain they set only about 0.1% of the output step, and
+the effective capacitance that sets the code is measured directly. The comparator's trip point is
+read with sig_hold falling at 1.5 mV/us, about 0.15 mV below its DC trip point at ss_cold; the rest
+of the decision's lag is in t_d, which the ramp run measures at the conversion's own slope.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| DNL, codes 1 to 254 (LSB) | 0.014 | 0.027 | | |
-| INL, end-point fit (LSB) | 0.52 | 0.79 | | |
-| code for 235 fC at word 16 | 195.3 | 194.0 | | |
-| error before trim (%) | 2.4 | 3.0 | | |
+The same run at every corner gives these figures (model, word 16):
 
-DNL and INL are read from the model's code transition levels. A transition whose crossing would
-come before the comparator can answer lies below the trip level, and there the ramp is extended
-along its line; the transistor channel returns code 0 with the underflow flag for a held difference
-below the trip level.
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| DNL, codes 1 to 254 (LSB) | 0.5 max | 0.012 | 0.028 | 0.011 | 0.027 |
+| INL, end-point fit (LSB) | 1 max | 0.42 | 0.69 | 0.50 | 1.007 |
+| code for 235 fC | | 195.7 | 193.0 | 194.0 | 202.1 |
+| error before trim (%) | 10 max | 2.2 | 3.5 | 3.0 | 1.0 |
+| simulator CPU of the bench (s) | | 180 | 183 | 174 | 175 |
+
+The INL at ff_hot is largest at code 174, where the transfer bows by a little over 1 LSB. DNL and
+INL are read from the model's code transition levels. A transition whose crossing would come before
+the comparator can answer lies below the trip level, and there the ramp is extended along its line.
+The transistor channel returns code 0 with the underflow flag for a held difference below the trip
+level. The bench also prints the linearity with the ramp settled long after the trim load
+(`dnl_settled_lsb`, `inl_settled_lsb`). One `measure_converter` call takes about 12 s of CPU at
+ss_cold after the first, which also measures the comparator's trip point and the ramp
+capacitances (about 10 s).
 
 ## Comparison with the transistor channel
 
