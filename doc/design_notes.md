@@ -385,3 +385,15 @@ length. Two `when` clauses, one on time, do what was meant.
 the test step, which made it 2.2 us long. The test charge now comes from the small-signal run (out
 per volt on `inj` against out per ampere into `in`, 0.1% from the transient's figure at tt), the
 frame ends at 1.6 us, and the ramp run allows 5 ns steps, which moves the decision by 0.2 ns.
+
+**The model read 1.5 codes below the channel at ss_hot.** The ramp run held the integrator's output
+at 0.2 V, while at ss_hot the reset level is 0.25 V, so the comparator decided at another common
+mode and sig_hold passed the comparator's input capacitance at other levels. The ramp run now starts
+from the front end's reset level (vrst where the front end has not run), and the model reads 0.02
+codes from the transistor channel's unquantised code at ss_hot.
+
+**The ramp node ran 0.4 to 0.7% slower in the ramp run than in the channel.** The ramp current charges
+the ramp node and c_sig in series with the comparator's input, and the run, which starts at 0.95 V,
+kept sig_hold where that divider is lower. The model now scales the run's ramp travel by the load at
+the run's level against the load at the level that sig_hold has, with c_sig and the ramp node's
+capacitance from an AC probe, which moved the model by 0.6 codes at ss_cold.
