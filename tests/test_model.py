@@ -459,3 +459,24 @@ def test_model_runs_only_on_a_nominal_235_fc_frame():
     assert not channel.model_applies(False, 0.0, plain, "")
     assert not channel.model_applies(False, 235e-15, early, "")
     assert not channel.model_applies(False, 235e-15, plain, "3")
+
+
+def test_trim_bits_follow_the_channel_edges():
+    # the register resets to 16 on the first edge and loads the word at the trim load
+    assert model.trim_intervals(4, 16) == [(0, None)]
+    assert model.trim_intervals(0, 16) == []
+    assert model.trim_intervals(0, 5) == [(model.TRIM_LOAD_EDGE, None)]
+    assert model.trim_intervals(2, 5) == [(model.TRIM_LOAD_EDGE, None)]
+    assert model.trim_intervals(4, 5) == [(0, model.TRIM_LOAD_EDGE)]
+    assert model.trim_intervals(1, 5) == []
+    assert model.trim_intervals(0, 5, settled=True) == [(None, None)]
+    assert model.trim_intervals(4, 5, settled=True) == []
+
+
+def test_control_source_edges_come_on_the_logic_edges():
+    text = model.control_source("ramp_run", 1.8, [(model.RAMP_START, None)])
+    points = [float(value) for value in text.split("pwl(")[1].split(")")[0].split()]
+    times, levels = points[0::2], points[1::2]
+    assert times[1] == pytest.approx(model.edge_time(model.RAMP_START))
+    assert levels[:2] == [0.0, 0.0] and levels[-1] == pytest.approx(1.8)
+    assert model.edge_time(132) == pytest.approx(1326.15e-9)
