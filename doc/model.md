@@ -139,3 +139,18 @@ The channel bench prints `model_gap_codes`, the distance of the model's code for
 transistor code of the same run, at the same corner and word. It measures the model's parameters
 itself, without the noise, and only on a nominal run of a 235 fC detector packet, so mismatch
 samples, the test step and the early packet skip it.
+
+| Corner | Transistor code | Model code | model_gap_codes | Channel run's CPU (s) |
+|---|---|---|---|---|
+| tt | 195 | 195.68 | 0.68 | 384 |
+| ss_cold | 193 | 192.95 | 0.05 | 368 |
+| ss_hot | 194 | 194.03 | 0.03 | 365 |
+| ff_hot | 202 | 202.06 | 0.06 | 338 |
+
+These come from the channel bench's command (`python3 -m mislope.channel`) run with the environment
+that signoff gives it, with the header and netlist of the model bench's run at each corner, word 16
+(extracted integrator, schematic blocks otherwise). The limit is 1.5 codes. The transistor code
+counts whole clock periods, so a model that reads the channel's unquantised code exactly still
+shows up to 0.5 code of gap. At tt the channel's decision came 0.97 of a period after its edge, and
+the model reads 0.2 codes below it. The model's part of each run took 143 to 167 s of CPU.
+
