@@ -140,7 +140,7 @@ transistor code of the same run, at the same corner and word. It measures the mo
 itself, without the noise, and only on a nominal run of a 235 fC detector packet, so mismatch
 samples, the test step and the early packet skip it.
 
-| Corner | Transistor code | Model code | model_gap_codes | Channel run's CPU (s) |
+| Corner | Transistor code | Model code | model_gap_codes | Channel run, wall time (s) |
 |---|---|---|---|---|
 | tt | 195 | 195.68 | 0.68 | 384 |
 | ss_cold | 193 | 192.95 | 0.05 | 368 |
