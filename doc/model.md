@@ -68,9 +68,9 @@ and netlist that signoff gives it. No result is shared between benches or cached
 The ramp run starts from the integrator's reset level, which sets the comparator's common mode and
 the level of sig_hold at each code. It takes the front end's reset level from the same run, or vrst
 where the front end has not run. At ss_hot the reset level is 0.25 V, and a ramp run from 0.2 V put
-the model 1.5 codes below the channel. The ramp run repeats the channel's edges, including the trim word reaching the ramp on the first
-clock edge and at the trim load, because the ramp's gate line then settles for about 10 us and the
-ramp current still drifts by about 1.5% over the frame. `measure_converter(run, word, top_code)`
+the model 1.5 codes below the channel. The ramp run repeats the channel's edges, including the trim
+word reaching the ramp on the first clock edge and at the trim load, because the ramp's gate line
+then settles for about 10 us and the ramp current still drifts by about 1.5% over the frame. `measure_converter(run, word, top_code)`
 stops the ramp at the decision and starts it high enough to cover codes up to `top_code`. The ramp
 travel is read as a line before 60 ns, which puts the start transient into the start delay.
 
@@ -80,9 +80,9 @@ that the test step reads.
 
 ## Results
 
-Model bench at tt (`signoff sim signoff/mislope.toml model -j 2 --samples 0`, all four corners,
-commit with the ramp run from the reset level), word 16, parameters from the extracted integrator
-and the schematics of the other blocks:
+Model bench at tt (`signoff sim signoff/mislope.toml model -j 2 --samples 0` on commit b06bd93, all
+four corners), word 16, with parameters from the extracted integrator and the schematics of the
+other blocks:
 
 | Parameter | Value | Unit |
 |---|---|---|
@@ -129,9 +129,9 @@ INL are read from the model's code transition levels. A transition whose crossin
 the comparator can answer lies below the trip level, and there the ramp is extended along its line.
 The transistor channel returns code 0 with the underflow flag for a held difference below the trip
 level. The bench also prints the linearity with the ramp settled long after the trim load
-(`dnl_settled_lsb`, `inl_settled_lsb`). One `measure_converter` call takes about 12 s of CPU at
-ss_cold after the first, which also measures the comparator's trip point and the ramp
-capacitances (about 10 s).
+(`dnl_settled_lsb`, `inl_settled_lsb`). A `measure_converter` call takes about 12 s of CPU at
+ss_cold. The first call of a run also measures the comparator's trip point and the ramp
+capacitances, which takes about 10 s more.
 
 ## Comparison with the transistor channel
 
@@ -152,5 +152,5 @@ that signoff gives it, with the header and netlist of the model bench's run at e
 (extracted integrator, schematic blocks otherwise). The limit is 1.5 codes. The transistor code
 counts whole clock periods, so a model that reads the channel's unquantised code exactly still
 shows up to 0.5 code of gap. At tt the channel's decision came 0.97 of a period after its edge, and
-the model reads 0.2 codes below it. The model's part of each run took 143 to 167 s of CPU.
+the model reads 0.2 codes above it. The model's part of each run took 143 to 167 s of CPU.
 
