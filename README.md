@@ -143,9 +143,16 @@ PASS. It takes 71,000 um2, because every net runs on its own track of a routing 
 bench of each block ran once at four crossings of the specification's ranges (slow and cold at
 1.98 V, fast and hot at 1.62 V, and slow and fast devices against fast and slow passives); the
 results, with one open finding on the comparator's lowest common mode, are in
-`doc/review_results.md`. The model's rows are not built yet and are listed as open. The trim
-search is written and tested on synthetic channels, but it runs on the model, so `make trim` has not
-run end to end and no trim table is recorded yet.
+`doc/review_results.md`.
+
+The channel model (`mislope/model.py`) gives the code of a frame from parameters that its bench,
+`model`, measures on the blocks at each corner, and it prints the converter's DNL and INL and the
+error before trim from them. The channel bench compares the model with the transistor code for
+235 fC in the same run (`model_gap_codes`). At word 16 the model reads a DNL of 0.03 LSB or less and an
+INL of 0.42 to 0.69 LSB at tt, ss_cold and ss_hot, and 1.007 LSB at ff_hot, which stays open, and it
+agrees with the transistor channel within 0.7 codes at all four corners (model bench and channel
+command, extracted integrator, schematic blocks otherwise). The equations, the simulations behind
+each parameter and the figures are in the Channel model document.
 
 ## Trim
 
@@ -277,7 +284,7 @@ own Python) or installed from the package registry. `.ci/run` installs what is m
 | `channel/` | the channel top level, with the logic in d_cosim |
 | `logic/` | SystemVerilog sequencer, counter and synchronisers, with the testbenches in `logic/tb/` and the flow settings in `logic/flow/` |
 | `benches/` | ngspice testbenches, one per row group, and the review runs in `benches/review/` |
-| `mislope/` | the bench drivers of the channel, the logic and the flow, and the measurement code behind the benches |
+| `mislope/` | the bench drivers of the channel, the model, the trim search, the logic and the flow, and the measurement code behind the benches |
 | `signoff/` | sign-off configurations of the channel (kind models) and of the drawn integrator (kind analog), the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the channel model |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
