@@ -32,8 +32,10 @@ $(LAYOUT_GDS): layout/integrator.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/integrator.py $@
 
-# Picture of the drawing for the documents, written by layout/plot.py
-plots: doc/integrator_layout.png
+# Datasheet plots from simulations at tt, written by mislope/plots.py, and the drawing's picture
+# from layout/plot.py
+plots: logic layout doc/integrator_layout.png
+	python3 -m mislope.plots
 
 doc/integrator_layout.png: $(LAYOUT_GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@

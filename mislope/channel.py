@@ -1,5 +1,6 @@
 """Whole-channel conversion bench, run by signoff once for each corner and sample."""
 
+import math
 import os
 import pathlib
 import subprocess
@@ -12,6 +13,7 @@ TOP = ROOT / "channel" / "mislope.spice"
 LOGIC_LIBRARY = ROOT / "build" / "logic" / "mislope_cosim.so"
 COSIM_FAILURE = "d_cosim failed to load"
 TRIM_TABLE = ROOT / "signoff" / "trim_words.toml"
+LIMITS = ROOT / "signoff" / "mislope.limits.toml"
 MIDDLE_WORD = 16
 CODE_NAMES = [f"bit{index}" for index in range(7, -1, -1)]
 
@@ -167,10 +169,20 @@ meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={stop:.4g}
 """
 
 
-def model_applies(test_step, charge, timing, seed):
-    """Compare with the model only on a nominal 235 fC detector frame, never on a mismatch sample."""
+def model_applies(test_step, charge, timing, seed, word_given=False, own_conditions=True):
+    """Compare with the model only on a nominal 235 fC detector frame at the corner's own supply and
+    temperature with the recorded word, never on a mismatch sample."""
     return (not test_step and timing.early_pulse is None and abs(charge - PACKET) < 1e-18
-            and not seed)
+            and not seed and not word_given and own_conditions)
+
+
+def own_conditions(corner, vdd, temp):
+    """True when the run is at the supply and temperature that its corner names."""
+    corners = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    named = [entry for entry in corners if entry.get("name") == corner]
+    if not named:
+        raise measure.MeasureError(f"corner '{corner}' is not in {LIMITS.name}")
+    return math.isclose(named[0]["vdd"], vdd) and math.isclose(named[0]["temp"], temp)
 
 
 def model_gap(header, netlist, workdir, vdd, word, transistor_code):
@@ -237,7 +249,10 @@ def main():
     print(f"code_error_pct = {measure.code_error_pct(code):.4g}")
     print(f"power_uw = {power:.4g}")
 
-    if model_applies(test_step, charge, timing, os.environ.get("SIGNOFF_SEED")):
+    conditions = own_conditions(os.environ.get("SIGNOFF_CORNER", "tt"), vdd,
+                                float(os.environ.get("SIGNOFF_TEMP", "27")))
+    if model_applies(test_step, charge, timing, os.environ.get("SIGNOFF_SEED"),
+                     bool(os.environ.get("SIGNOFF_TRIM_WORD")), conditions):
         model_code, gap = model_gap(header, netlist, workdir, vdd, word, code)
         print(f"model_code = {model_code:.4g}")
         print(f"model_gap_codes = {gap:.4g}")

@@ -1096,6 +1096,14 @@ def linearity(transitions):
     return dnl, inl
 
 
+def write_transfer(path, transitions, dnl, inl):
+    """Write the transfer curve for the datasheet's plot: code, transition level (fC), DNL, INL."""
+    lines = ["# code transition_fc dnl_lsb inl_lsb"]
+    for index, width in enumerate(dnl):
+        lines.append(f"{index + 1} {transitions[index] * 1e15:.6f} {width:.6f} {inl[index]:.6f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def worst(values):
     """Largest magnitude of a list of errors."""
     if not values:
@@ -1105,6 +1113,7 @@ def worst(values):
 
 # Bench
 
+TRANSFER_FILE = "model_transfer.txt"
 UNIT_NAMES = {"fF": "ff", "fC": "fc", "V/V": "v_per_v", "V": "v", "mV": "mv", "V/us": "v_per_us",
               "ns": "ns", "LSB": "lsb", "e": "electrons", "word": ""}
 
@@ -1126,7 +1135,9 @@ def main():
     print(f"model: converter done, {run.cpu_seconds:.1f} s of CPU", flush=True)
     params = Parameters(front, converter)
 
-    dnl, inl = linearity(transition_levels(params))
+    transitions = transition_levels(params)
+    dnl, inl = linearity(transitions)
+    write_transfer(run.workdir / TRANSFER_FILE, transitions, dnl, inl)
     packet_code = code(params, PACKET)
     print(f"dnl_lsb = {worst(dnl):.4g}")
     print(f"inl_lsb = {worst(inl):.4g}")

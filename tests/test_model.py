@@ -480,3 +480,31 @@ def test_control_source_edges_come_on_the_logic_edges():
     assert times[1] == pytest.approx(model.edge_time(model.RAMP_START))
     assert levels[:2] == [0.0, 0.0] and levels[-1] == pytest.approx(1.8)
     assert model.edge_time(132) == pytest.approx(1326.15e-9)
+
+
+def test_transfer_file_lists_each_code_with_its_level(tmp_path):
+    transitions = [1e-15, 2e-15, 3.5e-15, 4e-15]
+    dnl, inl = model.linearity(transitions)
+    path = tmp_path / "transfer.txt"
+    model.write_transfer(path, transitions, dnl, inl)
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    assert [int(row[0]) for row in rows] == [1, 2, 3]
+    assert [float(row[1]) for row in rows] == pytest.approx([1.0, 2.0, 3.5])
+    assert [float(row[2]) for row in rows] == pytest.approx([0.0, 0.5, -0.5], abs=1e-6)
+
+
+def test_model_skips_a_given_word_or_other_conditions():
+    plain = channel.Timing()
+    assert not channel.model_applies(False, 235e-15, plain, "", word_given=True)
+    assert not channel.model_applies(False, 235e-15, plain, "", own_conditions=False)
+
+
+def test_own_conditions_follow_the_corner():
+    assert channel.own_conditions("ss_hot", 1.62, 85)
+    assert not channel.own_conditions("ss_hot", 1.8, 27)
+    assert channel.own_conditions("tt", 1.8, 27)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(measure.MeasureError):
+        channel.own_conditions("unknown_corner", 1.8, 27)
