@@ -44,7 +44,7 @@ else
 end
 
 * write the output on a 1 ns grid for the datasheet's plot
-linearize v(xchannel.out)
-wrdata accumulation_out.txt v(xchannel.out)
+linearize v(xchannel.out) v(xchannel.sig_hold) v(xchannel.rst_hold)
+wrdata accumulation_out.txt v(xchannel.out) v(xchannel.sig_hold) v(xchannel.rst_hold)
 .endc
 .end

@@ -29,9 +29,11 @@ def simulate(out, benches):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", CORNER, "--samples", "0",
                "-j", os.environ.get("PLOT_CORES", "4"), "--out", str(out)]
     print("plots: " + " ".join(command), flush=True)
+    # signoff sim also exits 1 when a row is missed; the plots need only the data files, whose
+    # absence fails below
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
-        raise measure.MeasureError(f"signoff sim exited {result.returncode}")
+        print(f"plots: signoff sim exited {result.returncode}, reading what its runs wrote", flush=True)
 
 
 def run_folder(out, bench):
@@ -65,7 +67,7 @@ def plot_settling(out):
     whole.plot([1e9 * time for time, _ in points], [value for _, value in points])
     whole.set_xlabel("time after the pulse starts (ns)")
     whole.set_ylabel("out (V)")
-    whole.set_title("235 fC packet", fontsize=9)
+    whole.set_title("235 fC packet 60 ns after gate rises", fontsize=9)
 
     close = [(time, value) for time, value in points if time >= 60e-9]
     detail.plot([1e9 * time for time, _ in close], [1e3 * (value - final) for _, value in close])
@@ -81,15 +83,19 @@ def plot_settling(out):
 
 
 def plot_accumulation(out):
-    times, (values,) = read_wrdata(run_folder(out, "accumulation") / "accumulation_out.txt")
+    times, (output, signal, reset) = read_wrdata(run_folder(out, "accumulation") / "accumulation_out.txt", 3)
+    micro = [1e6 * time for time in times]
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot([1e6 * time for time in times], values, linewidth=0.8)
+    axis.plot(micro, output, color="lightgray", linewidth=0.6, label="out")
+    axis.plot(micro, [high - low for high, low in zip(signal, reset)], linewidth=0.9,
+              label="sig_hold - rst_hold")
     axis.axvline(1e6 * FRAME_B_START, color="gray", linestyle=":", linewidth=0.8)
-    axis.text(0.3, 0.05, "one 235 fC window", transform=axis.transAxes, ha="center", fontsize=8)
-    axis.text(0.7, 0.05, "sixteen 14.7 fC windows", transform=axis.transAxes, ha="center", fontsize=8)
+    axis.text(0.12, 0.92, "one 235 fC window", transform=axis.transAxes, fontsize=8)
+    axis.text(0.45, 0.92, "sixteen 14.7 fC windows 1 us apart", transform=axis.transAxes, fontsize=8)
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("out (V)")
+    axis.set_ylabel("V")
     axis.set_title("Sixteen windows against one at tt, extracted integrator", fontsize=10)
+    axis.legend(fontsize=7, loc="center right")
     save(figure, "accumulation.png")
 
 

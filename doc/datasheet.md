@@ -32,30 +32,140 @@ any time. Every switch pattern follows from the clock, so the timing below is gi
 ## Operating sequence
 
 After reset the channel idles with the integrator in reset, the feedback capacitor cleared and both
-hold capacitors tracking the output. A rising `frame` starts the sequence below.
+hold capacitors tracking the output. A rising `frame` starts the sequence below. To collect charge
+over several windows you leave `convert` low while `gate` falls, and raise it before the last window
+closes.
 
-| Step | Cycles at 100 MHz | What happens |
-|---|---|---|
-| recharge | 2 | every bootstrapped switch opens so its capacitor recharges |
-| clear | 20 | the OTA is in unity-gain reset and the feedback capacitor is tied to vrst |
-| connect | 40 | reset opens in two steps, the clear switch opens and the feedback capacitor is connected; the output falls to vrst, near 0.2 V |
-| reset sample | 5 | rst_hold holds the reset level at the end of this step |
-| window | 15 or more, while `gate` is high | the packet is integrated; sig_hold tracks the output |
-| shutter | 10 or more, between windows | the feedback capacitor is disconnected and holds its charge, and the OTA returns to reset |
-| hold | 10, when `gate` falls with `convert` high | sig_hold holds, and the pedestal lowers rst_hold by about 10 mV |
-| conversion | up to 257 | the ramp runs sig_hold down onto rst_hold, and the counter stops at the crossing |
+| Step | Cycles at 100 MHz | Integrator | Sample stage | Ramp |
+|---|---|---|---|---|
+| recharge | 2 | every bootstrapped switch off, clear on | both hold | precharged |
+| clear | 20 | reset and clear on | c_sig and c_rst track | precharged |
+| connect | 40 | reset off in two steps, clear off, then connect on | both track | precharged |
+| reset sample | 5 | integrating | c_rst holds at the end | precharged |
+| window | 15 or more, while `gate` is high | reset off in two steps, then connect on | c_sig reconnects with cf | precharged |
+| shutter | 10 or more, between windows | connect off in two steps, then reset on | c_sig holds from the step after connect_fine opens | precharged |
+| hold | 10, when `gate` falls with `convert` high | connect off, then reset and clear on | c_sig holds, and the pedestal lowers rst_hold | precharge opens |
+| conversion | up to 257 | reset and clear on | both hold | runs down until the crossing |
 
-To collect charge over several windows you leave `convert` low while `gate` falls, and raise it before
-the last window closes. A gate that is low when the reset sample ends starts a shutter, so charge that
-arrives before the first gate is dropped. The sequencer stretches a window to 15 cycles and a shutter to
-10 cycles, so a shorter gate or gap is lengthened, never lost.
+A gate that is low when the reset sample ends puts the channel into a shutter, so charge that
+arrives before the first gate is discarded. The code counts clock periods from the ramp start to the
+comparator edge, less the two cycles of the synchroniser. A comparator already high on the first
+synchronised sample after the ramp starts returns code 0 with the underflow flag.
+
+The sequencer stretches a window to 15 cycles and a shutter to 10 cycles, so a shorter gate or gap is
+lengthened, never lost.
 
 | Operating limit | Value | Basis |
 |---|---|---|
-| earliest packet after `gate` rises | 60 ns | cf connects 50 to 60 ns after the rise, depending on the clock phase |
-| shortest window | 15 cycles | sequencer minimum (`short_windows`) |
-| shortest shutter | 10 cycles | sequencer minimum (`short_windows`) |
-| longest window or shutter | 2 us | the bootstrap gates droop (`droop`) |
-| supply ramp | 20 us at most | the bias block's start waits until vdd stops rising (`startup`) |
-| first frame after the supply ramp | 20 us | the ramp's units settle 12.9 to 16.7 us after a 1 us ramp (`startup`) |
-| frame slot | 4.0 us for one 300 ns window | recharge to the end of the longest conversion; the power figure is averaged over this slot |
+| earliest packet after `gate` rises | 60 ns | cf connects 50 to 60 ns after the rise, depending on the clock phase (`settle` runs at 60 ns) |
+| shortest window | 15 cycles | sequencer minimum, `short_windows` |
+| shortest shutter | 10 cycles | sequencer minimum, `short_windows` |
+| supply ramp | 20 us at most | the start waits until vdd stops rising (`startup --at ramp_us=20`, schematic bias) |
+| first frame after the supply ramp | 20 us | the ramp's units settle 12.8 to 16.6 us after a 1 us ramp (`startup`, schematic bias) |
+| trim load before the first frame | 20 us | the ramp's sink mirror follows a new word with a time constant near 3 us (design notes, Ramp and comparator) |
+| longest window or shutter | 2 us | the bootstrap gates droop, and beyond 2 us the fine pair's balance moves by more than 0.04 fC per window at ff_hot (`droop`, schematic) |
+
+## Results
+
+RESULTS_TEXT
+
+The noise figure is an estimate from .noise: the hold-node spectra of the reset and signal samples
+are weighted by double sampling over 300 ns, and the ramp precharge opening after the signal sample
+is added. The sample switches' thermal noise already reaches the hold capacitors in .noise, so their
+kT/C is not added again, and the noise of the conversion itself (ramp current and comparator) is not
+included.
+
+## Plots
+
+Each plot is written by `make plots` from a run of its bench at tt (`mislope/plots.py`).
+
+![Settling of a 235 fC packet](settling.png)
+
+The packet arrives 60 ns after `gate` rises, just after cf connects, and the output is within
+1 mV of its final value 120 ns after the pulse starts (extracted integrator).
+
+![Sixteen windows against one](accumulation.png)
+
+The first frame collects 235 fC in one window and the second 14.7 fC in each of sixteen windows 1 us
+apart. Between windows the output returns to the OTA's reset level while cf holds its charge, and
+the held difference sig_hold - rst_hold climbs window by window to the level of the single window
+(extracted integrator).
+
+![Transfer curve, DNL and INL](transfer.png)
+
+The transfer curve and its end-point DNL and INL over codes 1 to 254 come from the model, with its
+parameters from the block simulations at tt.
+
+![Noise spectra at the hold nodes](noise.png)
+
+Output noise density at the hold nodes from `.noise` in the three states that the noise estimate
+combines (extracted integrator).
+
+![Integrator layout](integrator_layout.png)
+
+The drawn integrator with cf and cinj, from `layout/integrator.py`.
+
+## Trim
+
+The ramp current comes from a DAC of 117 base units and five binary-weighted units of 1 to 16,
+selected by the trim word. Every unit that the word adds raises the ramp current by about 0.75%, so
+the ramp runs down faster and a given charge reads a lower code. Word 16 is the middle of the range.
+
+The channel is trimmed once for each process corner, on the model, at 27 C and 1.8 V. The trim
+injects the test charge, which is the 1.0 V step on `inj` through cinj, and reads its code. This
+charge is that corner's cinj times 1.0 V, not 235 fC, so the search aims at the code that it should
+read on the scale of code 200 for 235 fC:
+
+target = 200 x Q_test / 235 fC
+
+The search is a successive approximation from the most significant bit. Each bit is kept while the
+code still reads at or above the target, and the word whose code lies nearest the target is then
+taken (the smaller word on a tie). It reads at most six words. The search fails when the code rises
+with the word, or when the target lies more than half a step beyond word 0 or word 31. Each read is
+printed as a code record (`search: word 16 reads code 203 for target 200.4`).
+
+`make trim` runs the search at tt, ss_hot and ff_hot with `--at temp=27 --at vdd=1.8`, reads the code
+records back from the three logs and writes `build/trim/trim_words.toml`. The table fails to build
+if a log is truncated, a record is garbled, a run was not at 27 C and 1.8 V, or the recorded word is
+not the nearest of its records. The committed copy is `signoff/trim_words.toml`, which the channel
+bench reads for its trim rows. `make check` runs `make trim` before `signoff run`, and the rebuilt
+check fails when the committed table differs from the fresh one, so after a change that moves a word
+you must copy the new table into `signoff/` and commit it.
+
+| Table | Contents, one entry for each process (tt, ss, ff) |
+|---|---|
+| corner | the corner that the search ran at |
+| word | trim word |
+| test_charge_fc | test charge from the model (fC) |
+| test_code | code that the test charge reads at the word |
+| target_code | code that the test charge should read |
+| residual_codes | test code less target code |
+| worst | process with the largest residual in magnitude, and that residual |
+
+The test step carries the absolute error of cinj, about 11% over the MIM corners, while the code of a
+detector charge depends on the ratio of c_ramp to cf, in which the MIM error cancels. If you trim a
+wafer against a target computed from the nominal 235 fF, the error of cinj goes straight into every
+channel's gain. In production you must therefore take cinj from the wafer itself, for example from
+a monitor capacitor drawn like cinj and measured at probe, and compute the target from that charge.
+
+## Logic block
+
+The control logic and the counter are delivered as SystemVerilog and placed and routed with the
+OpenROAD flow scripts on sky130_fd_sc_hd, as a strip along the pixel's edge. The switch controls,
+the trim word and `comp` are on the top edge, facing the channel, and the clock, the frame controls,
+the trim load and the results on the bottom edge. The figures come from the `flow` bench of the
+sign-off, timed at the kit's slow corner (ss, 100 C, 1.60 V) and fast corner (ff, -40 C, 1.95 V)
+with a 5% derate.
+
+FLOW_RUN
+
+|---|---|---|---|
+| worst setup slack | 3.13 ns | 7.14 ns | 0 ns min |
+| worst hold slack | 0.56 ns | 0.10 ns | 0 ns min |
+| violations after detailed routing | 0 | | 0 max |
+| die | 240 x 40 um (9600 um2) | | |
+| standard cells | 3914 um2, 57% of the core | | |
+
+## Open rows
+
+OPEN_ROWS
