@@ -72,11 +72,15 @@ emit("* base units, always on")
 unit_string("xbase", "xdac", BASE_UNITS)
 emit("")
 
-emit("* binary trim units")
+emit("* binary trim units, steered")
+emit("* A unit that the word leaves out is steered to vss rather than stopped. A stopped string")
+emit("* gives up its channel charge and takes it back when the word returns, which kicks the shared")
+emit("* gate line and leaves the ramp current settling for about 10 us after every trim load.")
 for bit in range(5):
     unit_string(f"xtrim{bit}", f"xt{bit}", 1 << bit)
     note = "  $ static select, nA only" if bit == 0 else ""
     emit(f"xsel{bit} xdac trim_b{bit} xt{bit} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42{note}")
+    emit(f"xshunt{bit} vss trim{bit} xt{bit} vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42")
 emit("")
 
 emit("* dac cascode, scaled to 133 units")

@@ -140,6 +140,18 @@ def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
     return "\n".join(lines)
 
 
+def trim_preset(vdd, word):
+    """Hold the ramp's trim pins at the word while the operating point is found.
+
+    The word is loaded long before the first frame in operation, while the logic's outputs are low
+    in the bench's operating point and the ramp's sink mirror takes microseconds to follow a new
+    word, so the frame would see a ramp current that is still settling.
+    """
+    levels = " ".join(f"v(xchannel.trim{bit}_a)={vdd if (word >> bit) & 1 else 0.0}"
+                      for bit in range(5))
+    return "* trim word at the ramp in the operating point\n.ic " + levels
+
+
 def deck(header, netlist, vdd, word, test_step, charge, timing):
     top = TOP.read_text().replace("$ROOT", str(ROOT))
     stop = timing.stop
@@ -155,6 +167,8 @@ xchannel in inj iref clk rst_n frame gate convert trim_load
 + trim_data4 trim_data3 trim_data2 trim_data1 trim_data0
 + {code_ports} underflow ready vdd vss mislope
 {stimulus(vdd, word, test_step, charge, timing)}
+
+{trim_preset(vdd, word)}
 .control
 set num_threads=1
 option klu

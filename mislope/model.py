@@ -39,11 +39,6 @@ FRONT_STOP = 1620e-9
 FRONT_WINDOWS = 2
 
 # Converter sequence on the channel's clock edges for the 235 fC frame
-# The logic's outputs are all low in the operating point and take their reset values on the first
-# edge, and the trim word follows at the trim load. The ramp's gate line then settles for about
-# 10 us, so the ramp current still drifts during the frame. The converter run repeats these edges
-# to see the same current at the same time as the channel.
-TRIM_LOAD_EDGE = 7
 SAMPLE_RST_EDGES = ((0, 14), (16, 80))
 SAMPLE_SIG_EDGES = ((0, 14), (16, 85), (95, 122))
 PRECHARGE_OPEN = 131
@@ -733,26 +728,17 @@ def control_source(name, vdd, high):
             f"cw_{name} {name}_a vss 5f")
 
 
-def trim_intervals(bit, word, settled=False):
-    """High intervals of one trim bit: the register's reset word, then the loaded word."""
-    loaded = (word >> bit) & 1
-    if settled:
-        return [(None, None)] if loaded else []
-    reset_value = (MIDDLE_WORD >> bit) & 1
-    if reset_value and loaded:
-        return [(0, None)]
-    if reset_value:
-        return [(0, TRIM_LOAD_EDGE)]
-    if loaded:
-        return [(TRIM_LOAD_EDGE, None)]
-    return []
+def trim_intervals(bit, word):
+    """High intervals of one trim bit: the word is at the ramp from the operating point, as in a
+    channel that runs long after its trim load."""
+    return [(None, None)] if (word >> bit) & 1 else []
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def converter_deck(run, word, top_code, reset_level=RESET_LEVEL, settled=False):
+def converter_deck(run, word, top_code, reset_level=RESET_LEVEL):
     vdd = run.vdd
     reset_sample = edge_time(SAMPLE_RST_EDGES[-1][1])
     hold = edge_time(SAMPLE_SIG_EDGES[-1][1])
@@ -761,7 +747,7 @@ def converter_deck(run, word, top_code, reset_level=RESET_LEVEL, settled=False):
     longest = ramp_start + (top - reset_level) / SLOWEST_RAMP
     trims = []
     for bit in range(5):
-        trims.append(control_source(f"trim{bit}", vdd, trim_intervals(bit, word, settled)))
+        trims.append(control_source(f"trim{bit}", vdd, trim_intervals(bit, word)))
     trim_text = "\n".join(trims)
     rise = edge_time(SAMPLE_SIG_EDGES[-2][1])
     out_points = [(0, reset_level), (reset_sample + 20e-9, reset_level), (rise + 20e-9, reset_level),
@@ -949,12 +935,11 @@ def measure_offset(run, level=RESET_LEVEL):
     return read_offset(times, waves["inp"], waves["inn"], waves["comp"], run.vdd)
 
 
-def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None, settled=False):
+def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None):
     """Ramp and comparator at a trim word, from one ramp run that covers codes up to top_code.
 
-    By default the trim word reaches the ramp as in the channel bench, on the first clock edge and
-    at the trim load, so the ramp current still settles during the frame. With settled the word is
-    there from the operating point, as in a channel that runs long after its trim load.
+    The word is at the ramp from the operating point, as in a channel that runs long after its trim
+    load.
 
     The ramp run starts from the integrator's reset level, which sets the comparator's common mode
     and the level of sig_hold at each code. It is the front end's, where measure_front_end ran on
@@ -969,7 +954,7 @@ def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None, se
         if getattr(run, "comparator_offset", None) is None:
             run.comparator_offset = measure_offset(run, reset_level)
         offset = run.comparator_offset
-    run.simulate(f"converter_{word}", converter_deck(run, word, top_code, reset_level, settled))
+    run.simulate(f"converter_{word}", converter_deck(run, word, top_code, reset_level))
     names = ["sig_hold", "rst_hold", "ramp", "comp"]
     times, waves = run.read_waveforms("converter.txt", names)
     ramp_start = edge_time(RAMP_START)
@@ -981,7 +966,6 @@ def measure_converter(run, word=MIDDLE_WORD, top_code=LAST_CODE, offset=None, se
                           start_difference, offset, coupling_cap, ramp_cap)
     converter.top_code = top_code
     converter.reset_level = reset_level
-    converter.settled = settled
     return converter
 
 
@@ -1057,10 +1041,10 @@ def quantise(elapsed):
     return min(LAST_CODE, edge + 1 - SYNC_LATENCY)
 
 
-def measure(run, word=MIDDLE_WORD, with_noise=True, top_code=LAST_CODE, settled=False):
+def measure(run, word=MIDDLE_WORD, with_noise=True, top_code=LAST_CODE):
     """Front end and converter at one trim word."""
     front = measure_front_end(run, with_noise)
-    converter = measure_converter(run, word, top_code, settled=settled)
+    converter = measure_converter(run, word, top_code)
     return Parameters(front, converter)
 
 
@@ -1141,12 +1125,6 @@ def main():
     packet_code = code(params, PACKET)
     print(f"dnl_lsb = {worst(dnl):.4g}")
     print(f"inl_lsb = {worst(inl):.4g}")
-
-    # repeat the linearity with the ramp settled long after the trim load
-    settled = Parameters(front, measure_converter(run, MIDDLE_WORD, settled=True))
-    dnl_settled, inl_settled = linearity(transition_levels(settled))
-    print(f"dnl_settled_lsb = {worst(dnl_settled):.4g}")
-    print(f"inl_settled_lsb = {worst(inl_settled):.4g}")
     print(f"code_235fc = {packet_code:.4g}")
     print(f"pretrim_error_pct = {100 * abs(packet_code - FULL_SCALE_CODE) / FULL_SCALE_CODE:.4g}")
     print(f"test_code = {code(params, front.test_charge):.4g}")

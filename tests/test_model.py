@@ -461,16 +461,13 @@ def test_model_runs_only_on_a_nominal_235_fc_frame():
     assert not channel.model_applies(False, 235e-15, plain, "3")
 
 
-def test_trim_bits_follow_the_channel_edges():
-    # the register resets to 16 on the first edge and loads the word at the trim load
-    assert model.trim_intervals(4, 16) == [(0, None)]
+def test_trim_bits_hold_the_word_from_the_start():
+    assert model.trim_intervals(4, 16) == [(None, None)]
     assert model.trim_intervals(0, 16) == []
-    assert model.trim_intervals(0, 5) == [(model.TRIM_LOAD_EDGE, None)]
-    assert model.trim_intervals(2, 5) == [(model.TRIM_LOAD_EDGE, None)]
-    assert model.trim_intervals(4, 5) == [(0, model.TRIM_LOAD_EDGE)]
+    assert model.trim_intervals(0, 5) == [(None, None)]
+    assert model.trim_intervals(2, 5) == [(None, None)]
+    assert model.trim_intervals(4, 5) == []
     assert model.trim_intervals(1, 5) == []
-    assert model.trim_intervals(0, 5, settled=True) == [(None, None)]
-    assert model.trim_intervals(4, 5, settled=True) == []
 
 
 def test_control_source_edges_come_on_the_logic_edges():
