@@ -107,7 +107,10 @@ emit("xdump vdd run_b sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.
 emit("")
 
 emit("* precharge switch")
-emit("xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low resistance, c_sig is the OTA load through it")
+emit("* The switch is 0.3 um long because at 0.15 um its off leakage grew with the ramp's")
+emit("* swing and slowed the ramp by 2.7% over the conversion at ff_hot. It is wide because")
+emit("* c_sig is the OTA's load through it, and 1 kOhm slowed the packet's settling.")
+emit("xpre ramp pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 245 Ohm at ss_cold")
 emit("")
 
 emit("* ramp capacitor, four sections of 0.98 pF")

@@ -149,10 +149,10 @@ The channel model (`mislope/model.py`) gives the code of a frame from parameters
 `model`, measures on the blocks at each corner, and it prints the converter's DNL and INL and the
 error before trim from them. The channel bench compares the model with the transistor code for
 235 fC in the same run (`model_gap_codes`). At word 16 the model reads a DNL of 0.03 LSB or less and an
-INL of 0.42 to 0.69 LSB at tt, ss_cold and ss_hot, and 1.007 LSB at ff_hot, which stays open, and it
-agrees with the transistor channel within 0.7 codes at all four corners (model bench and channel
-command, extracted integrator, schematic blocks otherwise). The equations, the simulations behind
-each parameter and the figures are in the Channel model document.
+INL of 0.42 to 0.70 LSB at the four corners (model bench, extracted integrator, schematic blocks
+otherwise). Before the ramp's precharge switch was lengthened, the model agreed with the transistor
+channel within 0.7 codes at all four corners (model bench and channel command). The equations, the
+simulations behind each parameter and the figures are in the Channel model document.
 
 ## Trim
 

@@ -275,6 +275,49 @@ and ff_hot it does not, so zero charge reads code 0 with underflow. Applying the
 holds, six cycles earlier, or a faster recovery of the comparator's first stage are the candidate
 fixes. This is open.
 
+**INL of 1.007 LSB at ff_hot.** The model read 1.007 LSB at ff_hot, and 1.48 LSB with the ramp
+settled long after the trim load (`signoff sim signoff/mislope.toml model --corner ff_hot` on
+commit de0e967). A ramp run at word 16 with the word settled, taken from the model's converter
+deck with the ramp cell's nodes saved, showed the cause (schematic, ff_hot). The sink node
+moved by only 13 mV over the conversion and the NMOS cascodes not at all, but the ramp node slowed
+by 2.7%. The 16/0.15 um precharge switch leaks from vdd into the ramp node, and at 0.15 um its
+leakage grows with its drain-source voltage, by about 30 nA over the swing. The ramp node left its
+best line by 2.0 LSB peak to peak, and by 0.2 LSB with an ideal switch in its place. The divider of
+c_sig against the comparator's input also rises from 0.825 to 0.842 as sig_hold falls. Both make the
+codes at the top of the range narrower. In a run from the top of the swing the two cancel, which is
+why `ramp_line` read only 0.15 LSB at ff_hot.
+
+**Attempt 1, a longer precharge switch.** The switch became 8/0.3 um, which keeps the gate area
+and so the charge that it puts on the ramp node when it opens, but is 1 kOhm at ss_cold instead of
+260 Ohm. The model bench read an INL of 0.38 LSB at ff_hot (0.49 LSB settled), 0.41 LSB at tt, 0.68
+LSB at ss_cold and 0.50 LSB at ss_hot (model, word 16, `signoff sim signoff/mislope.toml model
+--corner <corner> -j 1 --samples 0`). But c_sig is the OTA's load through the switch, and `settle`
+at ss_hot read 1.06 mV against 0.73 mV on the original switch (extracted integrator, schematic
+blocks otherwise), past its 1 mV limit. This size was not kept.
+
+**Attempt 2, steered trim units.** On top of attempt 1, each trim unit also had a PMOS to vss,
+driven by its trim bit, so that a unit that is not selected keeps conducting and a trim load no
+longer kicks the PMOS gate line. The gate line then stayed within 0.2 mV of its level in the ramp
+run, against a 2.7 mV dip that takes about 10 us to recover. The model bench at ff_hot read
+1.62 LSB (0.49 LSB settled), and 235 fC read 213.3, 6.7% before trim. The NMOS turnaround's gate
+line, 1280 um2 of gate on the diode's 1.1 uA, must still follow the 14% current step when the word
+reaches the ramp on the first clock edge. It settles with a time constant near 2.5 us. The select
+kick used to push the charge of the off units' drains into that line and sped it up, and with
+steering that charge is gone. Steering was not kept, and the trim-load drift stays in the model's
+ramp run.
+
+**Attempt 3, a longer and wider precharge switch.** The switch is now 32/0.3 um, 245 Ohm at ss_cold.
+`settle` at ss_hot reads 0.73 mV, as before, and 2408 uV at 100 ns against 2419 (extracted
+integrator, schematic blocks otherwise). The model bench reads an INL of 0.42 LSB at ff_hot (0.46
+LSB settled), 0.44 LSB at tt (0.34), 0.70 LSB at ss_cold (0.46) and 0.53 LSB at ss_hot (0.39)
+(model, word 16, same command). The ramp slope at sig_hold at tt is 0.2328 V/us against 0.2333. The
+larger gate puts more charge on the ramp node when the switch opens, so the hold offset rose from
+2.3 to 7.3 mV at tt and from 3.4 to 10.1 mV at ff_hot. Every code moves up by 2 to 3, and 235 fC
+reads 198.2 at tt and 202.9 at ff_hot. The ramp current's spread over 30 samples is 0.17% at tt, as
+before. `ramp_line` reads 0.34 LSB at tt, 0.49 at ss_cold, 0.42 at ss_hot and 0.42 at ff_hot
+(schematic), against 0.46 at ss_cold and 0.15 at ff_hot on the original switch. At ff_hot it now
+shows the divider alone. This design is kept.
+
 ## Gain and offset between channels
 
 The code of 235 fC depends on the integrator's charge, the ramp current, the capacitor ratios and the

@@ -124,7 +124,11 @@ The same run at every corner gives these figures (model, word 16):
 | error before trim (%) | 10 max | 2.2 | 3.5 | 3.0 | 1.0 |
 | simulator CPU of the bench (s) | | 180 | 183 | 174 | 175 |
 
-The INL at ff_hot is largest at code 174, where the transfer bows by a little over 1 LSB. DNL and
+In that run the INL at ff_hot was largest at code 174, where the transfer bowed by a little over
+1 LSB, because the leakage of the ramp's precharge switch grew with the ramp's swing. With the
+32/0.3 um switch of the present ramp cell, the model bench reads an INL of 0.44 LSB at tt, 0.70 at
+ss_cold, 0.53 at ss_hot and 0.42 at ff_hot, and 235 fC reads 198.2, 194.9, 196.3 and 202.9
+(`signoff sim signoff/mislope.toml model --corner <corner> -j 1 --samples 0`, word 16). DNL and
 INL are read from the model's code transition levels. A transition whose crossing would come before
 the comparator can answer lies below the trip level, and there the ramp is extended along its line.
 The transistor channel returns code 0 with the underflow flag for a held difference below the trip
