@@ -15,7 +15,9 @@ xota vcm in out ibias vdd vss integrator_ota
 * feedback and injection capacitors
 * The metal3 bottom plate of cf sits on the connect side, so its substrate parasitic loads the output rather than the input.
 xcf in cf_out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ 500 fF
-xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69   $ 235 fF
+* cinj is drawn at 224 fF, because the drawing adds 11 fF between its plates' wiring and the test
+* step must carry 235 fC through the extracted integrator.
+xcinj in inj sky130_fd_pr__cap_mim_m3_1 w=10.44 l=10.44   $ 224 fF
 
 * reset and connect switches
 * Their gates run from the pass devices beside cf to the drivers, about 60 to 110 fF of wiring, so

@@ -422,7 +422,7 @@ def draw(path):
                 nor("xload_clear", "load_on", "connect_fine_on", "load_off")]
     matched, bias, ota_pmos, regulation = ota()
     clear = ("xclear", "cf_out", "clear_on", 1, 0.15, 1, "vrst")
-    capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.69)]
+    capacitors = [Capacitor("xcf", "in", "cf_out", 15.66), Capacitor("xcinj", "in", "inj", 10.44)]
 
     # The input pair, cf, cinj, the pass devices of the switches and clear sit together in the top
     # row, so the input node and the bottom plate of cf each stay on one short shielded track. Each

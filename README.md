@@ -40,12 +40,13 @@ Between windows the feedback capacitor is disconnected and holds its charge whil
 unity-gain reset. c_sig holds through each shutter and reconnects together with cf, so the loop never
 has to pull it back from vcm. In a shutter c_sig opens one step after connect_fine, with reset. A
 1 pF load joins the output with reset_fine to keep the reset loop stable while both hold capacitors
-are off, and a latch keeps it on until connect_fine closes again, so its opening never reaches `in`. At the end of the last window c_sig holds, and the ramp
-block discharges the bottom plate of c_sig with a constant current, so sig_hold falls onto rst_hold
+are off, and a latch keeps it on until connect_fine closes again, so its opening never reaches
+`in`. At the end of the last window c_sig holds, and the ramp block discharges the bottom plate of c_sig with a constant current, so sig_hold falls onto rst_hold
 and the comparator always decides near 0.2 V. A capacitor in the sample stage lowers rst_hold by
 about 10 mV when c_sig opens for the hold, so that zero charge reads a few codes above 0 and the
 comparator has the hold to settle on it. The ramp current comes from a 5-bit binary-weighted PMOS
-DAC (steps of about 0.75%), which is the trim. At power-up a detector waits until vdd stops rising,
+DAC (steps of about 0.75%), which is the trim. A trim unit that the word leaves out is steered to
+vss rather than stopped, so a trim load does not kick the DAC's shared gate line. At power-up a detector waits until vdd stops rising,
 then a switch bypasses the vcm filter and a clamp holds the ramp's gate line at the level of a sense
 copy of the ramp's diode, both for about 12 us.
 
