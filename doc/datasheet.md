@@ -142,19 +142,19 @@ you must copy the new table into `signoff/` and commit it.
 | residual_codes | test code less target code |
 | worst | process with the largest residual in magnitude, and that residual |
 
-The recorded words, from `make trim` on commit c87c1a3 (model, with its parameters from the
+The recorded words, from `make trim` on commit ff859b5 (model, with its parameters from the
 extracted integrator and the schematics of the other blocks), are:
 
 | Process | Corner run at 27 C and 1.8 V | Word | Test charge (fC) | Test code | Target code |
 |---|---|---|---|---|---|
-| tt | tt | 17 | 246.2 | 209 | 209.55 |
-| ss | ss_hot | 14 | 277.9 | 237 | 236.48 |
-| ff | ff_hot | 20 | 216.7 | 184 | 184.44 |
+| tt | tt | 17 | 235.0 | 200 | 200.03 |
+| ss | ss_hot | 15 | 265.3 | 225 | 225.82 |
+| ff | ff_hot | 20 | 206.8 | 176 | 176.00 |
 
-The test charge at tt is 246 fC, 4.8% above the nominal 235 fC. It is the charge that the model's
-small-signal run sees through the extracted cinj with its wiring. Note that the search
-reads whole codes, as production does, so the word can sit one step from the one whose unquantised
-code lies nearest the target.
+The test charge moves by 12 to 13% at the ss and ff corners, while the detector charge's code does not,
+which is why the target follows the test charge. Note that the search reads whole codes, as
+production does, so the word can sit one step from the one whose unquantised code lies nearest the
+target.
 
 Load the word at least 20 us before the first frame. The ramp's NMOS sink mirror follows a new word
 with a time constant near 3 us, so a frame that starts sooner converts with a ramp current that is

@@ -104,7 +104,8 @@ buffer output is now below 0.1 fF, and `settle` at ss_hot went from 0.99 to 0.70
 the extraction adds 11 fF between `in` and `inj` beside the device (`Cw217` in the extracted netlist),
 so the model's small-signal run read a test charge of 246.2 fC at tt and the test step at word 16
 read 4.8% above the detector packet. With the ramp settled and the wider precharge switch, the test
-step at word 16 would have read about 212 at tt, past the 5% of the convert_typical row. cinj is now
+step at word 16 read 211 at tt, past the 5% of the convert_typical row (full sign-off run on commit
+c87c1a3). cinj is now
 drawn at 224 fF (10.44 um), and the extracted pair is 224.3 fF plus 10.7 fF.
 
 ## Bootstrapped switch
