@@ -161,13 +161,21 @@ PLOTS = {"settle": plot_settling, "accumulation": plot_accumulation, "noise": pl
 
 
 def main():
-    """Simulate and plot the benches named on the command line, or every plotted bench."""
-    benches = [name for name in sys.argv[1:] if not name.startswith("-")] or BENCHES
+    """Simulate and plot the benches named on the command line, or every plotted bench.
+
+    --from FOLDER plots the runs that a sign-off run left in FOLDER instead of simulating.
+    """
+    arguments = sys.argv[1:]
+    if "--from" in arguments:
+        del arguments[arguments.index("--from"):arguments.index("--from") + 2]
+    benches = [name for name in arguments if not name.startswith("-")] or BENCHES
     unknown = [name for name in benches if name not in PLOTS]
     if unknown:
         raise measure.MeasureError("no plot for " + ", ".join(unknown))
     out = ROOT / "build" / "plots"
-    if "--no-sim" not in sys.argv:
+    if "--from" in sys.argv:
+        out = pathlib.Path(sys.argv[sys.argv.index("--from") + 1]).resolve()
+    elif "--no-sim" not in sys.argv:
         simulate(out, benches)
     for name in benches:
         PLOTS[name](out)
