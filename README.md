@@ -66,11 +66,8 @@ results, with one open finding on the comparator's lowest common mode, are in
 The channel model (`mislope/model.py`) gives the code of a frame from parameters that its bench,
 `model`, measures on the blocks at each corner, and it prints the converter's DNL and INL and the
 error before trim from them. The channel bench compares the model with the transistor code for
-235 fC in the same run (`model_gap_codes`). At word 16 the model reads a DNL of 0.03 LSB or less and an
-INL of 0.42 to 0.70 LSB at the four corners (model bench, extracted integrator, schematic blocks
-otherwise). Before the ramp's precharge switch was lengthened, the model agreed with the transistor
-channel within 0.7 codes at all four corners (model bench and channel command). The equations, the
-simulations behind each parameter and the figures are in the Channel model document.
+235 fC in the same run (`model_gap_codes`). The equations, the simulations behind each parameter and
+the figures are in the Channel model document.
 
 The trim search, its recorded words and the production procedure are described in the datasheet,
 under Trim.
@@ -159,4 +156,20 @@ own Python) or installed from the package registry. `.ci/run` installs what is m
 
 ## Open items
 
-OPEN_ITEMS
+These rows of the specification are not met. Each is listed in `signoff/pending` with its best
+figure, and each has three or more recorded attempts in the design notes or the design review:
+
+- accumulation (sixteen windows against one) misses 2% at ss_hot, and in one of eight mismatch
+  samples, because the fine reset and connect pair opens at two levels and does not cancel at every
+  corner;
+- the charge of one empty window (dark_frame, a project row) misses 0.1 fC at every corner, for the
+  same reason;
+- noise is about 750 e- against 600 e- (estimate from .noise);
+- start-up takes 13 to 17 us against 5 us, because the ramp's long units take about 10 us to fill;
+- the code spread between channels at word 16 (gain_mismatch, a project row) is about 0.76 codes
+  against 0.7, and the comparator's offset spread (a project row) about 1.1 mV against 1 mV.
+
+The project also lists three open design items: the comparator's lowest common mode at the
+crossings with 1.62 V and 85 C, the fine pair's balance, and the fine switches' gate fall, which
+rests on the drawing's wiring. CI took longer than the 30 minutes that it aims at. The datasheet
+gives every row with its figures at each corner.

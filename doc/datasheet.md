@@ -67,7 +67,17 @@ lengthened, never lost.
 
 ## Results
 
-RESULTS_TEXT
+Every figure below comes from the CI run on a clean clone of commit 7126d89 (CI_DATE, CI_TIME s
+on 8 cores), which runs `signoff run signoff/integrator.toml` and `signoff run
+signoff/mislope.toml`. In the channel's runs the integrator is its extracted drawing and every other
+block its schematic, and the From column says where each figure comes from. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the
+MIM and resistor corners that go with them. Rows with the recorded trim word use word 17 at tt,
+15 at ss and 20 at ff. A mismatch row gives the range over its fixed-seed samples, or the
+statistic that the row names. Rows marked open are not met and are listed with their reasons under
+Open rows.
+
+RESULTS_TABLE
 
 The noise figure is an estimate from .noise: the hold-node spectra of the reset and signal samples
 are weighted by double sampling over 300 ns, and the ramp precharge opening after the signal sample
@@ -175,7 +185,7 @@ the trim load and the results on the bottom edge. The figures come from the `flo
 sign-off, timed at the kit's slow corner (ss, 100 C, 1.60 V) and fast corner (ff, -40 C, 1.95 V)
 with a 5% derate.
 
-FLOW_RUN
+The figures come from the `flow` bench of the same CI run.
 
 |---|---|---|---|
 | worst setup slack | 3.13 ns | 7.14 ns | 0 ns min |
@@ -186,4 +196,19 @@ FLOW_RUN
 
 ## Open rows
 
-OPEN_ROWS
+| Row | Best figure | Reason |
+|---|---|---|
+| accumulation | ACC_FIG | the fine reset and connect pair opens at two levels, at the input and at the output, and its charges do not cancel at every corner; a bootstrapped dummy on cf's bottom plate switched opposite to connect_fine is the proposed repair |
+| accumulation over mismatch samples | ACCM_FIG | the same cause |
+| charge of one empty window | DARK_FIG | the same cause |
+| noise | NOISE_FIG | the followers, the input devices and the output NMOS mirror share most of it, with about 28% flicker noise |
+| start-up | STARTUP_FIG | the ramp's long units take about 10 us to fill after the supply ramp |
+| code sigma at word 16 | GAIN_FIG | the extracted integrator's charge and the comparator's offset spread share it |
+| comparator offset sigma | CMP_FIG | the 45 um2 input half alone gives 0.87 mV, and a larger pair bends the ramp at sig_hold at ss_cold |
+
+Each of these rows has three or more recorded attempts in the design notes and the design review.
+Three design items stay open beside them. At the crossings with 1.62 V and 85 C the comparator no
+longer switches within 30 ns at 0.1 V common mode, though it decides at 0.2 V and the channel still
+converts 235 fC to codes 191 to 200 there (design review runs). The other two are the fine pair's
+balance, behind the accumulation rows, and the fine switches' gate fall, which rests on the
+drawing's wiring rather than on a drawn element.

@@ -459,3 +459,9 @@ the ramp node and c_sig in series with the comparator's input, and the run, whic
 kept sig_hold where that divider is lower. The model now scales the run's ramp travel by the load at
 the run's level against the load at the level that sig_hold has, with c_sig and the ramp node's
 capacitance from an AC probe, which moved the model by 0.6 codes at ss_cold.
+
+**The model's agreement missed its limit at ss_cold.** With the ramp settled from the operating point,
+the wider precharge switch and the recorded words, the CI run on commit 7126d89 read the transistor
+channel 1.52 codes above the model at ss_cold (202 against 200.50 at word 15), against 1.5, and
+0.64 to 1.33 codes at the other corners. The earlier repairs in this section brought the gap from
+2.5 codes to under 0.7 on the ramp of that time. The row is listed as open with this figure.

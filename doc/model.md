@@ -80,81 +80,68 @@ that the test step reads.
 
 ## Results
 
-Model bench at tt (`signoff sim signoff/mislope.toml model -j 2 --samples 0` on commit b06bd93, all
-four corners), word 16, with parameters from the extracted integrator and the schematics of the
-other blocks:
+The figures below come from the model bench in the CI run on a clean clone of commit 7126d89, with
+the parameters from the extracted integrator and the schematics of the other blocks, at word 16.
 
-| Parameter | Value | Unit |
-|---|---|---|
-| feedback capacitance C_f | 527.8 | fF |
-| input capacitance C_in | 326.1 | fF |
-| OTA gain A | 1480 | V/V |
-| effective feedback capacitance | 528.4 | fF |
-| charge per window q_w | -0.14 | fC |
-| test charge | 246.2 | fC |
-| reset level | 0.227 | V |
-| hold offset V_hold | 2.32 | mV |
-| pedestal V_ped | 9.51 | mV |
-| ramp slope at sig_hold | 0.2333 | V/us |
-| ramp node slope | 0.2766 | V/us |
-| divider k | 0.845 | |
-| c_sig C_s | 1502 | fF |
-| ramp node capacitance C_R | 3659 | fF |
-| ramp start delay | 0.93 | ns |
-| comparator trip point V_os | 0.96 | mV |
-| comparator delay t_d | 12.4 | ns |
-| OTA noise through double sampling | 659 | e- |
-| sampled kT/C | 217 | e- |
-| noise (estimate from .noise) | 694 | e- |
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| feedback capacitance C_f | fF | 527.8 | 592.4 | 592.3 | 467.9 |
+| input capacitance C_in | fF | 315.0 | 289.5 | 252.8 | 332.2 |
+| OTA gain A | V/V | 1488 | 2311 | 1526 | 634 |
+| effective feedback capacitance | fF | 528.4 | 592.8 | 592.9 | 469.2 |
+| charge per window q_w | fC | -0.12 | 0.49 | -0.27 | 0.58 |
+| test charge | fC | 235.0 | 265.3 | 265.3 | 206.8 |
+| reset level | V | 0.226 | 0.194 | 0.253 | 0.254 |
+| hold offset V_hold | mV | 7.29 | 4.73 | 5.92 | 10.15 |
+| pedestal V_ped | mV | 9.51 | 9.28 | 9.35 | 9.56 |
+| ramp slope at sig_hold | V/us | 0.2285 | 0.2058 | 0.2072 | 0.2541 |
+| ramp node slope | V/us | 0.2707 | 0.2400 | 0.2416 | 0.3063 |
+| divider k |  | 0.845 | 0.860 | 0.858 | 0.830 |
+| c_sig C_s | fF | 1502 | 1686 | 1686 | 1327 |
+| ramp node capacitance C_R | fF | 3667 | 4112 | 4113 | 3247 |
+| ramp start delay | ns | 0.80 | 0.78 | 0.88 | 0.84 |
+| comparator trip point V_os | mV | 0.96 | 0.68 | 1.04 | 1.33 |
+| comparator delay t_d | ns | 12.6 | 12.9 | 14.7 | 12.8 |
+| OTA noise through double sampling | e- | 656 | 632 | 809 | 656 |
+| sampled kT/C | e- | 217 | 205 | 253 | 227 |
+| noise (estimate from .noise) | e- | 691 | 665 | 847 | 695 |
 
 The OTA gain is read from the movement of `in` across the 235 fC window, so it is the average gain
 over the output's swing. C_f and C_in are split with the loop capacitance from the small-signal run,
 so they are estimates, but together with the gain they set only about 0.1% of the output step, and
 the effective capacitance that sets the code is measured directly. The comparator's trip point is
-read with sig_hold falling at 1.5 mV/us, about 0.15 mV below its DC trip point at ss_cold; the rest
-of the decision's lag is in t_d, which the ramp run measures at the conversion's own slope.
-
-The same run at every corner gives these figures (model, word 16):
+read with sig_hold falling at 1.5 mV/us; the rest of the decision's lag is in t_d, which the ramp run
+measures at the conversion's own slope. The noise is an estimate from `.noise`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DNL, codes 1 to 254 (LSB) | 0.5 max | 0.012 | 0.028 | 0.011 | 0.027 |
-| INL, end-point fit (LSB) | 1 max | 0.42 | 0.69 | 0.50 | 1.007 |
-| code for 235 fC | | 195.7 | 193.0 | 194.0 | 202.1 |
-| error before trim (%) | 10 max | 2.2 | 3.5 | 3.0 | 1.0 |
-| simulator CPU of the bench (s) | | 180 | 183 | 174 | 175 |
+| DNL, codes 1 to 254 (LSB) | 0.5 max | 0.010 | 0.021 | 0.010 | 0.013 |
+| INL, end-point fit (LSB) | 1 max | 0.34 | 0.46 | 0.39 | 0.46 |
+| code for 235 fC |  | 201.5 | 199.0 | 198.2 | 205.3 |
+| error before trim (%) | 10 max | 0.8 | 0.5 | 0.9 | 2.6 |
 
-In that run the INL at ff_hot was largest at code 174, where the transfer bowed by a little over
-1 LSB, because the leakage of the ramp's precharge switch grew with the ramp's swing. With the
-32/0.3 um switch of the present ramp cell, the model bench reads an INL of 0.44 LSB at tt, 0.70 at
-ss_cold, 0.53 at ss_hot and 0.42 at ff_hot, and 235 fC reads 198.2, 194.9, 196.3 and 202.9
-(`signoff sim signoff/mislope.toml model --corner <corner> -j 1 --samples 0`, word 16). DNL and
-INL are read from the model's code transition levels. A transition whose crossing would come before
-the comparator can answer lies below the trip level, and there the ramp is extended along its line.
-The transistor channel returns code 0 with the underflow flag for a held difference below the trip
-level. The bench also prints the linearity with the ramp settled long after the trim load
-(`dnl_settled_lsb`, `inl_settled_lsb`). A `measure_converter` call takes about 12 s of CPU at
-ss_cold. The first call of a run also measures the comparator's trip point and the ramp
-capacitances, which takes about 10 s more.
+DNL and INL are read from the model's code transition levels. A transition whose crossing would come
+before the comparator can answer lies below the trip level, and there the ramp is extended along its
+line. The transistor channel returns code 0 with the underflow flag for a held difference below the
+trip level. A `measure_converter` call takes about 12 s of CPU at ss_cold. The first call of a run
+also measures the comparator's trip point and the ramp capacitances, which takes about 10 s more.
 
 ## Comparison with the transistor channel
 
 The channel bench prints `model_gap_codes`, the distance of the model's code for 235 fC from the
 transistor code of the same run, at the same corner and word. It measures the model's parameters
-itself, without the noise, and only on a nominal run of a 235 fC detector packet, so mismatch
-samples, the test step and the early packet skip it.
+itself, without the noise, and only on the nominal run of a 235 fC detector packet with the recorded
+word at the corner's own supply and temperature, so mismatch samples, the test step, the early
+packet, a given word and the trim rows at 27 C and 1.8 V skip it.
 
-| Corner | Transistor code | Model code | model_gap_codes | Channel run, wall time (s) |
+| Corner | Word | Transistor code | Model code | model_gap_codes |
 |---|---|---|---|---|
-| tt | 195 | 195.68 | 0.68 | 384 |
-| ss_cold | 193 | 192.95 | 0.05 | 368 |
-| ss_hot | 194 | 194.03 | 0.03 | 365 |
-| ff_hot | 202 | 202.06 | 0.06 | 338 |
+| tt | 17 | 201 | 200.00 | 0.96 |
+| ss_cold | 15 | 202 | 200.50 | 1.52 |
+| ss_hot | 15 | 201 | 199.70 | 1.33 |
+| ff_hot | 20 | 200 | 199.40 | 0.64 |
 
-These come from the channel bench's command (`python3 -m mislope.channel`) run with the environment
-that signoff gives it, with the header and netlist of the model bench's run at each corner, word 16
-(extracted integrator, schematic blocks otherwise). The limit is 1.5 codes. The transistor code
-counts whole clock periods, so a model that reads the channel's unquantised code exactly still
-shows up to 0.5 code of gap. At tt the channel's decision came 0.97 of a period after its edge, and
-the model reads 0.2 codes above it. The model's part of each run took 143 to 167 s of CPU.
-
+These come from the channel bench in the same CI run, with the recorded trim word of each corner. The
+limit is 1.5 codes, and ss_cold misses it by 0.02 codes. The transistor code counts whole clock
+periods, so a model that reads the channel's unquantised code exactly still shows up to 0.5 code of
+gap.
