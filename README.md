@@ -66,8 +66,11 @@ results, with one open finding on the comparator's lowest common mode, are in
 The channel model (`mislope/model.py`) gives the code of a frame from parameters that its bench,
 `model`, measures on the blocks at each corner, and it prints the converter's DNL and INL and the
 error before trim from them. The channel bench compares the model with the transistor code for
-235 fC in the same run (`model_gap_codes`). The equations, the simulations behind each parameter and
-the figures are in the Channel model document.
+235 fC in the same run (`model_gap_codes`). In the CI run on commit 7126d89 the model read a DNL of
+0.021 LSB or less and an INL of 0.34 to 0.46 LSB at the four corners, and it agreed with the
+transistor code within 0.64 to 1.33 codes at tt, ss_hot and ff_hot and 1.52 codes at ss_cold
+(model, with parameters from the extracted integrator and the schematic blocks). The equations, the
+simulations behind each parameter and the figures are in the Channel model document.
 
 The trim search, its recorded words and the production procedure are described in the datasheet,
 under Trim.
@@ -159,15 +162,16 @@ own Python) or installed from the package registry. `.ci/run` installs what is m
 These rows of the specification are not met. Each is listed in `signoff/pending` with its best
 figure, and each has three or more recorded attempts in the design notes or the design review:
 
-- accumulation (sixteen windows against one) misses 2% at ss_hot, and in one of eight mismatch
-  samples, because the fine reset and connect pair opens at two levels and does not cancel at every
-  corner;
-- the charge of one empty window (dark_frame, a project row) misses 0.1 fC at every corner, for the
-  same reason;
-- noise is about 750 e- against 600 e- (estimate from .noise);
-- start-up takes 13 to 17 us against 5 us, because the ramp's long units take about 10 us to fill;
-- the code spread between channels at word 16 (gain_mismatch, a project row) is about 0.76 codes
-  against 0.7, and the comparator's offset spread (a project row) about 1.1 mV against 1 mV.
+- accumulation (sixteen windows against one) misses 2% at ss_hot (2.02%), and in one of eight
+  mismatch samples (2.19%), because the fine reset and connect pair opens at two levels and does
+  not cancel at every corner;
+- the charge of one empty window (dark_frame, a project row) misses 0.1 fC at every corner (0.17 to
+  0.40 fC), for the same reason;
+- noise is 742 e- against 600 e- (estimate from .noise);
+- start-up takes 12.9 to 16.7 us against 5 us, because the ramp's long units take about 10 us to
+  fill;
+- the comparator's offset spread (a project row) is 1.12 mV against 1 mV;
+- the model agrees with the transistor code within 1.52 codes at ss_cold, against 1.5.
 
 The project also lists three open design items: the comparator's lowest common mode at the
 crossings with 1.62 V and 85 C, the fine pair's balance, and the fine switches' gate fall, which
