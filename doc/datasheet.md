@@ -128,7 +128,8 @@ included.
 
 ## Plots
 
-Each plot is written by `make plots` from a run of its bench at tt (`mislope/plots.py`).
+Each plot comes from its bench's run at tt in the CI run on commit 7126d89, drawn by
+`mislope/plots.py --from`. `make plots` draws the same plots from fresh runs.
 
 ![Settling of a 235 fC packet](settling.png)
 
