@@ -175,5 +175,6 @@ figure, and each has three or more recorded attempts in the design notes or the 
 
 The project also lists three open design items: the comparator's lowest common mode at the
 crossings with 1.62 V and 85 C, the fine pair's balance, and the fine switches' gate fall, which
-rests on the drawing's wiring. CI took longer than the 30 minutes that it aims at. The datasheet
-gives every row with its figures at each corner.
+rests on the drawing's wiring. CI took about 76 minutes on 8 cores of this machine, against the 30
+minutes that it aims at, because each accumulation run alone takes about 20 minutes with eight runs
+at once. The datasheet gives every row with its figures at each corner.
