@@ -159,6 +159,36 @@ combines (extracted integrator).
 
 The drawn integrator with cf and cinj, from `layout/integrator.py`.
 
+## Model parameters
+
+The channel model gives the code of a frame from the parameters below, which its bench measures on
+the blocks at each corner (model, with parameters from the extracted integrator and the schematics
+of the other blocks, word 16, CI run on commit 7126d89). The Channel model document gives the
+equations and the simulation behind each parameter.
+
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| feedback capacitance C_f | fF | 527.8 | 592.4 | 592.3 | 467.9 |
+| input capacitance C_in | fF | 315.0 | 289.5 | 252.8 | 332.2 |
+| OTA gain A | V/V | 1488 | 2311 | 1526 | 634 |
+| effective feedback capacitance | fF | 528.4 | 592.8 | 592.9 | 469.2 |
+| charge per window q_w | fC | -0.12 | 0.49 | -0.27 | 0.58 |
+| test charge | fC | 235.0 | 265.3 | 265.3 | 206.8 |
+| reset level | V | 0.226 | 0.194 | 0.253 | 0.254 |
+| hold offset V_hold | mV | 7.29 | 4.73 | 5.92 | 10.15 |
+| pedestal V_ped | mV | 9.51 | 9.28 | 9.35 | 9.56 |
+| ramp slope at sig_hold | V/us | 0.2285 | 0.2058 | 0.2072 | 0.2541 |
+| ramp node slope | V/us | 0.2707 | 0.2400 | 0.2416 | 0.3063 |
+| divider k |  | 0.845 | 0.860 | 0.858 | 0.830 |
+| c_sig C_s | fF | 1502 | 1686 | 1686 | 1327 |
+| ramp node capacitance C_R | fF | 3667 | 4112 | 4113 | 3247 |
+| ramp start delay | ns | 0.80 | 0.78 | 0.88 | 0.84 |
+| comparator trip point V_os | mV | 0.96 | 0.68 | 1.04 | 1.33 |
+| comparator delay t_d | ns | 12.6 | 12.9 | 14.7 | 12.8 |
+| OTA noise through double sampling | e- | 656 | 632 | 809 | 656 |
+| sampled kT/C | e- | 217 | 205 | 253 | 227 |
+| noise (estimate from .noise) | e- | 691 | 665 | 847 | 695 |
+
 ## Trim
 
 The ramp current comes from a DAC of 117 base units and five binary-weighted units of 1 to 16,
@@ -226,11 +256,10 @@ The control logic and the counter are delivered as SystemVerilog and placed and 
 OpenROAD flow scripts on sky130_fd_sc_hd, as a strip along the pixel's edge. The switch controls,
 the trim word and `comp` are on the top edge, facing the channel, and the clock, the frame controls,
 the trim load and the results on the bottom edge. The figures come from the `flow` bench of the
-sign-off, timed at the kit's slow corner (ss, 100 C, 1.60 V) and fast corner (ff, -40 C, 1.95 V)
-with a 5% derate.
+sign-off in the CI run on commit 7126d89, timed at the kit's slow corner (ss, 100 C, 1.60 V) and
+fast corner (ff, -40 C, 1.95 V) with a 5% derate.
 
-The figures come from the `flow` bench of the same CI run.
-
+| Figure | slow | fast | Limit |
 |---|---|---|---|
 | worst setup slack | 3.13 ns | 7.14 ns | 0 ns min |
 | worst hold slack | 0.56 ns | 0.10 ns | 0 ns min |
