@@ -72,7 +72,8 @@ Every figure below comes from the CI run on a clean clone of commit 7126d89 (202
 signoff/mislope.toml`. The integrator's configuration ended in SIGNOFF PASS. The channel's ended in
 SIGNOFF FAIL for two reasons that later commits address: its pending list did not yet name
 model_agreement, which the run missed at ss_cold, and the four short_windows runs ran out of their
-10 minutes, so that row has no figure from this run. In the channel's runs the integrator is its
+10 minutes, so that row's figures come from `signoff sim signoff/mislope.toml short_windows` run
+by itself on the same circuits. In the channel's runs the integrator is its
 extracted drawing and every other block its schematic, and the From column says where each figure
 comes from. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and
 ff_hot (1.98 V, 85 C), with the MIM and resistor corners that go with them. Rows with the recorded
@@ -90,7 +91,7 @@ fixed-seed samples, or the statistic that the row names.
 | sixteen 14.7 fC windows against one 235 fC window (%) | 2 max | 0.15 | 1.92 | 2.02 | 1.18 | extracted |
 | accumulation over mismatch samples (%) | 2 max | 0.14 to 2.19 (8 samples) |  |  |  | extracted |
 | charge of one empty window (fC) | 0.1 max | 0.17 | 0.27 | 0.40 | 0.25 | extracted |
-| sixteen shortest windows against one (%) | 2 max | no figure, timed out | | | | extracted |
+| sixteen shortest windows against one (%) | 2 max | 0.12 | 1.96 | 1.83 | 1.90 | extracted, separate run |
 | noise of one window, estimate from .noise (e-) | 600 max | 742 |  |  |  | extracted |
 | start-up of the bias outputs (us) | 5 max | 13.1 | 12.9 | 16.7 | 13.1 | schematic |
 | ramp straightness at sig_hold (LSB) | 0.5 max | 0.34 | 0.49 | 0.42 | 0.42 | schematic |
