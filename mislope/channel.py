@@ -72,7 +72,7 @@ def trim_word(process):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.7g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
 def level(start, stop, vdd, edge=100e-12):
@@ -91,11 +91,9 @@ def packet_source(name, start, charge):
         (start + PULSE_WIDTH, current), (start + PULSE_WIDTH + PULSE_EDGE, 0)])
 
 
-def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
-    """Bench sources: supply, reference, clock, control, trim load and the charge."""
-    timing = timing or Timing()
-    half = CLOCK_PERIOD / 2
-    lines = [
+def supply_sources(vdd):
+    """Supply through 0.5 ohm and the 5 uA reference, as the channel sees them."""
+    return [
         "* supply and reference",
         f"vsupply vdd_source 0 {vdd}",
         "rsupply vdd_source vdd 0.5",
@@ -104,7 +102,13 @@ def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
         "ireference ref_source iref 5u",
         "rreference iref vss 10meg",
         "creference iref vss 1p",
-        "",
+    ]
+
+
+def clock_sources(vdd):
+    """Clock, reset and frame request through 50 ohm with 100 ps edges."""
+    half = CLOCK_PERIOD / 2
+    return [
         "* clock and control through 50 ohm with 100 ps edges",
         f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} {CLOCK_PERIOD:.4g})",
         "rclock clk_source clk 50",
@@ -112,10 +116,12 @@ def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
         "rrst rst_source rst_n 50",
         f"vframe frame_source 0 {level(FRAME_START, FRAME_START + 40e-9, vdd)}",
         "rframe frame_source frame 50",
-        f"vgate gate_source 0 {level(*timing.gate, vdd)}",
-        "rgate gate_source gate 50",
-        f"vconvert convert_source 0 {level(timing.gate[0] - 50e-9, None, vdd)}",
-        "rconvert convert_source convert 50",
+    ]
+
+
+def trim_sources(vdd, word):
+    """Trim load pulse and the word's data levels."""
+    lines = [
         f"vtrim_load trim_load_source 0 {level(*TRIM_LOAD, vdd)}",
         "rtrim_load trim_load_source trim_load 50",
     ]
@@ -123,6 +129,18 @@ def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
         value = vdd if (word >> bit) & 1 else 0.0
         lines.append(f"vtrim{bit} trim_source{bit} 0 {value}")
         lines.append(f"rtrim{bit} trim_source{bit} trim_data{bit} 50")
+    return lines
+
+
+def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
+    """Bench sources: supply, reference, clock, control, trim load and the charge."""
+    timing = timing or Timing()
+    lines = supply_sources(vdd) + [""] + clock_sources(vdd) + [
+        f"vgate gate_source 0 {level(*timing.gate, vdd)}",
+        "rgate gate_source gate 50",
+        f"vconvert convert_source 0 {level(timing.gate[0] - 50e-9, None, vdd)}",
+        "rconvert convert_source convert 50",
+    ] + trim_sources(vdd, word)
 
     lines += ["", "* detector: 200 fF sensor and its current pulse, or the test step on inj",
               "cdetector in vss 200f"]

@@ -215,42 +215,17 @@ class FrontEnd:
 
 def front_stimulus(vdd):
     """Channel sources with two gates: an empty window, then the detector packet."""
-    half = CLOCK_PERIOD / 2
     gate_points = [(0, 0.0)]
     for start, stop in FRONT_GATES:
         gate_points += [(start, 0.0), (start + 100e-12, vdd), (stop, vdd), (stop + 100e-12, 0.0)]
     packet_time = FRONT_GATES[1][0] + FRONT_PACKET_DELAY
-    lines = [
-        "* supply and reference",
-        f"vsupply vdd_source 0 {vdd}",
-        "rsupply vdd_source vdd 0.5",
-        "vground vss 0 0",
-        f"vreference ref_source 0 {vdd}",
-        "ireference ref_source iref 5u",
-        "rreference iref vss 10meg",
-        "creference iref vss 1p",
-        "",
-        "* clock and control through 50 ohm with 100 ps edges",
-        f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} "
-        f"{CLOCK_PERIOD:.4g})",
-        "rclock clk_source clk 50",
-        f"vrst rst_source 0 {channel.level(channel.RESET_END, None, vdd)}",
-        "rrst rst_source rst_n 50",
-        f"vframe frame_source 0 "
-        f"{channel.level(channel.FRAME_START, channel.FRAME_START + 40e-9, vdd)}",
-        "rframe frame_source frame 50",
+    lines = channel.supply_sources(vdd) + [""] + channel.clock_sources(vdd) + [
         f"vgate gate_source 0 {pwl(gate_points)}",
         "rgate gate_source gate 50",
         f"vconvert convert_source 0 "
         f"{pwl([(0, 0.0), (FRONT_CONVERT, 0.0), (FRONT_CONVERT + 100e-12, vdd)])}",
         "rconvert convert_source convert 50",
-        f"vtrim_load trim_load_source 0 {channel.level(*channel.TRIM_LOAD, vdd)}",
-        "rtrim_load trim_load_source trim_load 50",
-    ]
-    for bit in range(5):
-        value = vdd if (MIDDLE_WORD >> bit) & 1 else 0.0
-        lines.append(f"vtrim{bit} trim_source{bit} 0 {value}")
-        lines.append(f"rtrim{bit} trim_source{bit} trim_data{bit} 50")
+    ] + channel.trim_sources(vdd, MIDDLE_WORD)
     lines += [
         "",
         "* detector and the idle test step",
@@ -734,8 +709,7 @@ def trim_intervals(bit, word):
     return [(None, None)] if (word >> bit) & 1 else []
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+pwl = channel.pwl
 
 
 def converter_deck(run, word, top_code, reset_level=RESET_LEVEL):
@@ -753,18 +727,12 @@ def converter_deck(run, word, top_code, reset_level=RESET_LEVEL):
     out_points = [(0, reset_level), (reset_sample + 20e-9, reset_level), (rise + 20e-9, reset_level),
                   (rise + 70e-9, top), (hold + 4 * CLOCK_PERIOD, top),
                   (hold + 6 * CLOCK_PERIOD, reset_level)]
+    supply = "\n".join(channel.supply_sources(vdd))
     return f"""model converter: ramp and comparator at trim word {word}, sample stage as load
 .include {run.header}
 .include {run.netlist}
 
-* supply and reference
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 0.5
-vground vss 0 0
-vreference ref_source 0 {vdd}
-ireference ref_source iref 5u
-rreference iref vss 10meg
-creference iref vss 1p
+{supply}
 
 * blocks with the channel's wire estimates
 xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
@@ -801,6 +769,17 @@ wrdata converter.txt v(sig_hold) v(rst_hold) v(ramp) v(comp)
 """
 
 
+def stiff_bias(vdd):
+    """Stiff supply, reference and bias block, with the integrator's bias branch as its load."""
+    return (f"vsupply vdd 0 {vdd}\n"
+            "vground vss 0 0\n"
+            f"vreference ref_source 0 {vdd}\n"
+            "ireference ref_source iref 5u\n"
+            "rreference iref vss 10meg\n"
+            "xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias\n"
+            "xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+
+
 def ramp_caps_deck(run):
     vdd = run.vdd
     trims = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if (MIDDLE_WORD >> bit) & 1 else 0.0}"
@@ -808,13 +787,7 @@ def ramp_caps_deck(run):
     return f"""model ramp capacitances: ramp node with c_sig and the comparator's input, ramp stopped
 .include {run.header}
 .include {run.netlist}
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vreference ref_source 0 {vdd}
-ireference ref_source iref 5u
-rreference iref vss 10meg
-xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
-xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{stiff_bias(vdd)}
 xsample out ramp rst_hold sig_hold sample_rst sample_sig ramp_run vdd vss sample_stage
 xramp ramp precharge ramp_run trim0 trim1 trim2 trim3 trim4 ib_ramp vdd vss ramp
 xcomparator sig_hold rst_hold comp ib_cmp vdd vss comparator
@@ -894,13 +867,7 @@ def offset_deck(run, level=RESET_LEVEL):
     return f"""model comparator offset: trip point against rst_hold at the reset level
 .include {run.header}
 .include {run.netlist}
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vreference ref_source 0 {vdd}
-ireference ref_source iref 5u
-rreference iref vss 10meg
-xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias
-xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{stiff_bias(vdd)}
 xramp_diode ib_ramp ib_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=242 mult=242
 
 * hold nodes from their capacitors, sig_hold falling through rst_hold slowly
