@@ -91,18 +91,23 @@ def packet_source(name, start, charge):
         (start + PULSE_WIDTH, current), (start + PULSE_WIDTH + PULSE_EDGE, 0)])
 
 
-def supply_sources(vdd):
-    """Supply through 0.5 ohm and the 5 uA reference, as the channel sees them."""
-    return [
+def supply_sources(vdd, reference_ua=None):
+    """Supply through 0.5 ohm and the 5 uA reference, as the channel sees them.
+
+    A given reference current enters the pin exactly, from a source with no shunt.
+    """
+    lines = [
         "* supply and reference",
         f"vsupply vdd_source 0 {vdd}",
         "rsupply vdd_source vdd 0.5",
         "vground vss 0 0",
         f"vreference ref_source 0 {vdd}",
-        "ireference ref_source iref 5u",
-        "rreference iref vss 10meg",
-        "creference iref vss 1p",
     ]
+    if reference_ua is None:
+        lines += ["ireference ref_source iref 5u", "rreference iref vss 10meg"]
+    else:
+        lines.append(f"ireference ref_source iref {reference_ua:g}u")
+    return lines + ["creference iref vss 1p"]
 
 
 def clock_sources(vdd):
@@ -132,10 +137,10 @@ def trim_sources(vdd, word):
     return lines
 
 
-def stimulus(vdd, word, test_step, charge=PACKET, timing=None):
+def stimulus(vdd, word, test_step, charge=PACKET, timing=None, reference_ua=None):
     """Bench sources: supply, reference, clock, control, trim load and the charge."""
     timing = timing or Timing()
-    lines = supply_sources(vdd) + [""] + clock_sources(vdd) + [
+    lines = supply_sources(vdd, reference_ua) + [""] + clock_sources(vdd) + [
         f"vgate gate_source 0 {level(*timing.gate, vdd)}",
         "rgate gate_source gate 50",
         f"vconvert convert_source 0 {level(timing.gate[0] - 50e-9, None, vdd)}",
@@ -170,7 +175,7 @@ def trim_preset(vdd, word):
     return "* trim word at the ramp in the operating point\n.ic " + levels
 
 
-def deck(header, netlist, vdd, word, test_step, charge, timing):
+def deck(header, netlist, vdd, word, test_step, charge, timing, reference_ua=None):
     top = TOP.read_text().replace("$ROOT", str(ROOT))
     stop = timing.stop
     code_ports = " ".join(f"code{bit}" for bit in range(7, -1, -1))
@@ -184,7 +189,7 @@ def deck(header, netlist, vdd, word, test_step, charge, timing):
 xchannel in inj iref clk rst_n frame gate convert trim_load
 + trim_data4 trim_data3 trim_data2 trim_data1 trim_data0
 + {code_ports} underflow ready vdd vss mislope
-{stimulus(vdd, word, test_step, charge, timing)}
+{stimulus(vdd, word, test_step, charge, timing, reference_ua)}
 
 {trim_preset(vdd, word)}
 .control
@@ -246,9 +251,13 @@ def main():
     charge = float(os.environ.get("SIGNOFF_PACKET_FC", "235")) * 1e-15
     timing = Timing(early_packet=os.environ.get("SIGNOFF_EARLY_PACKET", "0") == "1")
     word = trim_word(process)
+    reference = os.environ.get("SIGNOFF_REFERENCE_UA")
+    reference_ua = float(reference) if reference else None
     source = f"{charge * 1e15:g} fC detector pulse" if not test_step else "1.0 V test step"
     if timing.early_pulse is not None:
         source += " after a 235 fC packet before the gate"
+    if reference_ua is not None:
+        source += f", exactly {reference_ua:g} uA into iref"
     print(f"channel: {source}, trim word {word}, vdd {vdd} V", flush=True)
 
     if not LOGIC_LIBRARY.exists():
@@ -256,7 +265,7 @@ def main():
 
     deck_path = workdir / "channel.sp"
     log_path = workdir / "channel.log"
-    deck_path.write_text(deck(header, netlist, vdd, word, test_step, charge, timing))
+    deck_path.write_text(deck(header, netlist, vdd, word, test_step, charge, timing, reference_ua))
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
                             capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
@@ -292,4 +301,4 @@ def main():
 
 
 if __name__ == "__main__":
-    measure.run_command(main, "channel", (KeyError,))
+    measure.run_command(main, "channel", (KeyError, ValueError))

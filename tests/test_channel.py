@@ -134,3 +134,10 @@ def test_control_edges_keep_their_rise_time(early):
         times = [time for time, _ in source_points(text, name)]
         steps = [later - earlier for earlier, later in zip(times, times[1:])]
         assert min(steps) == pytest.approx(100e-12, rel=1e-3), name
+
+
+def test_given_reference_enters_the_pin_exactly():
+    lines = channel.supply_sources(1.8, reference_ua=5)
+    at_pin = [line.split() for line in lines if "iref" in line.split()[1:3]]
+    assert ["ireference", "ref_source", "iref", "5u"] in at_pin
+    assert not [line for line in at_pin if line[0].startswith("r")]
