@@ -5,7 +5,7 @@ rsupply vdd_source vdd 0.5
 vground vss 0 0
 vreference ref_source 0 {vdd}
 ireference ref_source iref 5u
-rreference iref vss 10meg
+rreference iref vss 1g
 creference iref vss 1p
 
 * clock and reset through 50 ohm with 100 ps edges

@@ -2,7 +2,7 @@
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd iref 5u
-rref vdd iref 10meg
+rref iref 0 1g
 cref vdd iref 1p
 
 * blocks, with the test source between vcm and the integrator

@@ -5,7 +5,7 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5
 vreference ref_source 0 {vdd}
 ireference ref_source iref 5u
-rreference iref 0 10meg
+rreference iref 0 1g
 creference iref 0 1p
 
 * blocks

@@ -7,7 +7,7 @@ rsupply vdd_source vdd 0.5
 vground vss 0 0
 vreference ref_source 0 pwl(0 0 {ramp_us*1u} {vdd})
 ireference ref_source iref 5u
-rreference iref vss 10meg
+rreference iref vss 1g
 creference iref vss 1p
 
 * idle logic levels: reset, clear, sampling and precharge on

@@ -94,7 +94,8 @@ def packet_source(name, start, charge):
 def supply_sources(vdd, reference_ua=None):
     """Supply through 0.5 ohm and the 5 uA reference, as the channel sees them.
 
-    A given reference current enters the pin exactly, from a source with no shunt.
+    The reference's 1 GOhm source resistance takes under 1 nA at the pin. A given reference current
+    enters the pin exactly, from a source with no shunt.
     """
     lines = [
         "* supply and reference",
@@ -104,7 +105,7 @@ def supply_sources(vdd, reference_ua=None):
         f"vreference ref_source 0 {vdd}",
     ]
     if reference_ua is None:
-        lines += ["ireference ref_source iref 5u", "rreference iref vss 10meg"]
+        lines += ["ireference ref_source iref 5u", "rreference iref vss 1g"]
     else:
         lines.append(f"ireference ref_source iref {reference_ua:g}u")
     return lines + ["creference iref vss 1p"]

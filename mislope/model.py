@@ -367,7 +367,7 @@ def small_signal_deck(run, with_noise=True):
 * supply and reference
 vsupply vdd 0 {vdd}
 iref vdd iref 5u
-rref vdd iref 10meg
+rref iref 0 1g
 cref vdd iref 1p
 
 * blocks
@@ -775,7 +775,7 @@ def stiff_bias(vdd):
             "vground vss 0 0\n"
             f"vreference ref_source 0 {vdd}\n"
             "ireference ref_source iref 5u\n"
-            "rreference iref vss 10meg\n"
+            "rreference iref vss 1g\n"
             "xbias iref vcm vrst ib_int ib_ramp ib_cmp vdd vss bias\n"
             "xint_ibias ib_int ib_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58")
 

@@ -141,3 +141,14 @@ def test_given_reference_enters_the_pin_exactly():
     at_pin = [line.split() for line in lines if "iref" in line.split()[1:3]]
     assert ["ireference", "ref_source", "iref", "5u"] in at_pin
     assert not [line for line in at_pin if line[0].startswith("r")]
+
+
+def test_bench_reference_takes_under_1_na_at_the_pin():
+    lines = [line.split() for line in channel.supply_sources(1.8)]
+    shunts = [line for line in lines if line[0].startswith("r") and "iref" in line[1:3]]
+    assert shunts
+    scale = {"g": 1e9, "meg": 1e6, "k": 1e3}
+    for shunt in shunts:
+        number, suffix = re.fullmatch(r"([0-9.]+)([a-z]*)", shunt[3].lower()).groups()
+        resistance = float(number) * scale.get(suffix, 1.0)
+        assert 0.84 / resistance < 1e-9
