@@ -5,9 +5,10 @@ The Mislope architecture was reviewed before any design work by reviewers who ha
 read only the requirements, the architecture, the locked limits and the tool notes. Each finding below is a case that fails
 on the architecture as first written, with the fix taken and the run that covers it. A second reading of the
 fixed architecture added the cases R1 to R5. The results of F1 to F10 and R1 to R5 come from the schematic of
-the first cut; the repairs that followed are in their own tables below. Rows named in a result
-are from the run that the results table of the README names, and review benches from
-``doc/review_results.md``.
+the first cut; the repairs that followed are in their own tables below. A result gives the figures
+read after its repair, or those of the CI run on commit 526ec1c where that run changed the row's
+standing. The datasheet gives every row's figures from that run, and the review benches' figures
+are in ``doc/review_results.md``.
 
 Findings
 --------
@@ -136,9 +137,8 @@ Repairs of the first cut
 ------------------------
 
 The first cut met its rows at typical in a bench kinder than the channel. The repairs below each
-answer a failing case read from that cut. Results name the row or bench, come from the extracted
-integrator with the other blocks as schematics unless they say schematic, and are from the
-sign-off run that the README's results table names.
+answer a failing case read from that cut. Results name the row or bench and come from the extracted
+integrator with the other blocks as schematics, unless they say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +199,7 @@ sign-off run that the README's results table names.
      - c_sig holds through shutters and reconnects with cf; a 1 pF shutter load keeps the reset
        loop stable; the longest window and shutter are stated from a droop run.
      - ``short_windows`` at every corner; ``droop`` at ff_hot
-     - Holds. 0.23, 1.89, 1.93 and 1.79% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator (``short_windows``). The longest window and shutter are 2 us (``droop``, schematic).
+     - Open at ff_hot. 0.03, 1.97, 1.76 and 2.09% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator (``short_windows``, CI run on commit 526ec1c), with the cause of D2. The longest window and shutter are 2 us (``droop``, schematic).
    * - P7
      - In the channel's own frame the output was 2 mV from its final value 120 ns after the packet
        at tt, while the settle bench, with a kinder sequence and stand-in loads, read 0.14 mV.
@@ -224,6 +224,12 @@ sign-off run that the README's results table names.
        logic library with the command to run; ``make convert`` converts one frame.
      - unit tests in ``tests/test_channel.py``
      - Fixed.
+   * - P10
+     - Every bench shunted iref with 10 MOhm, so the trim ran on 4.92 uA.
+     - serious
+     - 1 GOhm source, trim searched again.
+     - ``trim_nominal_reference``
+     - Holds. Code 201 at ff. Power and ``short_windows`` moved past their limits.
    * - L1
      - On the extracted integrator sixteen windows landed 36% from one window, because the first
        drawing spread each switch over four rows and coupled the switch drives and the output into
@@ -258,7 +264,7 @@ reviewer who had no part in them and got only the requirements, the architecture
      - The shutter load stays on until connect_fine closes, through a latch; c_sig opens one step
        after connect_fine in a shutter; the fine switches open over a few nanoseconds; connect_fine
        is 1.68 um against reset_fine's 0.84 um.
-     - Open. ``accumulation`` reads 0.25, 1.85, 2.12 and 1.06% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator; the second reading (D1, D2) shows why one width cannot balance the pair at every corner.
+     - Open. ``accumulation`` reads 0.01, 1.98, 1.94 and 1.38% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator and ``accumulation_mismatch`` 0.27 to 2.10% (CI run on commit 526ec1c); the second reading (D1, D2) shows why one width cannot balance the pair at every corner.
    * - C2
      - In shutter steps 1 and 2 connect_fine alone held the loop with c_sig off and the shutter load
        off, and the loop rang near 87 MHz with about 30 degrees of margin, leaving up to 1.1 mV on

@@ -61,56 +61,57 @@ lengthened, never lost.
 | shortest window | 15 cycles | sequencer minimum, `short_windows` |
 | shortest shutter | 10 cycles | sequencer minimum, `short_windows` |
 | supply ramp | 20 us at most | the start waits until vdd stops rising (`startup --at ramp_us=20`, schematic bias) |
-| first frame after the supply ramp | 20 us | the bias outputs settle 12.9 to 16.7 us after a 1 us ramp (`startup`, schematic bias) |
+| first frame after the supply ramp | 20 us | the bias outputs settle 12.7 to 16.5 us after a 1 us ramp (`startup`, schematic bias) |
 | trim load before the first frame | 20 us | the ramp's sink mirror follows a new word with a time constant near 3 us (design notes, Ramp and comparator) |
 | longest window or shutter | 2 us | the bootstrap gates droop, and beyond 2 us the fine pair's balance moves by more than 0.04 fC per window at ff_hot (`droop`, schematic) |
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 7126d89 (2026-12-21, about
-4,540 s on 8 cores), which runs `signoff run signoff/integrator.toml` and `signoff run
-signoff/mislope.toml`. The integrator's configuration ended in SIGNOFF PASS. The channel's ended in
-SIGNOFF FAIL for two reasons that later commits address: its pending list did not yet name
-model_agreement, which the run missed at ss_cold, and the four short_windows runs ran out of their
-10 minutes, so that row's figures come from `signoff sim signoff/mislope.toml short_windows` run
-by itself on the same circuits. In the channel's runs the integrator is its
-extracted drawing and every other block its schematic, and the From column says where each figure
-comes from. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 85 C) and
-ff_hot (1.98 V, 85 C), with the MIM and resistor corners that go with them. Rows with the recorded
-trim word use word 17 at tt, 15 at ss and 20 at ff. A mismatch row gives the range over its
-fixed-seed samples, or the statistic that the row names.
+Every figure below comes from the CI run on a clean clone of commit 526ec1c (2026-12-22, 3,478 s on
+8 cores), which runs `signoff run signoff/integrator.toml` and `signoff run signoff/mislope.toml`.
+The integrator's configuration ended in SIGNOFF PASS. The channel's ended in SIGNOFF FAIL, because
+its pending list did not name short_windows, which the run missed at ff_hot, and still named
+accumulation and model_agreement, which the run met. The list now follows the run. In the channel's
+runs the integrator is its extracted drawing and every other block its schematic, and the From
+column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the MIM and resistor corners that go
+with them. Every bench feeds `iref` with 5 uA through a 1 GOhm source resistance, and the row with
+exactly 5 uA uses a source with no resistance beside it. Rows with the recorded trim word use word
+15 at tt, 12 at ss and 17 at ff. A mismatch row gives the range over its fixed-seed samples, or the
+statistic that the row names.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| settling of 235 fC, error at 120 ns (mV) | 1 max | 0.23 | 0.57 | 0.67 | 0.44 | extracted |
-| settling stretch, error at 100 ns (uV) | 250 max, stretch | 217 | 1858 | 2263 | 310 | extracted |
-| phase margin while integrating, 0.2 / 0.7 V (deg) | 55 min | 82.8 / 83.0 | 84.5 / 85.0 | 85.4 / 85.7 | 82.1 / 81.3 | extracted |
+| settling of 235 fC, error at 120 ns (mV) | 1 max | 0.25 | 0.52 | 0.61 | 0.45 | extracted |
+| settling stretch, error at 100 ns (uV) | 250 max, stretch | 164 | 1737 | 2125 | 333 | extracted |
+| phase margin while integrating, 0.2 / 0.7 V (deg) | 55 min | 82.7 / 83.0 | 84.5 / 84.9 | 85.3 / 85.6 | 82.0 / 81.3 | extracted |
 | reset-loop phase margin, worst state (deg) | 45 min | 65.6 | 69.7 | 69.2 | 62.5 | extracted |
-| OTA gain at 0.2 V (dB) | 66 min | 85.0 | 91.8 | 77.3 | 68.2 | extracted |
-| lowest OTA gain, 0.3 to 0.8 V (dB) | 75 min | 93.3 | 94.4 | 89.2 | 76.3 | extracted |
-| sixteen 14.7 fC windows against one 235 fC window (%) | 2 max | 0.15 | 1.92 | 2.02 | 1.18 | extracted |
-| accumulation over mismatch samples (%) | 2 max | 0.14 to 2.19 (8 samples) |  |  |  | extracted |
-| charge of one empty window (fC) | 0.1 max | 0.17 | 0.27 | 0.40 | 0.25 | extracted |
-| sixteen shortest windows against one (%) | 2 max | 0.12 | 1.96 | 1.83 | 1.90 | extracted, separate run |
-| noise of one window, estimate from .noise (e-) | 600 max | 742 |  |  |  | extracted |
-| start-up of the bias outputs (us) | 5 max | 13.1 | 12.9 | 16.7 | 13.1 | schematic |
-| ramp straightness at sig_hold (LSB) | 0.5 max | 0.34 | 0.49 | 0.42 | 0.42 | schematic |
+| OTA gain at 0.2 V (dB) | 66 min | 85.1 | 91.8 | 77.5 | 68.2 | extracted |
+| lowest OTA gain, 0.3 to 0.8 V (dB) | 75 min | 93.3 | 94.4 | 89.3 | 76.1 | extracted |
+| sixteen 14.7 fC windows against one 235 fC window (%) | 2 max | 0.01 | 1.98 | 1.94 | 1.38 | extracted |
+| accumulation over mismatch samples (%) | 2 max | 0.27 to 2.10 (8 samples) |  |  |  | extracted |
+| charge of one empty window (fC) | 0.1 max | 0.15 | 0.28 | 0.39 | 0.29 | extracted |
+| sixteen shortest windows against one (%) | 2 max | 0.03 | 1.97 | 1.76 | 2.09 | extracted |
+| noise of one window, estimate from .noise (e-) | 600 max | 741 |  |  |  | extracted |
+| start-up of the bias outputs (us) | 5 max | 13.0 | 12.7 | 16.5 | 12.9 | schematic |
+| ramp straightness at sig_hold (LSB) | 0.5 max | 0.33 | 0.47 | 0.40 | 0.41 | schematic |
 | ramp current at word 16, sigma/mean | 0.005 max | 0.0016 (30 samples) |  |  |  | schematic |
-| comparator offset, sigma (mV) | 1 max | 1.12 (30 samples) |  |  |  | schematic |
-| test step at word 16 (%) | 5 max | 1.0 |  |  |  | extracted |
-| 235 fC at word 16, error before trim (%) | 10 max | 1.0 | 0.0 | 0.5 | 3.0 | extracted |
-| 235 fC, recorded word, 27 C and 1.8 V (codes) | 3 max | 1 |  | 2 | 0 | extracted |
-| 235 fC, recorded word (%) | 4 max | 0.5 | 1.0 | 0.5 | 0.0 | extracted |
+| comparator offset, sigma (mV) | 1 max | 1.14 (30 samples) |  |  |  | schematic |
+| test step at word 16 (%) | 5 max | 0.5 |  |  |  | extracted |
+| 235 fC at word 16, error before trim (%) | 10 max | 0.5 | 2.0 | 2.5 | 1.0 | extracted |
+| 235 fC, recorded word, 27 C and 1.8 V (codes) | 3 max | 1 |  | 3 | 1 | extracted |
+| 235 fC, recorded word, 27 C and 1.8 V, exactly 5 uA into `iref` (codes) | 3 max |  |  |  | 1 | extracted |
+| 235 fC, recorded word (%) | 4 max | 0.5 | 1.5 | 1.0 | 0.5 | extracted |
 | 235 fC, recorded word, mismatch samples (codes) | 3 max | 0 to 1 (5 samples) |  |  |  | extracted |
-| code sigma at word 16, mismatch samples (codes) | 0.7 max | 0.50 (8 samples) |  |  |  | extracted |
-| model against the transistor code for 235 fC (codes) | 1.5 max | 0.96 | 1.52 | 1.33 | 0.64 | model and extracted |
-| power over one frame (uW) | 160 max | 158.1 | 121.2 | 138.1 | 200.6 | extracted |
+| code sigma at word 16, mismatch samples (codes) | 0.7 max | 0.52 (8 samples) |  |  |  | extracted |
+| model against the transistor code for 235 fC (codes) | 1.5 max | 1.36 | 1.44 | 1.23 | 0.55 | model and extracted |
+| power over one frame (uW) | 160 max | 160.4 | 123.0 | 140.1 | 203.4 | extracted |
 | zero charge (code) | 1 min | 8 | 8 | 8 | 8 | extracted |
 | zero charge, mismatch samples (code) | 1 min | 6 to 8 (5 samples) |  |  |  | extracted |
 | packet before the first gate is dropped (%) | 5 max | 0.0 |  |  |  | extracted |
 | DNL, codes 1 to 254 (LSB) | 0.5 max | 0.010 | 0.021 | 0.010 | 0.013 | model |
-| INL, end-point fit (LSB) | 1 max | 0.34 | 0.46 | 0.39 | 0.46 | model |
-| error before trim at word 16 (%) | 10 max, stretch | 0.8 | 0.5 | 0.9 | 2.6 | model |
+| INL, end-point fit (LSB) | 1 max | 0.35 | 0.45 | 0.38 | 0.45 | model |
+| error before trim at word 16 (%) | 10 max, stretch | 0.9 | 2.2 | 2.5 | 1.0 | model |
 | logic testbench failures | 0 max | 0 |  |  |  | logic |
 | logic testbench conversions compared | 256 min | 280 |  |  |  | logic |
 | outputs unknown after reset (Icarus) | 0 max | 0 |  |  |  | logic |
@@ -118,10 +119,10 @@ fixed-seed samples, or the statistic that the row names.
 | worst hold slack, slow and fast (ns) | 0 min | 0.10 |  |  |  | routed logic |
 | violations after detailed routing | 0 max | 0 |  |  |  | routed logic |
 
-Open rows are accumulation and its mismatch samples, the charge of one empty window, noise,
-start-up, the comparator offset spread and the model's agreement at ss_cold. The integrator's own
-configuration signs off the drawn integrator with the same settling figures, with Magic's and
-KLayout's DRC and netgen's LVS, and ends in SIGNOFF PASS.
+Open rows are accumulation over mismatch samples, the charge of one empty window, the sixteen
+shortest windows at ff_hot, noise, start-up, the comparator offset spread and power. The
+integrator's own configuration signs off the drawn integrator with the same settling figures, with
+Magic's and KLayout's DRC and netgen's LVS, and ends in SIGNOFF PASS.
 
 The noise figure is an estimate from .noise: the hold-node spectra of the reset and signal samples
 are weighted by double sampling over 300 ns, and the ramp precharge opening after the signal sample
@@ -131,7 +132,7 @@ included.
 
 ## Plots
 
-Each plot comes from its bench's run at tt in the CI run on commit 7126d89, drawn by
+Each plot comes from its bench's run at tt in the CI run on commit 526ec1c, drawn by
 `mislope/plots.py --from`. `make plots` draws the same plots from fresh runs.
 
 ![Settling of a 235 fC packet](settling.png)
@@ -164,31 +165,31 @@ The drawn integrator with cf and cinj, from `layout/integrator.py`.
 
 The channel model gives the code of a frame from the parameters below, which its bench measures on
 the blocks at each corner (model, with parameters from the extracted integrator and the schematics
-of the other blocks, word 16, CI run on commit 7126d89). The Channel model document gives the
+of the other blocks, word 16, CI run on commit 526ec1c). The Channel model document gives the
 equations and the simulation behind each parameter.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | feedback capacitance C_f | fF | 527.8 | 592.4 | 592.3 | 467.9 |
-| input capacitance C_in | fF | 315.0 | 289.5 | 252.8 | 332.2 |
-| OTA gain A | V/V | 1488 | 2311 | 1526 | 634 |
-| effective feedback capacitance | fF | 528.4 | 592.8 | 592.9 | 469.2 |
-| charge per window q_w | fC | -0.12 | 0.49 | -0.27 | 0.58 |
+| input capacitance C_in | fF | 315.0 | 289.6 | 252.9 | 332.2 |
+| OTA gain A | V/V | 1500 | 2472 | 1584 | 642 |
+| effective feedback capacitance | fF | 528.4 | 592.8 | 592.8 | 469.1 |
+| charge per window q_w | fC | -0.10 | 0.50 | -0.26 | 0.60 |
 | test charge | fC | 235.0 | 265.3 | 265.3 | 206.8 |
-| reset level | V | 0.226 | 0.194 | 0.253 | 0.254 |
+| reset level | V | 0.228 | 0.195 | 0.255 | 0.255 |
 | hold offset V_hold | mV | 7.29 | 4.73 | 5.92 | 10.15 |
 | pedestal V_ped | mV | 9.51 | 9.28 | 9.35 | 9.56 |
-| ramp slope at sig_hold | V/us | 0.2285 | 0.2058 | 0.2072 | 0.2541 |
-| ramp node slope | V/us | 0.2707 | 0.2400 | 0.2416 | 0.3063 |
+| ramp slope at sig_hold | V/us | 0.2325 | 0.2094 | 0.2107 | 0.2584 |
+| ramp node slope | V/us | 0.2754 | 0.2443 | 0.2458 | 0.3114 |
 | divider k |  | 0.845 | 0.860 | 0.858 | 0.830 |
 | c_sig C_s | fF | 1502 | 1686 | 1686 | 1327 |
 | ramp node capacitance C_R | fF | 3667 | 4112 | 4113 | 3247 |
-| ramp start delay | ns | 0.80 | 0.78 | 0.88 | 0.84 |
+| ramp start delay | ns | 0.80 | 0.77 | 0.87 | 0.83 |
 | comparator trip point V_os | mV | 0.96 | 0.68 | 1.04 | 1.33 |
-| comparator delay t_d | ns | 12.6 | 12.9 | 14.7 | 12.8 |
-| OTA noise through double sampling | e- | 656 | 632 | 809 | 656 |
-| sampled kT/C | e- | 217 | 205 | 253 | 227 |
-| noise (estimate from .noise) | e- | 691 | 665 | 847 | 695 |
+| comparator delay t_d | ns | 12.3 | 12.7 | 14.6 | 12.7 |
+| OTA noise through double sampling | e- | 654 | 631 | 807 | 654 |
+| sampled kT/C | e- | 217 | 205 | 253 | 228 |
+| noise (estimate from .noise) | e- | 689 | 663 | 846 | 692 |
 
 ## Trim
 
@@ -227,14 +228,14 @@ you must copy the new table into `signoff/` and commit it.
 | residual_codes | test code less target code |
 | worst | process with the largest residual in magnitude, and that residual |
 
-The recorded words, from `make trim` on commit ff859b5 (model, with its parameters from the
-extracted integrator and the schematics of the other blocks), are:
+The recorded words, from `make trim` in the CI run on commit 526ec1c (model, with its parameters
+from the extracted integrator and the schematics of the other blocks), are:
 
 | Process | Corner run at 27 C and 1.8 V | Word | Test charge (fC) | Test code | Target code |
 |---|---|---|---|---|---|
-| tt | tt | 17 | 235.0 | 200 | 200.03 |
-| ss | ss_hot | 15 | 265.3 | 225 | 225.82 |
-| ff | ff_hot | 20 | 206.8 | 176 | 176.00 |
+| tt | tt | 15 | 235.0 | 200 | 200.03 |
+| ss | ss_hot | 12 | 265.3 | 226 | 225.82 |
+| ff | ff_hot | 17 | 206.8 | 177 | 176.00 |
 
 The test charge moves by 12 to 13% at the ss and ff corners, while the detector charge's code does not,
 which is why the target follows the test charge. Note that the search reads whole codes, as
@@ -257,7 +258,7 @@ The control logic and the counter are delivered as SystemVerilog and placed and 
 OpenROAD flow scripts on sky130_fd_sc_hd, as a strip along the pixel's edge. The switch controls,
 the trim word and `comp` are on the top edge, facing the channel, and the clock, the frame controls,
 the trim load and the results on the bottom edge. The figures come from the `flow` bench of the
-sign-off in the CI run on commit 7126d89, timed at the kit's slow corner (ss, 100 C, 1.60 V) and
+sign-off in the CI run on commit 526ec1c, timed at the kit's slow corner (ss, 100 C, 1.60 V) and
 fast corner (ff, -40 C, 1.95 V) with a 5% derate.
 
 | Figure | slow | fast | Limit |
@@ -272,15 +273,17 @@ fast corner (ff, -40 C, 1.95 V) with a 5% derate.
 
 | Row | Best figure | Reason |
 |---|---|---|
-| accumulation | 2.02% at ss_hot | the fine reset and connect pair opens at two levels, at the input and at the output, and its charges do not cancel at every corner; a bootstrapped dummy on cf's bottom plate switched opposite to connect_fine is the proposed repair |
-| accumulation over mismatch samples | 2.19% in one of eight samples | the same cause |
-| charge of one empty window | 0.17 to 0.40 fC | the same cause |
-| noise | 742 e- (estimate from .noise) | the followers, the input devices and the output NMOS mirror share most of it, with about 28% flicker noise |
-| start-up | 12.9 to 16.7 us | the ramp's long units take about 10 us to fill after the supply ramp |
-| comparator offset sigma | 1.12 mV | the 45 um2 input half alone gives 0.87 mV, and a larger pair bends the ramp at sig_hold at ss_cold |
-| model against the transistor code | 1.52 codes at ss_cold | the model reads the settled ramp 1.5 codes below the transistor channel at ss_cold, of which up to 0.5 code is the channel's quantisation; the other corners agree within 1.33 codes |
+| accumulation over mismatch samples | 2.10% and 2.09% in two of eight samples | the fine reset and connect pair opens at two levels, at the input and at the output, and its charges do not cancel at every corner; a bootstrapped dummy on cf's bottom plate switched opposite to connect_fine is the proposed repair |
+| charge of one empty window | 0.15 to 0.39 fC | the same cause |
+| sixteen shortest windows | 2.09% at ff_hot | the same cause |
+| noise | 741 e- (estimate from .noise) | the followers, the input devices and the output NMOS mirror share most of it, with about 28% flicker noise |
+| start-up | 12.7 to 16.5 us | the ramp's long units take about 10 us to fill after the supply ramp |
+| comparator offset sigma | 1.14 mV | the 45 um2 input half alone gives 0.87 mV, and a larger pair bends the ramp at sig_hold at ss_cold |
+| power | 160.4 uW at tt | the channel's supply current follows the 5 uA reference; the start-up clamp's copy of the ramp current, about 1 uA, keeps flowing after the start |
 
-Each of these rows has three or more recorded attempts in the design notes and the design review.
+Each of these rows but power has three or more recorded attempts in the design notes and the design
+review, the sixteen shortest windows through those on accumulation. No repair of power has been
+tried yet.
 Three design items stay open beside them. At the crossings with 1.62 V and 85 C the comparator no
 longer switches within 30 ns at 0.1 V common mode, though it decides at 0.2 V and the channel still
 converts 235 fC to codes 191 to 200 there (design review runs). The other two are the fine pair's

@@ -419,6 +419,19 @@ at tt. The frame's slot runs to the end of the longest conversion, so the power 
 over the whole slot, and the trial was dropped. ngspice also reported "too many iterations without
 convergence" when the breakpoint paused the mixed-mode transient.
 
+**The trim words were found with 4.92 uA in iref.** Every bench and model deck put 10 MOhm from
+iref to vss beside its 5 uA source, which took about 84 nA at the pin's 0.84 V (the small-signal
+fixtures had it from vdd, which added about 96 nA). The ramp current follows the reference while the
+charge gain does not, so every code read about 1.7% high. The trim search and the channel bench
+shared that reference, so they agreed with each other. With exactly 5 uA into iref, word 20 read
+code 196 at ff, 27 C and 1.8 V, against 3 codes. Every reference now has a 1 GOhm source
+resistance, which takes under 1 nA, the search finds words 15, 12 and 17 (17, 15 and 20 before), and
+the row trim_nominal_reference converts at ff with exactly 5 uA from a source with no shunt (code 201,
+CI run on commit 526ec1c). The channel's supply current follows the reference too, so power at tt
+rose from 158.1 to 160.4 uW, past its 160 uW limit, and short_windows at ff_hot from 1.90 to 2.09%,
+past its 2%. accumulation at ss_hot fell from 2.02 to 1.94% and the model's agreement at ss_cold from
+1.52 to 1.44 codes, inside their limits. Both rows that moved past their limits are listed.
+
 ## Model
 
 **The model read 2.5 codes above the channel at tt.** The first model read the ramp as a slope

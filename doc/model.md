@@ -80,31 +80,31 @@ that the test step reads.
 
 ## Results
 
-The figures below come from the model bench in the CI run on a clean clone of commit 7126d89, with
+The figures below come from the model bench in the CI run on a clean clone of commit 526ec1c, with
 the parameters from the extracted integrator and the schematics of the other blocks, at word 16.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | feedback capacitance C_f | fF | 527.8 | 592.4 | 592.3 | 467.9 |
-| input capacitance C_in | fF | 315.0 | 289.5 | 252.8 | 332.2 |
-| OTA gain A | V/V | 1488 | 2311 | 1526 | 634 |
-| effective feedback capacitance | fF | 528.4 | 592.8 | 592.9 | 469.2 |
-| charge per window q_w | fC | -0.12 | 0.49 | -0.27 | 0.58 |
+| input capacitance C_in | fF | 315.0 | 289.6 | 252.9 | 332.2 |
+| OTA gain A | V/V | 1500 | 2472 | 1584 | 642 |
+| effective feedback capacitance | fF | 528.4 | 592.8 | 592.8 | 469.1 |
+| charge per window q_w | fC | -0.10 | 0.50 | -0.26 | 0.60 |
 | test charge | fC | 235.0 | 265.3 | 265.3 | 206.8 |
-| reset level | V | 0.226 | 0.194 | 0.253 | 0.254 |
+| reset level | V | 0.228 | 0.195 | 0.255 | 0.255 |
 | hold offset V_hold | mV | 7.29 | 4.73 | 5.92 | 10.15 |
 | pedestal V_ped | mV | 9.51 | 9.28 | 9.35 | 9.56 |
-| ramp slope at sig_hold | V/us | 0.2285 | 0.2058 | 0.2072 | 0.2541 |
-| ramp node slope | V/us | 0.2707 | 0.2400 | 0.2416 | 0.3063 |
+| ramp slope at sig_hold | V/us | 0.2325 | 0.2094 | 0.2107 | 0.2584 |
+| ramp node slope | V/us | 0.2754 | 0.2443 | 0.2458 | 0.3114 |
 | divider k |  | 0.845 | 0.860 | 0.858 | 0.830 |
 | c_sig C_s | fF | 1502 | 1686 | 1686 | 1327 |
 | ramp node capacitance C_R | fF | 3667 | 4112 | 4113 | 3247 |
-| ramp start delay | ns | 0.80 | 0.78 | 0.88 | 0.84 |
+| ramp start delay | ns | 0.80 | 0.77 | 0.87 | 0.83 |
 | comparator trip point V_os | mV | 0.96 | 0.68 | 1.04 | 1.33 |
-| comparator delay t_d | ns | 12.6 | 12.9 | 14.7 | 12.8 |
-| OTA noise through double sampling | e- | 656 | 632 | 809 | 656 |
-| sampled kT/C | e- | 217 | 205 | 253 | 227 |
-| noise (estimate from .noise) | e- | 691 | 665 | 847 | 695 |
+| comparator delay t_d | ns | 12.3 | 12.7 | 14.6 | 12.7 |
+| OTA noise through double sampling | e- | 654 | 631 | 807 | 654 |
+| sampled kT/C | e- | 217 | 205 | 253 | 228 |
+| noise (estimate from .noise) | e- | 689 | 663 | 846 | 692 |
 
 The OTA gain is read from the movement of `in` across the 235 fC window, so it is the average gain
 over the output's swing. C_f and C_in are split with the loop capacitance from the small-signal run,
@@ -116,9 +116,9 @@ measures at the conversion's own slope. The noise is an estimate from `.noise`.
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | DNL, codes 1 to 254 (LSB) | 0.5 max | 0.010 | 0.021 | 0.010 | 0.013 |
-| INL, end-point fit (LSB) | 1 max | 0.34 | 0.46 | 0.39 | 0.46 |
-| code for 235 fC |  | 201.5 | 199.0 | 198.2 | 205.3 |
-| error before trim (%) | 10 max | 0.8 | 0.5 | 0.9 | 2.6 |
+| INL, end-point fit (LSB) | 1 max | 0.35 | 0.45 | 0.38 | 0.45 |
+| code for 235 fC |  | 198.2 | 195.7 | 194.9 | 201.9 |
+| error before trim (%) | 10 max | 0.9 | 2.2 | 2.5 | 1.0 |
 
 DNL and INL are read from the model's code transition levels. A transition whose crossing would come
 before the comparator can answer lies below the trip level, and there the ramp is extended along its
@@ -136,12 +136,13 @@ packet, a given word and the trim rows at 27 C and 1.8 V skip it.
 
 | Corner | Word | Transistor code | Model code | model_gap_codes |
 |---|---|---|---|---|
-| tt | 17 | 201 | 200.00 | 0.96 |
-| ss_cold | 15 | 202 | 200.50 | 1.52 |
-| ss_hot | 15 | 201 | 199.70 | 1.33 |
-| ff_hot | 20 | 200 | 199.40 | 0.64 |
+| tt | 15 | 201 | 199.64 | 1.36 |
+| ss_cold | 12 | 203 | 201.56 | 1.44 |
+| ss_hot | 12 | 202 | 200.77 | 1.23 |
+| ff_hot | 17 | 201 | 200.45 | 0.55 |
 
 These come from the channel bench in the same CI run, with the recorded trim word of each corner. The
-limit is 1.5 codes, and ss_cold misses it by 0.02 codes. The transistor code counts whole clock
+limit is 1.5 codes, which every corner meets. The model reads below the transistor code at every
+corner. The transistor code counts whole clock
 periods, so a model that reads the channel's unquantised code exactly still shows up to 0.5 code of
 gap.
