@@ -60,8 +60,8 @@ and KLayout's DRC and netgen's LVS in `signoff run signoff/integrator.toml`, whi
 PASS. It takes 71,000 um2, because every net runs on its own track of a routing channel. The shortest
 bench of each block ran once at four crossings of the specification's ranges (slow and cold at
 1.98 V, fast and hot at 1.62 V, and slow and fast devices against fast and slow passives); the
-results, with one open finding on the comparator's lowest common mode, are in
-`doc/review_results.md`.
+results, with open findings on the comparator's lowest common mode and on the conversion with slow
+devices and low passives, are in `doc/review_results.md`.
 
 The channel model (`mislope/model.py`) gives the code of a frame from parameters that its bench,
 `model`, measures on the blocks at each corner, and it prints the converter's DNL and INL and the
@@ -179,8 +179,8 @@ figure from the CI run on commit 526ec1c:
 Every row but power has three or more recorded attempts in the design notes or the design review,
 short_windows through those on accumulation. No repair of power has been tried yet.
 
-The project also lists three open design items: the comparator's lowest common mode at the
-crossings with 1.62 V and 85 C, the fine pair's balance, and the fine switches' gate fall, which
-rests on the drawing's wiring. CI took 58 minutes on 8 cores of this machine (commit 526ec1c),
-against the 30 minutes that it aims at, because each accumulation run alone takes about 20 minutes
-with eight runs at once. The datasheet gives every row with its figures at each corner.
+The project also lists four open design items: the comparator's lowest common mode at 1.62 V and
+85 C, the code of 235 fC with the ss word at slow devices with low passives (211), the fine pair's
+balance, and the fine switches' gate fall, which rests on the drawing's wiring. CI took 58 minutes
+on 8 cores of this machine (commit 526ec1c), against the 30 minutes that it aims at, because each
+accumulation run alone takes about 20 minutes with eight runs at once. The datasheet gives every row with its figures at each corner.

@@ -432,6 +432,13 @@ rose from 158.1 to 160.4 uW, past its 160 uW limit, and short_windows at ff_hot 
 past its 2%. accumulation at ss_hot fell from 2.02 to 1.94% and the model's agreement at ss_cold from
 1.52 to 1.44 codes, inside their limits. Both rows that moved past their limits are listed.
 
+**235 fC read code 211 at the crossing of slow devices with low passives.** With the words found with
+5 uA, `make review` converted 235 fC at ss_fast_rc (ss, 1.62 V, 85 C, low resistors and MIM) to code
+211 with the ss word 12, 5.5% from 200, while ss_hot, the same devices with high passives, read 202.
+The ss word is searched at ss_hot, so the passives' corner moves the code by 4.5% at one word. The
+same review run found that the comparator at ss_hot no longer switches within 30 ns at 0.1 V common
+mode, as at the two crossings with 1.62 V and 85 C. Neither is repaired, and both are listed.
+
 ## Model
 
 **The model read 2.5 codes above the channel at tt.** The first model read the ramp as a slope
