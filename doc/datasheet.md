@@ -75,10 +75,10 @@ accumulation and model_agreement, which the run met. The list now follows the ru
 runs the integrator is its extracted drawing and every other block its schematic, and the From
 column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the MIM and resistor corners that go
-with them. Every bench feeds `iref` with 5 uA through a 1 GOhm source resistance, and the row with
-exactly 5 uA uses a source with no resistance beside it. Rows with the recorded trim word use word
-15 at tt, 12 at ss and 17 at ff. A mismatch row gives the range over its fixed-seed samples, or the
-statistic that the row names.
+with them. Every bench feeds `iref` from a 5 uA source whose 1 GOhm output resistance takes under
+1 nA at the pin, and the row with exactly 5 uA has no resistance beside its source. Rows with the
+recorded trim word use word 15 at tt, 12 at ss and 17 at ff. A mismatch row gives the range over its
+fixed-seed samples, or the statistic that the row names.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|

@@ -424,18 +424,20 @@ iref to vss beside its 5 uA source, which took about 84 nA at the pin's 0.84 V (
 fixtures had it from vdd, which added about 96 nA). The ramp current follows the reference while the
 charge gain does not, so every code read about 1.7% high. The trim search and the channel bench
 shared that reference, so they agreed with each other. With exactly 5 uA into iref, word 20 read
-code 196 at ff, 27 C and 1.8 V, against 3 codes. Every reference now has a 1 GOhm source
+code 196 at ff, 27 C and 1.8 V, against 3 codes (channel bench run by itself on commit 2ff492b).
+Every reference now has a 1 GOhm source
 resistance, which takes under 1 nA, the search finds words 15, 12 and 17 (17, 15 and 20 before), and
 the row trim_nominal_reference converts at ff with exactly 5 uA from a source with no shunt (code 201,
 CI run on commit 526ec1c). The channel's supply current follows the reference too, so power at tt
-rose from 158.1 to 160.4 uW, past its 160 uW limit, and short_windows at ff_hot from 1.90 to 2.09%,
-past its 2%. accumulation at ss_hot fell from 2.02 to 1.94% and the model's agreement at ss_cold from
-1.52 to 1.44 codes, inside their limits. Both rows that moved past their limits are listed.
+rose from 158.1 uW (CI run on commit 7126d89) to 160.4 uW, past its 160 uW limit, and short_windows
+at ff_hot from 1.90% (run by itself on the same circuits) to 2.09%, past its 2%. accumulation at
+ss_hot fell from 2.02 to 1.94% and the model's agreement at ss_cold from 1.52 to 1.44 codes, inside
+their limits. Both rows that moved past their limits are listed.
 
 **235 fC read code 211 at the crossing of slow devices with low passives.** With the words found with
 5 uA, `make review` converted 235 fC at ss_fast_rc (ss, 1.62 V, 85 C, low resistors and MIM) to code
 211 with the ss word 12, 5.5% from 200, while ss_hot, the same devices with high passives, read 202.
-The ss word is searched at ss_hot, so the passives' corner moves the code by 4.5% at one word. The
+The ss word is searched at ss_hot, and at one word the passives' corner moves the code by 4.5%. The
 same review run found that the comparator at ss_hot no longer switches within 30 ns at 0.1 V common
 mode, as at the two crossings with 1.62 V and 85 C. Neither is repaired, and both are listed.
 

@@ -143,6 +143,5 @@ packet, a given word and the trim rows at 27 C and 1.8 V skip it.
 
 These come from the channel bench in the same CI run, with the recorded trim word of each corner. The
 limit is 1.5 codes, which every corner meets. The model reads below the transistor code at every
-corner. The transistor code counts whole clock
-periods, so a model that reads the channel's unquantised code exactly still shows up to 0.5 code of
-gap.
+corner. The transistor code counts whole clock periods, so a model that reads the channel's
+unquantised code exactly still shows up to 0.5 code of gap.
