@@ -230,6 +230,13 @@ integrator with the other blocks as schematics, unless they say schematic.
      - 1 GOhm source, trim searched again.
      - ``trim_nominal_reference``
      - Holds. Code 201 at ff. Power and ``short_windows`` moved past their limits.
+   * - P11
+     - Five datasheet statements said more than holds: power's scope, the earliest packet, short
+       gates, the state before the first frame, and settling with unsettled bias.
+     - minor
+     - Each narrowed to what holds.
+     - RTL and settle runs outside the sign-off
+     - Narrowed.
    * - L1
      - On the extracted integrator sixteen windows landed 36% from one window, because the first
        drawing spread each switch over four rows and coupled the switch drives and the output into

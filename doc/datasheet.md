@@ -31,10 +31,13 @@ any time. Every switch pattern follows from the clock, so the timing below is gi
 
 ## Operating sequence
 
-After reset the channel idles with the integrator in reset, the feedback capacitor cleared and both
-hold capacitors tracking the output. A rising `frame` starts the sequence below. To collect charge
-over several windows you leave `convert` low while `gate` falls, and raise it before the last window
-closes.
+Between frames the channel idles with the integrator in reset, the feedback capacitor cleared and
+both hold capacitors tracking the output. Before the first frame the integrator's state is not
+defined: the reset and sample switches are bootstrapped, and their gates are charged only in a
+frame's recharge step, so after power-up the integrator need not be in reset, and `out` can sit far
+from its reset level until the first frame. A rising `frame` starts the sequence below. To collect
+charge over several windows you leave `convert` low while `gate` falls, and raise it before the last
+window closes.
 
 | Step | Cycles at 100 MHz | Integrator | Sample stage | Ramp |
 |---|---|---|---|---|
@@ -52,12 +55,18 @@ arrives before the first gate is discarded. The code counts clock periods from t
 comparator edge, less the two cycles of the synchroniser. A comparator already high on the first
 synchronised sample after the ramp starts returns code 0 with the underflow flag.
 
-The sequencer stretches a window to 15 cycles and a shutter to 10 cycles, so a shorter gate or gap is
-lengthened, never lost.
+The sequencer stretches a window to 15 cycles and a shutter to 10 cycles. It looks at the
+synchronised `gate` only at the end of the reset sample and from a shutter's tenth cycle on, and a
+window ends only when `gate` is low at the window's fifteenth cycle or later. A gate that rises and
+falls before a shutter's tenth cycle therefore opens no window, and its charge is discarded. When
+`convert` was high for such a gate, the frame does not convert either: the sequencer stays in the
+shutter until the next gate, and `ready` stays low. A gap that opens and closes within a window's
+first 15 cycles is ignored, and the window goes on.
 
 | Operating limit | Value | Basis |
 |---|---|---|
-| earliest packet after `gate` rises | 60 ns | cf connects 50 to 60 ns after the rise, depending on the clock phase (`settle` runs at 60 ns) |
+| earliest packet after `gate` rises, 10 or more cycles into a shutter | 60 ns | cf connects 50 to 60 ns after the rise, depending on the clock phase (`settle` runs at 60 ns); a gate that rises sooner opens its window at the shutter's tenth cycle, and the 60 ns count from there |
+| earliest packet for a gate already high when the reset sample ends | 690 ns after `frame` rises | c_rst holds 66 cycles into the sequence, which starts 2 to 3 cycles after `frame` rises, so 680 to 690 ns after the rise (sequencer cycle counts); a packet before then is in both samples and is lost |
 | shortest window | 15 cycles | sequencer minimum, `short_windows` |
 | shortest shutter | 10 cycles | sequencer minimum, `short_windows` |
 | supply ramp | 20 us at most | the start waits until vdd stops rising (`startup --at ramp_us=20`, schematic bias) |
@@ -105,7 +114,7 @@ fixed-seed samples, or the statistic that the row names.
 | 235 fC, recorded word, mismatch samples (codes) | 3 max | 0 to 1 (5 samples) |  |  |  | extracted |
 | code sigma at word 16, mismatch samples (codes) | 0.7 max | 0.52 (8 samples) |  |  |  | extracted |
 | model against the transistor code for 235 fC (codes) | 1.5 max | 1.36 | 1.44 | 1.23 | 0.55 | model and extracted |
-| power over one frame (uW) | 160 max | 160.4 | 123.0 | 140.1 | 203.4 | extracted |
+| power from vdd over one frame, reference and logic excluded (uW) | 160 max | 160.4 | 123.0 | 140.1 | 203.4 | extracted |
 | zero charge (code) | 1 min | 8 | 8 | 8 | 8 | extracted |
 | zero charge, mismatch samples (code) | 1 min | 6 to 8 (5 samples) |  |  |  | extracted |
 | packet before the first gate is dropped (%) | 5 max | 0.0 |  |  |  | extracted |
@@ -124,6 +133,18 @@ shortest windows at ff_hot, noise, start-up, the comparator offset spread and po
 integrator's own configuration signs off the drawn integrator with the same settling figures, with
 Magic's and KLayout's DRC and netgen's LVS, and ends in SIGNOFF PASS.
 
+The settling rows come from frames that start 120 ns after the DC operating point, before `vrst` has
+reached the level that it holds in operation, so `vrst` still moves during those frames. A channel
+whose bias has settled before the frame settles differently. Runs of the settle bench's frame
+20 us after a 1 us supply ramp were made at tt and ss_hot only, outside the sign-off: the 1 mV row
+held with less margin at ss_hot, and the stretch row missed at tt as well.
+
+The power row is the power that the channel draws from vdd, averaged from the frame start to the end
+of the longest conversion's slot, 2.8 us after the window closes, in a frame with one 300 ns window
+(3.88 us in all). It excludes the 5 uA reference, which the bench feeds from a source of its own,
+and the logic, which the bench runs as a digital model with no supply. A reference drawn from vdd
+adds 5 uA times vdd, 9 uW at 1.8 V.
+
 The noise figure is an estimate from .noise: the hold-node spectra of the reset and signal samples
 are weighted by double sampling over 300 ns, and the ramp precharge opening after the signal sample
 is added. The sample switches' thermal noise already reaches the hold capacitors in .noise, so their
@@ -138,7 +159,8 @@ Each plot comes from its bench's run at tt in the CI run on commit 526ec1c, draw
 ![Settling of a 235 fC packet](settling.png)
 
 The packet arrives 60 ns after `gate` rises, just after cf connects, and the output is within
-1 mV of its final value 120 ns after the pulse starts (extracted integrator).
+1 mV of its final value 120 ns after the pulse starts (extracted integrator, in a frame started
+120 ns after the operating point).
 
 ![Sixteen windows against one](accumulation.png)
 
