@@ -33,11 +33,11 @@ any time. Every switch pattern follows from the clock, so the timing below is gi
 
 Between frames the channel idles with the integrator in reset, the feedback capacitor cleared and
 both hold capacitors tracking the output. Before the first frame the integrator's state is not
-defined: the reset and sample switches are bootstrapped, and their gates are charged only in a
-frame's recharge step, so after power-up the integrator need not be in reset, and `out` can sit far
-from its reset level until the first frame. A rising `frame` starts the sequence below. To collect
-charge over several windows you leave `convert` low while `gate` falls, and raise it before the last
-window closes.
+defined. The reset and sample switches are bootstrapped, and their bootstrap capacitors charge only
+while the switches are off, which after reset first happens in a frame's recharge step. After
+power-up the integrator therefore need not be in reset, and `out` can sit far from its reset level
+until the first frame. A rising `frame` starts the sequence below. To collect charge over several
+windows you leave `convert` low while `gate` falls, and raise it before the last window closes.
 
 | Step | Cycles at 100 MHz | Integrator | Sample stage | Ramp |
 |---|---|---|---|---|
