@@ -133,11 +133,11 @@ shortest windows at ff_hot, noise, start-up, the comparator offset spread and po
 integrator's own configuration signs off the drawn integrator with the same settling figures, with
 Magic's and KLayout's DRC and netgen's LVS, and ends in SIGNOFF PASS.
 
-The settling rows come from frames that start 120 ns after the DC operating point, before `vrst` has
-reached the level that it holds in operation, so `vrst` still moves during those frames. A channel
-whose bias has settled before the frame settles differently. Runs of the settle bench's frame
-20 us after a 1 us supply ramp were made at tt and ss_hot only, outside the sign-off: the 1 mV row
-held with less margin at ss_hot, and the stretch row missed at tt as well.
+The settling rows come from frames that start 120 ns after the DC operating point. A channel whose
+bias has settled after a supply ramp settles differently. Runs of the settle bench's frame 20 us
+after a 1 us supply ramp were made at tt and ss_hot only, outside the sign-off: the 1 mV row held
+with less margin at ss_hot, and the stretch row missed at tt as well. `vrst` held the same level
+through the packet in both kinds of run, and what else differs has not been found.
 
 The power row is the power that the channel draws from vdd, averaged from the frame start to the end
 of the longest conversion's slot, 2.8 us after the window closes, in a frame with one 300 ns window
