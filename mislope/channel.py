@@ -26,21 +26,43 @@ PULSE_WIDTH = 20e-9
 PULSE_EDGE = 1e-9
 CONVERSION_TIME = 2.8e-6
 
+# Settled bias: the supply ramps from 0, reset and the trim load follow, and the frame starts 20 us
+# after the trim load, as in operation
+SUPPLY_RAMP = 1e-6
+SETTLED_RESET_END = 1.5e-6
+SETTLED_TRIM_LOAD = (2.0e-6, 2.02e-6)
+SETTLED_FRAME_START = SETTLED_TRIM_LOAD[0] + 20e-6
+
 PACKET = 235e-15
 MODEL_TOP_CODE = 235
 STEP_VOLTS = 1.0
 
 
 class Timing:
-    """Gate and packet times; an early packet moves the gate past the reset sample."""
+    """Frame, gate and packet times; an early packet moves the gate past the reset sample.
 
-    def __init__(self, early_packet=False):
-        if early_packet:
-            self.gate = (1300e-9, 1600e-9)
-            self.early_pulse = 1000e-9
+    By default the frame starts 120 ns after the DC operating point. With settled bias the supply
+    ramps from 0 V and the frame starts 20 us after the trim load, so that every bias has settled
+    as it has in operation. The gate and packet keep their places in the frame.
+    """
+
+    def __init__(self, early_packet=False, settled_bias=False):
+        self.settled_bias = settled_bias
+        if settled_bias:
+            self.supply_ramp = SUPPLY_RAMP
+            self.reset_end = SETTLED_RESET_END
+            self.trim_load = SETTLED_TRIM_LOAD
+            self.frame = SETTLED_FRAME_START
         else:
-            self.gate = (900e-9, 1200e-9)
-            self.early_pulse = None
+            self.supply_ramp = None
+            self.reset_end = RESET_END
+            self.trim_load = TRIM_LOAD
+            self.frame = FRAME_START
+        if early_packet:
+            gate, self.early_pulse = (1180e-9, 1480e-9), self.frame + 880e-9
+        else:
+            gate, self.early_pulse = (780e-9, 1080e-9), None
+        self.gate = (self.frame + gate[0], self.frame + gate[1])
         self.pulse = self.gate[0] + 100e-9
         self.stop = self.gate[1] + CONVERSION_TIME
 
@@ -54,6 +76,14 @@ def whole_number(text, name):
     if not value.is_integer():
         raise measure.MeasureError(f"{name} '{text}' is not a whole number")
     return int(value)
+
+
+def switch(name):
+    """A 0 or 1 bench condition from the environment, which the command line may write as 1.0."""
+    value = whole_number(os.environ.get(name, "0"), name)
+    if value not in (0, 1):
+        raise measure.MeasureError(f"{name} is {value}, not 0 or 1")
+    return value == 1
 
 
 def trim_word(process):
@@ -91,15 +121,16 @@ def packet_source(name, start, charge):
         (start + PULSE_WIDTH, current), (start + PULSE_WIDTH + PULSE_EDGE, 0)])
 
 
-def supply_sources(vdd, reference_ua=None):
+def supply_sources(vdd, reference_ua=None, ramp=None):
     """Supply through 0.5 ohm and the 5 uA reference, as the channel sees them.
 
     The reference's 1 GOhm source resistance takes under 1 nA at the pin. A given reference current
-    enters the pin exactly, from a source with no shunt.
+    enters the pin exactly, from a source with no shunt. A ramp time raises the supply from 0 V.
     """
+    supply = f"{vdd}" if ramp is None else pwl([(0, 0.0), (ramp, vdd)])
     lines = [
         "* supply and reference",
-        f"vsupply vdd_source 0 {vdd}",
+        f"vsupply vdd_source 0 {supply}",
         "rsupply vdd_source vdd 0.5",
         "vground vss 0 0",
         f"vreference ref_source 0 {vdd}",
@@ -111,24 +142,25 @@ def supply_sources(vdd, reference_ua=None):
     return lines + ["creference iref vss 1p"]
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, timing=None):
     """Clock, reset and frame request through 50 ohm with 100 ps edges."""
+    timing = timing or Timing()
     half = CLOCK_PERIOD / 2
     return [
         "* clock and control through 50 ohm with 100 ps edges",
         f"vclock clk_source 0 pulse(0 {vdd} {half:.4g} 100p 100p {half - 100e-12:.4g} {CLOCK_PERIOD:.4g})",
         "rclock clk_source clk 50",
-        f"vrst rst_source 0 {level(RESET_END, None, vdd)}",
+        f"vrst rst_source 0 {level(timing.reset_end, None, vdd)}",
         "rrst rst_source rst_n 50",
-        f"vframe frame_source 0 {level(FRAME_START, FRAME_START + 40e-9, vdd)}",
+        f"vframe frame_source 0 {level(timing.frame, timing.frame + 40e-9, vdd)}",
         "rframe frame_source frame 50",
     ]
 
 
-def trim_sources(vdd, word):
+def trim_sources(vdd, word, trim_load=TRIM_LOAD):
     """Trim load pulse and the word's data levels."""
     lines = [
-        f"vtrim_load trim_load_source 0 {level(*TRIM_LOAD, vdd)}",
+        f"vtrim_load trim_load_source 0 {level(*trim_load, vdd)}",
         "rtrim_load trim_load_source trim_load 50",
     ]
     for bit in range(5):
@@ -141,12 +173,12 @@ def trim_sources(vdd, word):
 def stimulus(vdd, word, test_step, charge=PACKET, timing=None, reference_ua=None):
     """Bench sources: supply, reference, clock, control, trim load and the charge."""
     timing = timing or Timing()
-    lines = supply_sources(vdd, reference_ua) + [""] + clock_sources(vdd) + [
+    lines = supply_sources(vdd, reference_ua, timing.supply_ramp) + [""] + clock_sources(vdd, timing) + [
         f"vgate gate_source 0 {level(*timing.gate, vdd)}",
         "rgate gate_source gate 50",
         f"vconvert convert_source 0 {level(timing.gate[0] - 50e-9, None, vdd)}",
         "rconvert convert_source convert 50",
-    ] + trim_sources(vdd, word)
+    ] + trim_sources(vdd, word, timing.trim_load)
 
     lines += ["", "* detector: 200 fF sensor and its current pulse, or the test step on inj",
               "cdetector in vss 200f"]
@@ -192,7 +224,7 @@ xchannel in inj iref clk rst_n frame gate convert trim_load
 + {code_ports} underflow ready vdd vss mislope
 {stimulus(vdd, word, test_step, charge, timing, reference_ua)}
 
-{trim_preset(vdd, word)}
+{"" if timing.settled_bias else trim_preset(vdd, word)}
 .control
 set num_threads=1
 option klu
@@ -201,7 +233,7 @@ tran 1n {stop:.4g}
 {measures}
 meas tran underflow_level find v(underflow) at={stop - 20e-9:.4g}
 meas tran ready_level find v(ready) at={stop - 20e-9:.4g}
-meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={stop:.4g}
+meas tran supply_current avg i(vsupply) from={timing.frame:.4g} to={stop:.4g}
 .endc
 .end
 """
@@ -210,7 +242,8 @@ meas tran supply_current avg i(vsupply) from={FRAME_START:.4g} to={stop:.4g}
 def model_applies(test_step, charge, timing, seed, word_given=False, own_conditions=True):
     """Compare with the model only on a nominal 235 fC detector frame at the corner's own supply and
     temperature with the recorded word, never on a mismatch sample."""
-    return (not test_step and timing.early_pulse is None and abs(charge - PACKET) < 1e-18
+    return (not test_step and timing.early_pulse is None and not timing.settled_bias
+            and abs(charge - PACKET) < 1e-18
             and not seed and not word_given and own_conditions)
 
 
@@ -248,9 +281,10 @@ def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    test_step = os.environ.get("SIGNOFF_TEST_STEP", "0") == "1"
+    test_step = switch("SIGNOFF_TEST_STEP")
     charge = float(os.environ.get("SIGNOFF_PACKET_FC", "235")) * 1e-15
-    timing = Timing(early_packet=os.environ.get("SIGNOFF_EARLY_PACKET", "0") == "1")
+    timing = Timing(early_packet=switch("SIGNOFF_EARLY_PACKET"),
+                    settled_bias=switch("SIGNOFF_SETTLED_BIAS"))
     word = trim_word(process)
     reference = os.environ.get("SIGNOFF_REFERENCE_UA")
     reference_ua = float(reference) if reference else None
@@ -259,6 +293,8 @@ def main():
         source += " after a 235 fC packet before the gate"
     if reference_ua is not None:
         source += f", exactly {reference_ua:g} uA into iref"
+    if timing.settled_bias:
+        source += ", frame 20 us after a supply ramp and the trim load"
     print(f"channel: {source}, trim word {word}, vdd {vdd} V", flush=True)
 
     if not LOGIC_LIBRARY.exists():

@@ -152,3 +152,49 @@ def test_bench_reference_takes_under_1_na_at_the_pin():
         number, suffix = re.fullmatch(r"([0-9.]+)([a-z]*)", shunt[3].lower()).groups()
         resistance = float(number) * scale.get(suffix, 1.0)
         assert 0.84 / resistance < 1e-9
+
+
+def test_settled_frame_starts_20_us_after_the_trim_load():
+    timing = channel.Timing(settled_bias=True)
+    text = channel.stimulus(1.8, 15, False, timing=timing)
+    load = [time for time, value in source_points(text, "vtrim_load") if value > 0]
+    frame = [time for time, value in source_points(text, "vframe") if value > 0]
+    release = [time for time, value in source_points(text, "vrst") if value > 0]
+    assert frame[0] - load[0] == pytest.approx(20e-6, rel=1e-3)
+    assert release[0] < load[0]
+
+
+def test_settled_supply_ramps_from_zero_before_reset_ends():
+    timing = channel.Timing(settled_bias=True)
+    text = channel.stimulus(1.8, 15, False, timing=timing)
+    supply = source_points(text, "vsupply")
+    assert supply[0] == (0, 0.0)
+    assert supply[-1][1] == pytest.approx(1.8)
+    assert supply[-1][0] < timing.reset_end
+
+
+def test_settled_gate_and_packet_keep_their_place_in_the_frame():
+    plain, settled = channel.Timing(), channel.Timing(settled_bias=True)
+    shift = settled.frame - plain.frame
+    assert settled.gate == pytest.approx((plain.gate[0] + shift, plain.gate[1] + shift))
+    assert settled.pulse - settled.frame == pytest.approx(plain.pulse - plain.frame)
+    assert settled.stop - settled.frame == pytest.approx(plain.stop - plain.frame)
+
+
+def test_settled_deck_sets_no_trim_word_in_the_operating_point():
+    deck = channel.deck("header.lib", "cells.spice", 1.8, 15, False, 235e-15,
+                        channel.Timing(settled_bias=True))
+    assert ".ic v(xchannel.trim" not in deck
+    assert "from=2.2e-05" in deck
+
+
+@pytest.mark.parametrize("text, expected", [("1", True), ("1.0", True), ("0", False), ("0.0", False)])
+def test_bench_switch_reads_command_line_floats(monkeypatch, text, expected):
+    monkeypatch.setenv("SIGNOFF_SETTLED_BIAS", text)
+    assert channel.switch("SIGNOFF_SETTLED_BIAS") is expected
+
+
+def test_bench_switch_refuses_other_values(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SETTLED_BIAS", "2")
+    with pytest.raises(measure.MeasureError):
+        channel.switch("SIGNOFF_SETTLED_BIAS")
