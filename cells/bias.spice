@@ -36,10 +36,12 @@ xmramp0 nramp1 iref vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392
 xmramp1 nramp0 iref nramp1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=2 mult=2
 xmramp2 ib_ramp iref nramp0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=2 mult=2
 
-* comparator current, 2 uA sunk
+* comparator current, 2.1 uA sunk
 * No cascode, for the same reason as the ramp branch. The comparator's diode also
 * leaves 0.45 V at ss_cold, and this current only sets the comparator's delay.
-xmcmp ib_cmp iref vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=20 ad=0.986 as=0.986 pd=7.38 ps=7.38  $ reference density
+* The clamp's ramp current copy (0.91 uA at tt) joins this device once the start
+* ends, so the comparator runs on this device alone while the channel starts.
+xmcmp ib_cmp iref vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=20 ad=0.5655 as=0.5655 pd=4.48 ps=4.48  $ reference density, 1.23 uA; 2.14 uA with the copy at tt
 
 * common-mode replica
 * The triode device under the follower replica sets the shunt drain level of the integrator followers.
@@ -119,16 +121,17 @@ xmclamp_ref1 clamp_ref0 iref clamp_ref1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 a
 xmclamp_ref2 clamp_top iref clamp_ref0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * clamp switching
-* Switch on buffered edges and lift the string drain slowly when the clamp is cut, because a string
-* drain that floats or jumps kicks iref.
+* Switch on buffered edges. When the clamp is cut, the string's drain moves to the comparator's
+* bias diode, which sits within about 0.3 V of the clamp diode, so the string keeps its current and
+* its drain moves little. A string drain that floats or jumps kicks iref.
 xmclampon_p clamp_on start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmclampon_n clamp_on start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamponb_p clamp_on_b clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmclamponb_n clamp_on_b clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamp_en clamp_x clamp_on clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclamp_hold clamp_x clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmclamp_steer clamp_top clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, with ctop it lifts the drain over about 30 ns
-xctop clamp_top vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF
+xmclamp_steer ib_cmp clamp_on_b clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NMOS: at ss_cold a PMOS from ib_cmp has no gate drive
+xctop clamp_top vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF, holds the drain across the switching edges
 
 * pull-down mirror
 xmclamp_diode clamp_x clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
