@@ -121,9 +121,11 @@ xmclamp_ref1 clamp_ref0 iref clamp_ref1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 a
 xmclamp_ref2 clamp_top iref clamp_ref0 vss sky130_fd_pr__nfet_01v8 w=4.8 l=20 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * clamp switching
-* Switch on buffered edges. When the clamp is cut, the string's drain moves to the comparator's
-* bias diode, which sits within about 0.3 V of the clamp diode, so the string keeps its current and
-* its drain moves little. A string drain that floats or jumps kicks iref.
+* Switch on buffered edges. When the clamp is cut, an NMOS moves the string's drain to the
+* comparator's bias diode, so the string's current joins the comparator's. The drain steps down by
+* 0.27 to 0.30 V. A string drain left floating collapses and pulls iref down. The drain carries no
+* capacitor, because any capacitance there loads ib_cmp once the steer closes (100 fF slowed the
+* comparator by 0.46 ns at tt).
 xmclampon_p clamp_on start_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmclampon_n clamp_on start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamponb_p clamp_on_b clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -131,7 +133,6 @@ xmclamponb_n clamp_on_b clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 xmclamp_en clamp_x clamp_on clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmclamp_hold clamp_x clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclamp_steer ib_cmp clamp_on_b clamp_top vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NMOS: at ss_cold a PMOS from ib_cmp has no gate drive
-xctop clamp_top vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF, holds the drain across the switching edges
 
 * pull-down mirror
 xmclamp_diode clamp_x clamp_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
