@@ -6,7 +6,7 @@ read only the requirements, the architecture, the locked limits and the tool not
 on the architecture as first written, with the fix taken and the run that covers it. A second reading of the
 fixed architecture added the cases R1 to R5. The results of F1 to F10 and R1 to R5 come from the schematic of
 the first cut; the repairs that followed are in their own tables below. A result gives the figures
-read after its repair, or those of the CI run on commit 526ec1c where that run changed the row's
+read after its repair, or those of the CI run on commit cc87a1c where that run changed the row's
 standing. The datasheet gives every row's figures from that run, and the review benches' figures
 are in ``doc/review_results.md``.
 
@@ -199,7 +199,7 @@ integrator with the other blocks as schematics, unless they say schematic.
      - c_sig holds through shutters and reconnects with cf; a 1 pF shutter load keeps the reset
        loop stable; the longest window and shutter are stated from a droop run.
      - ``short_windows`` at every corner; ``droop`` at ff_hot
-     - Open at ff_hot. 0.03, 1.97, 1.76 and 2.09% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator (``short_windows``, CI run on commit 526ec1c), with the cause of D2. The longest window and shutter are 2 us (``droop``, schematic).
+     - Open at ff_hot. 0.03, 1.97, 1.76 and 2.09% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator (``short_windows``, CI run on commit cc87a1c), with the cause of D2. The longest window and shutter are 2 us (``droop``, schematic).
    * - P7
      - In the channel's own frame the output was 2 mV from its final value 120 ns after the packet
        at tt, while the settle bench, with a kinder sequence and stand-in loads, read 0.14 mV.
@@ -237,6 +237,20 @@ integrator with the other blocks as schematics, unless they say schematic.
      - Each narrowed to what holds.
      - RTL and settle runs outside the sign-off
      - Narrowed.
+   * - P12
+     - Power read 161.4 uW at tt with settled bias, because the clamp's ramp current copy ran to vdd
+       after the start.
+     - moderate
+     - The copy now feeds the comparator's bias.
+     - ``power``, ``power_settled``
+     - Holds. 158.6 and 159.6 uW.
+   * - P13
+     - Sixteen 15-cycle windows 1 us apart read 2.16% at ss_cold, while the datasheet called
+       accumulation met.
+     - moderate
+     - Row added and listed, with the cause of C1.
+     - ``accumulation_shortest``
+     - Open. 0.08 to 2.16%.
    * - L1
      - On the extracted integrator sixteen windows landed 36% from one window, because the first
        drawing spread each switch over four rows and coupled the switch drives and the output into
@@ -271,7 +285,7 @@ reviewer who had no part in them and got only the requirements, the architecture
      - The shutter load stays on until connect_fine closes, through a latch; c_sig opens one step
        after connect_fine in a shutter; the fine switches open over a few nanoseconds; connect_fine
        is 1.68 um against reset_fine's 0.84 um.
-     - Open. ``accumulation`` reads 0.01, 1.98, 1.94 and 1.38% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator and ``accumulation_mismatch`` 0.27 to 2.10% (CI run on commit 526ec1c); the second reading (D1, D2) shows why one width cannot balance the pair at every corner.
+     - Open. ``accumulation`` reads 0.01, 1.97, 1.94 and 1.38% at tt, ss_cold, ss_hot and ff_hot on the extracted integrator, ``accumulation_shortest`` 0.08 to 2.16% and ``accumulation_mismatch`` 0.18 to 2.08% (CI run on commit cc87a1c); the second reading (D1, D2) shows why one width cannot balance the pair at every corner.
    * - C2
      - In shutter steps 1 and 2 connect_fine alone held the loop with c_sig off and the shutter load
        off, and the loop rang near 87 MHz with about 30 degrees of margin, leaving up to 1.1 mV on

@@ -66,9 +66,9 @@ devices and low passives, are in `doc/review_results.md`.
 The channel model (`mislope/model.py`) gives the code of a frame from parameters that its bench,
 `model`, measures on the blocks at each corner, and it prints the converter's DNL and INL and the
 error before trim from them. The channel bench compares the model with the transistor code for
-235 fC in the same run (`model_gap_codes`). In the CI run on commit 526ec1c the model read a DNL of
+235 fC in the same run (`model_gap_codes`). In the CI run on commit cc87a1c the model read a DNL of
 0.021 LSB or less and an INL of 0.35 to 0.45 LSB at the four corners, and it agreed with the
-transistor code within 0.55 to 1.44 codes (model, with parameters from the extracted integrator and
+transistor code within 1.02 to 1.43 codes (model, with parameters from the extracted integrator and
 the schematic blocks). The equations, the simulations behind each parameter and the figures are in
 the Channel model document.
 
@@ -160,27 +160,26 @@ own Python) or installed from the package registry. `.ci/run` installs what is m
 ## Open items
 
 These rows of the specification are not met. Each is listed in `signoff/pending` with its best
-figure from the CI run on commit 526ec1c:
+figure from the CI run on commit cc87a1c:
 
-- accumulation (sixteen windows against one) misses 2% in two of eight mismatch samples at tt
-  (2.10 and 2.09%), because the fine reset and connect pair opens at two levels and does not cancel
-  at every corner;
+- accumulation (sixteen windows 1 us apart against one) misses 2% at ss_cold with the shortest
+  windows of 15 cycles (2.16%, accumulation_shortest), and with 300 ns windows in one of eight
+  mismatch samples at tt (2.08%), because the fine reset and connect pair opens at two levels and
+  does not cancel at every corner;
 - the charge of one empty window (dark_frame, a project row) misses 0.1 fC at every corner (0.15 to
   0.39 fC), for the same reason;
-- sixteen of the shortest windows (short_windows, a project row) land 2.09% from one window at
-  ff_hot, against 2%, for the same reason;
-- noise is 741 e- against 600 e- (estimate from .noise);
+- sixteen of the shortest windows and shutters (short_windows, a project row) land 2.09% from one
+  window at ff_hot, against 2%, for the same reason;
+- noise is 741.5 e- against 600 e- (estimate from .noise);
 - start-up takes 12.7 to 16.5 us against 5 us, because the ramp's long units take about 10 us to
   fill;
-- the comparator's offset spread (a project row) is 1.14 mV against 1 mV;
-- power at tt is 160.4 uW against 160 uW, because the channel's supply current follows the 5 uA
-  reference.
+- the comparator's offset spread (a project row) is 1.14 mV against 1 mV.
 
-Every row but power has three or more recorded attempts in the design notes or the design review,
-short_windows through those on accumulation. No repair of power has been tried yet.
+Every row has three or more recorded attempts in the design notes or the design review, the
+accumulation rows with the shortest windows through those on accumulation.
 
 The project also lists four open design items: the comparator's lowest common mode at 1.62 V and
 85 C, the code of 235 fC with the ss word at slow devices with low passives (211), the fine pair's
-balance, and the fine switches' gate fall, which rests on the drawing's wiring. CI took 58 minutes
-on 8 cores of this machine (commit 526ec1c), against the 30 minutes that it aims at, because each
-accumulation run alone takes about 20 minutes with eight runs at once. The datasheet gives every row with its figures at each corner.
+balance, and the fine switches' gate fall, which rests on the drawing's wiring. CI took 22 minutes
+on 8 cores of this machine (commit cc87a1c), with 156 minutes of CPU. The datasheet gives every row
+with its figures at each corner.

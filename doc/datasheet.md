@@ -76,50 +76,51 @@ first 15 cycles is ignored, and the window goes on.
 
 ## Results
 
-Every figure below comes from the CI run on a clean clone of commit 526ec1c (2026-12-22, 3,478 s on
+Every figure below comes from the CI run on a clean clone of commit cc87a1c (2026-12-22, 1,331 s on
 8 cores), which runs `signoff run signoff/integrator.toml` and `signoff run signoff/mislope.toml`.
-The integrator's configuration ended in SIGNOFF PASS. The channel's ended in SIGNOFF FAIL, because
-its pending list did not name short_windows, which the run missed at ff_hot, and still named
-accumulation and model_agreement, which the run met. The list now follows the run. In the channel's
+The integrator's configuration ended in SIGNOFF PASS, and the channel's in SIGNOFF OPEN with only
+the listed rows failing. In the channel's
 runs the integrator is its extracted drawing and every other block its schematic, and the From
 column says where each figure comes from. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -30 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with the MIM and resistor corners that go
 with them. Every bench feeds `iref` from a 5 uA source whose 1 GOhm output resistance takes under
 1 nA at the pin, and the row with exactly 5 uA has no resistance beside its source. Rows with the
-recorded trim word use word 15 at tt, 12 at ss and 17 at ff. A mismatch row gives the range over its
+recorded trim word use word 15 at tt, 12 at ss and 18 at ff. A mismatch row gives the range over its
 fixed-seed samples, or the statistic that the row names.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
 | settling of 235 fC, error at 120 ns (mV) | 1 max | 0.25 | 0.52 | 0.61 | 0.45 | extracted |
-| settling stretch, error at 100 ns (uV) | 250 max, stretch | 164 | 1737 | 2125 | 333 | extracted |
+| settling stretch, error at 100 ns (uV) | 250 max, stretch | 164 | 1737 | 2124 | 333 | extracted |
 | phase margin while integrating, 0.2 / 0.7 V (deg) | 55 min | 82.7 / 83.0 | 84.5 / 84.9 | 85.3 / 85.6 | 82.0 / 81.3 | extracted |
 | reset-loop phase margin, worst state (deg) | 45 min | 65.6 | 69.7 | 69.2 | 62.5 | extracted |
 | OTA gain at 0.2 V (dB) | 66 min | 85.1 | 91.8 | 77.5 | 68.2 | extracted |
 | lowest OTA gain, 0.3 to 0.8 V (dB) | 75 min | 93.3 | 94.4 | 89.3 | 76.1 | extracted |
-| sixteen 14.7 fC windows against one 235 fC window (%) | 2 max | 0.01 | 1.98 | 1.94 | 1.38 | extracted |
-| accumulation over mismatch samples (%) | 2 max | 0.27 to 2.10 (8 samples) |  |  |  | extracted |
+| sixteen 14.7 fC windows of 300 ns, 1 us apart, against one 235 fC window (%) | 2 max | 0.01 | 1.97 | 1.94 | 1.38 | extracted |
+| sixteen 14.7 fC windows of 15 cycles, 1 us apart, packets 60 ns after each gate rises, against one (%) | 2 max | 0.08 | 2.16 | 1.81 | 1.30 | extracted |
+| accumulation over mismatch samples (%) | 2 max | 0.18 to 2.08 (8 samples) |  |  |  | extracted |
 | charge of one empty window (fC) | 0.1 max | 0.15 | 0.28 | 0.39 | 0.29 | extracted |
-| sixteen shortest windows against one (%) | 2 max | 0.03 | 1.97 | 1.76 | 2.09 | extracted |
-| noise of one window, estimate from .noise (e-) | 600 max | 741 |  |  |  | extracted |
+| sixteen shortest windows and shutters against one (%) | 2 max | 0.03 | 1.97 | 1.76 | 2.09 | extracted |
+| noise of one window, estimate from .noise (e-) | 600 max | 741.5 |  |  |  | extracted |
 | start-up of the bias outputs (us) | 5 max | 13.0 | 12.7 | 16.5 | 12.9 | schematic |
-| ramp straightness at sig_hold (LSB) | 0.5 max | 0.33 | 0.47 | 0.40 | 0.41 | schematic |
-| ramp current at word 16, sigma/mean | 0.005 max | 0.0016 (30 samples) |  |  |  | schematic |
+| ramp straightness at sig_hold (LSB) | 0.5 max | 0.33 | 0.47 | 0.41 | 0.41 | schematic |
+| ramp current at word 16, sigma/mean | 0.005 max | 0.0015 (30 samples) |  |  |  | schematic |
 | comparator offset, sigma (mV) | 1 max | 1.14 (30 samples) |  |  |  | schematic |
 | test step at word 16 (%) | 5 max | 0.5 |  |  |  | extracted |
 | 235 fC at word 16, error before trim (%) | 10 max | 0.5 | 2.0 | 2.5 | 1.0 | extracted |
 | 235 fC, recorded word, 27 C and 1.8 V (codes) | 3 max | 1 |  | 3 | 1 | extracted |
 | 235 fC, recorded word, 27 C and 1.8 V, exactly 5 uA into `iref` (codes) | 3 max |  |  |  | 1 | extracted |
-| 235 fC, recorded word (%) | 4 max | 0.5 | 1.5 | 1.0 | 0.5 | extracted |
-| 235 fC, recorded word, mismatch samples (codes) | 3 max | 0 to 1 (5 samples) |  |  |  | extracted |
-| code sigma at word 16, mismatch samples (codes) | 0.7 max | 0.52 (8 samples) |  |  |  | extracted |
-| model against the transistor code for 235 fC (codes) | 1.5 max | 1.36 | 1.44 | 1.23 | 0.55 | model and extracted |
-| power from vdd over one frame, reference and logic excluded (uW) | 160 max | 160.4 | 123.0 | 140.1 | 203.4 | extracted |
+| 235 fC, recorded word (%) | 4 max | 0.5 | 1.5 | 1.0 | 0.0 | extracted |
+| 235 fC, recorded word, mismatch samples (codes) | 3 max | 0 to 2 (5 samples) |  |  |  | extracted |
+| code sigma at word 16, mismatch samples (codes) | 0.7 max | 0.53 (8 samples) |  |  |  | extracted |
+| model against the transistor code for 235 fC (codes) | 1.5 max | 1.36 | 1.43 | 1.23 | 1.02 | model and extracted |
+| power from vdd over one frame, reference and logic excluded (uW) | 160 max | 158.6 | 121.4 | 138.3 | 201.3 | extracted |
+| the same, frame 20 us after a 1 us supply ramp and the trim load, exactly 5 uA into `iref` (uW) | 160 max | 159.6 |  |  |  | extracted |
 | zero charge (code) | 1 min | 8 | 8 | 8 | 8 | extracted |
-| zero charge, mismatch samples (code) | 1 min | 6 to 8 (5 samples) |  |  |  | extracted |
+| zero charge, mismatch samples (code) | 1 min | 7 to 8 (5 samples) |  |  |  | extracted |
 | packet before the first gate is dropped (%) | 5 max | 0.0 |  |  |  | extracted |
-| DNL, codes 1 to 254 (LSB) | 0.5 max | 0.010 | 0.021 | 0.010 | 0.013 | model |
-| INL, end-point fit (LSB) | 1 max | 0.35 | 0.45 | 0.38 | 0.45 | model |
+| DNL, codes 1 to 254 (LSB) | 0.5 max | 0.010 | 0.021 | 0.010 | 0.012 | model |
+| INL, end-point fit (LSB) | 1 max | 0.35 | 0.45 | 0.39 | 0.45 | model |
 | error before trim at word 16 (%) | 10 max, stretch | 0.9 | 2.2 | 2.5 | 1.0 | model |
 | logic testbench failures | 0 max | 0 |  |  |  | logic |
 | logic testbench conversions compared | 256 min | 280 |  |  |  | logic |
@@ -128,8 +129,9 @@ fixed-seed samples, or the statistic that the row names.
 | worst hold slack, slow and fast (ns) | 0 min | 0.10 |  |  |  | routed logic |
 | violations after detailed routing | 0 max | 0 |  |  |  | routed logic |
 
-Open rows are accumulation over mismatch samples, the charge of one empty window, the sixteen
-shortest windows at ff_hot, noise, start-up, the comparator offset spread and power. The
+Open rows are accumulation with the shortest windows at ss_cold, accumulation over mismatch
+samples, the charge of one empty window, the sixteen shortest windows and shutters at ff_hot, noise,
+start-up and the comparator offset spread. The
 integrator's own configuration signs off the drawn integrator with the same settling figures, with
 Magic's and KLayout's DRC and netgen's LVS, and ends in SIGNOFF PASS.
 
@@ -143,7 +145,9 @@ The power row is the power that the channel draws from vdd, averaged from the fr
 of the longest conversion's slot, 2.8 us after the window closes, in a frame with one 300 ns window
 (3.88 us in all). It excludes the 5 uA reference, which the bench feeds from a source of its own,
 and the logic, which the bench runs as a digital model with no supply. A reference drawn from vdd
-adds 5 uA times vdd, 9 uW at 1.8 V.
+adds 5 uA times vdd, 9 uW at 1.8 V. The first power row starts the frame 120 ns after the DC
+operating point. The second runs the same frame as in operation, 20 us after a 1 us supply ramp and
+the trim load, with exactly 5 uA into `iref`, and reads about 1 uW more.
 
 The noise figure is an estimate from .noise: the hold-node spectra of the reset and signal samples
 are weighted by double sampling over 300 ns, and the ramp precharge opening after the signal sample
@@ -153,7 +157,7 @@ included.
 
 ## Plots
 
-Each plot comes from its bench's run at tt in the CI run on commit 526ec1c, drawn by
+Each plot comes from its bench's run at tt in the CI run on commit cc87a1c, drawn by
 `mislope/plots.py --from`. `make plots` draws the same plots from fresh runs.
 
 ![Settling of a 235 fC packet](settling.png)
@@ -187,14 +191,14 @@ The drawn integrator with cf and cinj, from `layout/integrator.py`.
 
 The channel model gives the code of a frame from the parameters below, which its bench measures on
 the blocks at each corner (model, with parameters from the extracted integrator and the schematics
-of the other blocks, word 16, CI run on commit 526ec1c). The Channel model document gives the
+of the other blocks, word 16, CI run on commit cc87a1c). The Channel model document gives the
 equations and the simulation behind each parameter.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | feedback capacitance C_f | fF | 527.8 | 592.4 | 592.3 | 467.9 |
 | input capacitance C_in | fF | 315.0 | 289.6 | 252.9 | 332.2 |
-| OTA gain A | V/V | 1500 | 2472 | 1584 | 642 |
+| OTA gain A | V/V | 1500 | 2471 | 1584 | 642 |
 | effective feedback capacitance | fF | 528.4 | 592.8 | 592.8 | 469.1 |
 | charge per window q_w | fC | -0.10 | 0.50 | -0.26 | 0.60 |
 | test charge | fC | 235.0 | 265.3 | 265.3 | 206.8 |
@@ -207,11 +211,11 @@ equations and the simulation behind each parameter.
 | c_sig C_s | fF | 1502 | 1686 | 1686 | 1327 |
 | ramp node capacitance C_R | fF | 3667 | 4112 | 4113 | 3247 |
 | ramp start delay | ns | 0.80 | 0.77 | 0.87 | 0.83 |
-| comparator trip point V_os | mV | 0.96 | 0.68 | 1.04 | 1.33 |
-| comparator delay t_d | ns | 12.3 | 12.7 | 14.6 | 12.7 |
-| OTA noise through double sampling | e- | 654 | 631 | 807 | 654 |
+| comparator trip point V_os | mV | 0.96 | 0.68 | 1.03 | 1.33 |
+| comparator delay t_d | ns | 12.4 | 12.8 | 14.8 | 12.7 |
+| OTA noise through double sampling | e- | 656 | 633 | 809 | 656 |
 | sampled kT/C | e- | 217 | 205 | 253 | 228 |
-| noise (estimate from .noise) | e- | 689 | 663 | 846 | 692 |
+| noise (estimate from .noise) | e- | 691 | 665 | 848 | 694 |
 
 ## Trim
 
@@ -250,14 +254,14 @@ you must copy the new table into `signoff/` and commit it.
 | residual_codes | test code less target code |
 | worst | process with the largest residual in magnitude, and that residual |
 
-The recorded words, from `make trim` in the CI run on commit 526ec1c (model, with its parameters
+The recorded words, from `make trim` in the CI run on commit cc87a1c (model, with its parameters
 from the extracted integrator and the schematics of the other blocks), are:
 
 | Process | Corner run at 27 C and 1.8 V | Word | Test charge (fC) | Test code | Target code |
 |---|---|---|---|---|---|
 | tt | tt | 15 | 235.0 | 200 | 200.03 |
 | ss | ss_hot | 12 | 265.3 | 226 | 225.82 |
-| ff | ff_hot | 17 | 206.8 | 177 | 176.00 |
+| ff | ff_hot | 18 | 206.8 | 176 | 176.00 |
 
 The test charge moves by 12 to 13% at the ss and ff corners, while the detector charge's code does not,
 which is why the target follows the test charge. Note that the search reads whole codes, as
@@ -280,7 +284,7 @@ The control logic and the counter are delivered as SystemVerilog and placed and 
 OpenROAD flow scripts on sky130_fd_sc_hd, as a strip along the pixel's edge. The switch controls,
 the trim word and `comp` are on the top edge, facing the channel, and the clock, the frame controls,
 the trim load and the results on the bottom edge. The figures come from the `flow` bench of the
-sign-off in the CI run on commit 526ec1c, timed at the kit's slow corner (ss, 100 C, 1.60 V) and
+sign-off in the CI run on commit cc87a1c, timed at the kit's slow corner (ss, 100 C, 1.60 V) and
 fast corner (ff, -40 C, 1.95 V) with a 5% derate.
 
 | Figure | slow | fast | Limit |
@@ -295,17 +299,17 @@ fast corner (ff, -40 C, 1.95 V) with a 5% derate.
 
 | Row | Best figure | Reason |
 |---|---|---|
-| accumulation over mismatch samples | 2.10% and 2.09% in two of eight samples | the fine reset and connect pair opens at two levels, at the input and at the output, and its charges do not cancel at every corner; a bootstrapped dummy on cf's bottom plate switched opposite to connect_fine is the proposed repair |
+| sixteen 14.7 fC windows of 15 cycles, 1 us apart, against one 235 fC window | 2.16% at ss_cold | the fine reset and connect pair opens at two levels, at the input and at the output, and its charges do not cancel at every corner; a bootstrapped dummy on cf's bottom plate switched opposite to connect_fine is the proposed repair |
+| accumulation over mismatch samples | 2.08% in one of eight samples | the same cause |
 | charge of one empty window | 0.15 to 0.39 fC | the same cause |
-| sixteen shortest windows | 2.09% at ff_hot | the same cause |
-| noise | 741 e- (estimate from .noise) | the followers, the input devices and the output NMOS mirror share most of it, with about 28% flicker noise |
+| sixteen shortest windows and shutters | 2.09% at ff_hot | the same cause |
+| noise | 741.5 e- (estimate from .noise) | the followers, the input devices and the output NMOS mirror share most of it, with about 28% flicker noise |
 | start-up | 12.7 to 16.5 us | the ramp's long units take about 10 us to fill after the supply ramp |
 | comparator offset sigma | 1.14 mV | the 45 um2 input half alone gives 0.87 mV, and a larger pair bends the ramp at sig_hold at ss_cold |
-| power | 160.4 uW at tt | the channel's supply current follows the 5 uA reference; the start-up clamp's copy of the ramp current, about 1 uA, keeps flowing after the start |
 
-Each of these rows but power has three or more recorded attempts in the design notes and the design
-review, the sixteen shortest windows through those on accumulation. No repair of power has been
-tried yet.
+Each of these rows has three or more recorded attempts in the design notes and the design review,
+the rows with the shortest windows through those on accumulation.
+
 Four design items stay open beside them. At 1.62 V and 85 C (ss_hot, and the crossings
 ff_hot_low and ss_fast_rc) the comparator no longer switches within 30 ns at 0.1 V common mode,
 though it decides at 0.2 V in 7.2 to 10.3 ns. At the crossing ss_fast_rc, slow devices with low

@@ -173,6 +173,16 @@ pull-up so that the boost device is off before the bottom plate is grounded. Wit
 long (1.5/4 um, with a 0.42/20 um pull-up) let the gate still be falling when the next step began,
 and the charge per window rose to 0.6 to 3.0 fC.
 
+**The accumulation row missed with the shortest windows.** The accumulation bench ran 300 ns windows
+with each packet 100 ns after its gate rose, read 1.98% at ss_cold, and the row was shown as met.
+The sequencer allows windows from 15 cycles, and the datasheet allows a packet 60 ns after the gate
+rises. At that length and time the same bench reads 2.16% at ss_cold against 2%, and 0.08, 1.81
+and 1.30% at tt, ss_hot and ff_hot (`accumulation_shortest`, CI run on commit cc87a1c). The cause is
+the fine pair's balance above. The frame of sixteen windows has fifteen windows more than the frame
+of one, and at 0.28 fC each at ss_cold (`dark_frame`) they add about 1.8% of 235 fC. No new repair
+was tried, because three attempts on the pair's widths and three on its switching are recorded
+above and in the design review (C1, L1), and the row is listed.
+
 ## Bias and start-up
 
 **The ramp's gate line cannot settle faster than its units.** Held at its final voltage by an ideal
@@ -194,8 +204,31 @@ and `startup` reads 12.9 to 16.7 us. Meeting 5 us needs shorter ramp units, whic
 the ramp's matching.
 
 **Cutting the clamp disturbed iref.** When the clamp's reference string was disconnected, its drain
-collapsed and pulled iref down, and ib_int moved 3% at ss_cold. The string is now steered to vdd
-through a weak PMOS and 100 fF on buffered edges, and the disturbance is under 1%.
+collapsed and pulled iref down, and ib_int moved 3% at ss_cold. The string was then steered to vdd
+through a weak PMOS and 100 fF on buffered edges, which kept the disturbance under 1%, and it keeps
+its current after the start (see the next entry).
+
+**The clamp's reference string drew its current from vdd after the start.** Steered to vdd, the
+string's 0.91 uA at tt did no work once the clamp let go. With exactly 5 uA into iref, power at tt
+read 160.4 uW on the channel bench (CI run on commit 526ec1c), and 161.4 uW over the same frame
+started 20 us after a 1 us supply ramp and the trim load (`power_settled`, signoff sim at tt on
+commit 59290ea), against 160 uW. The idle channel drew 146.7 uW. When the start ends, the string's drain now moves through an
+NMOS to ib_cmp, the comparator's bias diode, and the comparator's own sink is 1.95 um wide rather
+than 3.4 um, so that with the copy the comparator keeps its 2.14 uA at tt (2.06 to 2.22 uA over the
+corners, within 1.3% of before, `startup` runs). A PMOS from ib_cmp would have no gate drive at
+ss_cold, where ib_cmp sits at 0.45 V. The string's drain steps from 0.99 to 0.72 V at tt and from
+0.74 to 0.44 V at ss_cold, against about 0.7 V up to vdd before. The 100 fF that had held the drain
+first stayed on it, and once the steer closed it loaded ib_cmp, so the comparator's delay in the
+model's runs rose by 0.4 to 0.6 ns at every corner (CI run on commit 31f638c). The drain now carries
+no capacitor, and the delay reads 12.4, 12.8, 14.8 and 12.7 ns (CI run on commit cc87a1c). `startup`
+reads 12.97, 12.71, 16.45 and 12.90 us at tt, ss_cold, ss_hot and ff_hot, against 12.98, 12.73,
+16.46 and 12.91 us before, and ib_int moves by 0.30% at ss_cold when the clamp lets go, against
+0.33% before (`startup` runs by themselves). Power reads 158.6 uW on the channel bench and 159.6 uW
+with settled bias (CI run on commit cc87a1c), 0.4 uW under the limit with settled bias. A separate
+reading of the change, given only the requirements, the architecture and the change, found that the
+comments beside the switch described its edge wrongly, and they now say what the edge does. The
+model's codes at ff moved a little with the change, and the trim search at ff, 27 C and 1.8 V, now
+reads code 176 at word 18, on its target, so it records word 18 rather than 17 (code 177).
 
 **Turning the vcm bypass off disturbed pr.** A NAND gate on the weakly held `steady` node kicked it
 45 mV above vdd, and the pr-gated source device passed the kick to pr, so ib_int dipped by 0.8 to 3%.

@@ -80,14 +80,14 @@ that the test step reads.
 
 ## Results
 
-The figures below come from the model bench in the CI run on a clean clone of commit 526ec1c, with
+The figures below come from the model bench in the CI run on a clean clone of commit cc87a1c, with
 the parameters from the extracted integrator and the schematics of the other blocks, at word 16.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | feedback capacitance C_f | fF | 527.8 | 592.4 | 592.3 | 467.9 |
 | input capacitance C_in | fF | 315.0 | 289.6 | 252.9 | 332.2 |
-| OTA gain A | V/V | 1500 | 2472 | 1584 | 642 |
+| OTA gain A | V/V | 1500 | 2471 | 1584 | 642 |
 | effective feedback capacitance | fF | 528.4 | 592.8 | 592.8 | 469.1 |
 | charge per window q_w | fC | -0.10 | 0.50 | -0.26 | 0.60 |
 | test charge | fC | 235.0 | 265.3 | 265.3 | 206.8 |
@@ -100,11 +100,11 @@ the parameters from the extracted integrator and the schematics of the other blo
 | c_sig C_s | fF | 1502 | 1686 | 1686 | 1327 |
 | ramp node capacitance C_R | fF | 3667 | 4112 | 4113 | 3247 |
 | ramp start delay | ns | 0.80 | 0.77 | 0.87 | 0.83 |
-| comparator trip point V_os | mV | 0.96 | 0.68 | 1.04 | 1.33 |
-| comparator delay t_d | ns | 12.3 | 12.7 | 14.6 | 12.7 |
-| OTA noise through double sampling | e- | 654 | 631 | 807 | 654 |
+| comparator trip point V_os | mV | 0.96 | 0.68 | 1.03 | 1.33 |
+| comparator delay t_d | ns | 12.4 | 12.8 | 14.8 | 12.7 |
+| OTA noise through double sampling | e- | 656 | 633 | 809 | 656 |
 | sampled kT/C | e- | 217 | 205 | 253 | 228 |
-| noise (estimate from .noise) | e- | 689 | 663 | 846 | 692 |
+| noise (estimate from .noise) | e- | 691 | 665 | 848 | 694 |
 
 The OTA gain is read from the movement of `in` across the 235 fC window, so it is the average gain
 over the output's swing. C_f and C_in are split with the loop capacitance from the small-signal run,
@@ -115,8 +115,8 @@ measures at the conversion's own slope. The noise is an estimate from `.noise`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DNL, codes 1 to 254 (LSB) | 0.5 max | 0.010 | 0.021 | 0.010 | 0.013 |
-| INL, end-point fit (LSB) | 1 max | 0.35 | 0.45 | 0.38 | 0.45 |
+| DNL, codes 1 to 254 (LSB) | 0.5 max | 0.010 | 0.021 | 0.010 | 0.012 |
+| INL, end-point fit (LSB) | 1 max | 0.35 | 0.45 | 0.39 | 0.45 |
 | code for 235 fC |  | 198.2 | 195.7 | 194.9 | 201.9 |
 | error before trim (%) | 10 max | 0.9 | 2.2 | 2.5 | 1.0 |
 
@@ -137,9 +137,9 @@ packet, a given word and the trim rows at 27 C and 1.8 V skip it.
 | Corner | Word | Transistor code | Model code | model_gap_codes |
 |---|---|---|---|---|
 | tt | 15 | 201 | 199.64 | 1.36 |
-| ss_cold | 12 | 203 | 201.56 | 1.44 |
+| ss_cold | 12 | 203 | 201.57 | 1.43 |
 | ss_hot | 12 | 202 | 200.77 | 1.23 |
-| ff_hot | 17 | 201 | 200.45 | 0.55 |
+| ff_hot | 18 | 200 | 198.98 | 1.02 |
 
 These come from the channel bench in the same CI run, with the recorded trim word of each corner. The
 limit is 1.5 codes, which every corner meets. The model reads below the transistor code at every
