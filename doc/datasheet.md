@@ -314,6 +314,6 @@ Four design items stay open beside them. At 1.62 V and 85 C (ss_hot, and the cro
 ff_hot_low and ss_fast_rc) the comparator no longer switches within 30 ns at 0.1 V common mode,
 though it decides at 0.2 V in 7.2 to 10.3 ns. At the crossing ss_fast_rc, slow devices with low
 passives, 235 fC reads code 211 with the ss word, 5.5% from 200, while ss_hot, the same devices
-with high passives, reads 202 and the other crossings read 194 to 203 (design review runs). The
+with high passives, reads 202 and the other crossings read 192 to 203 (design review runs). The
 other two are the fine pair's balance, behind the accumulation rows, and the fine switches' gate
 fall, which rests on the drawing's wiring rather than on a drawn element.

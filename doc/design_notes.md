@@ -228,7 +228,9 @@ with settled bias (CI run on commit cc87a1c), 0.4 uW under the limit with settle
 reading of the change, given only the requirements, the architecture and the change, found that the
 comments beside the switch described its edge wrongly, and they now say what the edge does. The
 model's codes at ff moved a little with the change, and the trim search at ff, 27 C and 1.8 V, now
-reads code 176 at word 18, on its target, so it records word 18 rather than 17 (code 177).
+reads code 176 at word 18, on its target, so it records word 18 rather than 17 (code 177). With
+word 18, 235 fC reads 192 at the crossing ff_slow_rc (4% from 200) and 199 at ff_hot_low, against
+194 and 200 with word 17 (`make review` on commits 4088055 and 7d5d2cc).
 
 **Turning the vcm bypass off disturbed pr.** A NAND gate on the weakly held `steady` node kicked it
 45 mV above vdd, and the pr-gated source device passed the kick to pr, so ib_int dipped by 0.8 to 3%.
